@@ -1,0 +1,50 @@
+# sky130 layout numbers, in nm
+
+namespace eval gx::rule {
+    # GRID AND DEVICE LIMITS
+    variable grid 5
+    variable w_min 420            ;# nfet_01v8 and pfet_01v8
+    variable l_min 150
+
+    # DIFFUSION AND POLY
+    variable sd 280               ;# contacted source or drain between two gates
+    variable diff_space 270
+    variable poly_space 210
+    variable poly_endcap 130
+
+    # LICON AND LI
+    variable licon 170
+    variable licon_gate 55
+    variable licon_diff_end 60    ;# diffusion past a licon column, at its ends
+    variable licon_poly 50
+    variable licon_poly_end 80
+    variable li_end 80
+    variable li_space 170
+
+    # MCON AND MET1
+    variable mcon 170
+    variable m1_mcon 30
+    variable m1_mcon_end 60
+    variable m1_width 140
+    variable m1_space 140
+
+    # VIA1 AND MET2 (via1 is drawn as Magic's contact, border included)
+    variable via1 260
+    variable m1_via1_end 30
+    variable m2_space 140
+
+    # VIA2 AND MET3
+    variable via2 280
+    variable m2_via2_pad 400
+    variable m3_width 420
+    variable m3_space 300
+
+    # TAPS AND WELLS
+    variable tap_width 410
+    variable tap_licon 120
+    variable ring_li 330
+    variable ring_m1 290
+    variable ring_clear 500       ;# from the ring's inner edge to anything inside
+    variable nwell_pdiff 180
+    variable nwell_ntap 180
+}
