@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTEST := $(if $(wildcard .venv/bin/pytest),.venv/bin/pytest,python3 -m pytest)
+CONFIGS := signoff/guarix.toml
+LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
+
+export PDK_ROOT
+
+.PHONY: all lib test pytest checks signoff pending clean
+
+all: lib
+
+# LIBRARY TEST CELLS
+lib: build/guarix.stamp
+
+build/guarix.stamp: $(LIBRARY)
+	@mkdir -p build
+	GX_DESIGN=designs/guarix.tcl GX_OUT=build $(MAGIC) guarix/build.tcl </dev/null >build/guarix.log 2>&1 \
+		|| { cat build/guarix.log; exit 1; }
+	touch $@
+
+# TESTS AND SIGN-OFF
+test: lib
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory checks || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pytest:
+	$(PYTEST) -q tests
+
+checks: lib
+
+signoff: lib
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(empty)"
+
+clean:
+	rm -rf build
