@@ -53,8 +53,8 @@ proc gx::ring_around {cellvar type net} {
 
 proc gx::ring_table {} {
     return {
-        {width dim 4}
-        {height dim 4}
+        {width dim -}
+        {height dim -}
         {net net B}
         {device bool 0}
     }

@@ -29,8 +29,8 @@ proc gx::cc_sequence {a na b nb} {
 proc gx::mos_table {} {
     return {
         {type enum:nfet,pfet nfet}
-        {w width 1}
-        {l length 0.5}
+        {w width -}
+        {l length -}
         {ring bool 1}
     }
 }

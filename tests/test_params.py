@@ -1,0 +1,107 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+GOOD = {
+    "gx_mos": "w 1 l 0.5 nf 2",
+    "gx_diffpair": "w 1 l 0.5 nf 4",
+    "gx_mirror": "w 1 l 0.5 nf 2 m 1 n 4",
+    "gx_ring_ptap": "width 4 height 4",
+    "gx_ring_ntap": "width 4 height 4",
+}
+
+
+def build(tmp_path, generator, params):
+    design = tmp_path / "design.tcl"
+    design.write_text("set design {\n    cut {%s {%s}}\n}\n" % (generator, params))
+    script = tmp_path / "run.tcl"
+    script.write_text(
+        "source {%s}\nsource {%s}\n"
+        "if {[catch {gx::build $design {%s} {%s} 0} message]} {puts stderr $message; exit 1}\n"
+        % (ROOT / "guarix/guarix.tcl", design, design, tmp_path / "out")
+    )
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("generator", sorted(GOOD))
+def test_good_dict_builds(tmp_path, generator):
+    result = build(tmp_path, generator, GOOD[generator])
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out/spice/cut.spice").read_text()
+    assert text.count(".subckt cut ") == 1
+    assert " m=" not in text.lower()
+
+
+REFUSALS = [
+    ("gx_mos", "w 1 l 0.5 nf 2 wide 3", "unknown parameter wide"),
+    ("gx_mos", "l 0.5 nf 2", "missing parameter w"),
+    ("gx_mos", "w 1 nf 2", "missing parameter l"),
+    ("gx_mos", "w 0.415 l 0.5", "parameter w is below the minimum width"),
+    ("gx_mos", "w 1 l 0.145", "parameter l is below the minimum length"),
+    ("gx_mos", "w 1.002 l 0.5", "parameter w is off the 5 nm grid"),
+    ("gx_mos", "w 1 l 0.503", "parameter l is off the 5 nm grid"),
+    ("gx_mos", "w 1 l 0.5 nf 2.5", "parameter nf is not a whole count"),
+    ("gx_mos", "w 1 l 0.5 nf 0", "parameter nf is not a whole count"),
+    ("gx_mos", "w 1 l 0.5 type nmos", "parameter type must be one of"),
+    ("gx_mos", "w one l 0.5", "parameter w is not a number"),
+    ("gx_diffpair", "w 1 l 0.5 nf 4 order ABBA", "unknown parameter order"),
+    ("gx_diffpair", "w 1 nf 4", "missing parameter l"),
+    ("gx_diffpair", "w 0.3 l 0.5 nf 4", "parameter w is below the minimum width"),
+    ("gx_diffpair", "w 1 l 0.5 nf 4.0", "parameter nf is not a whole count"),
+    ("gx_diffpair", "w 1 l 0.5 nf 6", "parameter nf must be a multiple of 4"),
+    ("gx_diffpair", "w 1 l 0.5 nf 4 rows 3", "parameter rows must be one of"),
+    ("gx_mirror", "w 1 l 0.5 ratio 4", "unknown parameter ratio"),
+    ("gx_mirror", "l 0.5", "missing parameter w"),
+    ("gx_mirror", "w 1 l 0.1", "parameter l is below the minimum length"),
+    ("gx_mirror", "w 1 l 0.5 m 1.5", "parameter m is not a whole count"),
+    ("gx_mirror", "w 1 l 0.5 nf 3", "parameter nf must be an even number"),
+    ("gx_mirror", "w 1 l 0.5 m 1 n 3", "parameters m and n are both odd"),
+    ("gx_ring_ptap", "width 4 height 4 wide 1", "unknown parameter wide"),
+    ("gx_ring_ptap", "width 4", "missing parameter height"),
+    ("gx_ring_ntap", "width 4.001 height 4", "parameter width is off the 5 nm grid"),
+    ("gx_ring_ntap", "width -1 height 4", "parameter width is negative"),
+    ("gx_ring_ptap", "width 1 height 1 device 1", "leave no room for the device"),
+    ("gx_ring_ntap", "width 4 height 4 net 9B", "parameter net is not a net name"),
+]
+
+
+@pytest.mark.parametrize("generator,params,message", REFUSALS)
+def test_bad_dict_is_refused(tmp_path, generator, params, message):
+    result = build(tmp_path, generator, params)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert result.stderr.startswith(generator + ":")
+    assert not (tmp_path / "out").exists()
+
+
+def test_garbled_dict_is_refused(tmp_path):
+    result = build(tmp_path, "gx_mos", "w 1 l")
+    assert result.returncode != 0
+    assert "not a dict" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_generator_is_refused(tmp_path):
+    result = build(tmp_path, "gx_fet", "w 1 l 0.5")
+    assert result.returncode != 0
+    assert "unknown generator gx_fet" in result.stderr
+
+
+def test_magic_build_writes_nothing_on_refusal(tmp_path):
+    design = tmp_path / "design.tcl"
+    design.write_text(
+        "set design {\n    good {gx_mos {w 1 l 0.5}}\n    bad {gx_mos {w 1 l 0.5 nf 2.5}}\n}\n"
+    )
+    env = dict(os.environ, GX_DESIGN=str(design), GX_OUT=str(tmp_path / "out"))
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(ROOT / "guarix/build.tcl")],
+        stdin=subprocess.DEVNULL, capture_output=True, text=True, env=env, timeout=120,
+    )
+    assert result.returncode != 0
+    assert "gx_mos: parameter nf is not a whole count" in result.stderr
+    assert not (tmp_path / "out").exists()
