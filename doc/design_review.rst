@@ -1,0 +1,107 @@
+Design review
+=============
+
+The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The OTA benches have no DC operating point. The switched-capacitor CMFB node sees only capacitors at DC, and a 1.5 mV offset at 55 dB drives the open-loop outputs to a rail.
+     - high
+     - Close the differential loop through 1 GH inductors (AC drive through 1 F) and the common-mode loop through a bench servo on the CMFB control port. The benches print vocm_mv, ugf and pm may fail, and ota_mc prints pass = 0 on a missing figure or a vocm more than 50 mV off. The DC point is compared once with the settled transient of the real CMFB.
+     - OTA bench issue (5 mV offset test, missing-crossing test, transient comparison). Not covered yet.
+   * - R2
+     - Both OTAs' IBIAS inputs on one pin split the current, so each tail runs at half the signed-off current.
+     - high
+     - A bias cell with one IBIAS diode and a gx_mirror output per OTA at the current that ota_ac feeds. Both integrators use the same ota, signed off on the first integrator's load.
+     - OTA and bias issue (dsm2 operating point against ota_ac). Not covered yet.
+   * - R3
+     - CI cannot finish in 60 minutes if sndr runs at 21 corners.
+     - high
+     - CI runs sndr at the three corners of corners.limits.toml plus one fault corner, and the OTA benches at all 29. The other crossings run outside CI (make crossings).
+     - System study (measured sndr cost) and every issue's .ci/run time. The library's part is covered by this issue's .ci/run time in the closing note.
+   * - R4
+     - The extracted modulator is far heavier than its schematic, and white noise sources and full saves make one run take minutes and gigabytes.
+     - high
+     - Cost counted on extracted device-periods and measured on an extracted proxy. sndr saves the bitstream, integrator outputs and source currents only, one sample a period. Noise is sampled, one trrandom per branch stepping once a period.
+     - System study. Not covered yet.
+   * - R5
+     - Batched yield decks reuse subcircuit names, so ngspice simulates the first candidate for all.
+     - high
+     - A unique prefix per candidate in its own run folder, and a log with a redefined subcircuit fails the run.
+     - Yield flow issue (two candidates differing only in w give different gain in one deck). Not covered yet.
+   * - R6
+     - Fuzzy c-means fails on ordinary inputs: 0/0 at a zero distance after k-means++, overflow at m near 1, an empty cluster range for N < 4, integer division on nf.
+     - high
+     - Double arithmetic, normalisation by declared ranges, an equal share among coinciding centres, log-domain memberships, counts from 1 to floor(sqrt(N)), empty clusters dropped, ties to the lowest index.
+     - Yield core issue (numpy cross-checks). Not covered yet.
+   * - R7
+     - The tail fault is neither planted nor caught: no rebuild of the layout, a rewritten sizing file, an odd ratio, and SNDR that may hold at half current.
+     - high
+     - Layout faults rebuild with a build line. The ratio M:N lives in designs/ota.tcl, which the flow never rewrites, and the patch doubles M. If SNDR holds, the item is listed with its figure and the margin is kept.
+     - The library part: the opened-ring fault rebuilds the layout with ``make lib`` and is caught by the ring check in ``signoff/guarix.toml``. The tail fault is not covered yet.
+   * - R8
+     - SNDR changes between identical runs with trnoise, and about 12 noise bins spread the estimate by 1.2 dB.
+     - medium
+     - trrandom under signoff's seed, and a design target of 74.5 dB at each corner with the limit unchanged.
+     - System study. Not covered yet.
+   * - R9
+     - An amplitude fixed in volts sits 0.9 dB closer to full scale at 1.62 V.
+     - low
+     - Amplitude in dBFS of each corner's full scale.
+     - sndr bench issue. Not covered yet.
+   * - R10
+     - Stretch rows could never leave the open list.
+     - low
+     - Stretch rows read "not measured yet" and leave once met, or stand as out of reach with analysis and three recorded attempts.
+     - Release check. Not covered yet.
+
+Second review
+-------------
+
+These cases come from reading the plan. None could be simulated yet, because the OTA, the bias cell, fft.py and the sndr bench are not built. Each is listed in ``signoff/pending`` under the block it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - case
+     - severity
+     - rule for the part
+     - covered by
+   * - S1
+     - Phase margin is read only on the first integrator's load. The second integrator's load is lighter, so its unity-gain frequency rises toward the non-dominant pole. A margin of exactly 60 degrees at 20 MHz puts that pole at 34.6 MHz, and half the load leaves about 46 degrees.
+     - high
+     - ota_ac and ota_mc run the OTA on the load of each integrator in each clock phase. The pm row reads the least margin and the ugf row the frequency on the heaviest integrating load.
+     - Pending row ``ota:pm_every_load``. Not covered yet.
+   * - S2
+     - The sndr bench injects only the sampling branch's kT/C noise. The OTA's thermal and flicker noise and the integrating-phase switch noise are missing, and flicker noise falls inside 8 kHz. An OTA with 100 uVrms of in-band input noise turns a reading of 74.5 dB into 71.8 dB.
+     - high
+     - The injected source also carries the first OTA's input-referred noise, flicker included, and the integrating-phase switch noise, sized from .noise at each corner. The yield flow gets an input-noise constraint.
+     - Pending row ``dsm2:ota_noise``. Not covered yet.
+   * - S3
+     - The OTA benches take their bias from ideal sources and a servo that always finds the CMFB control voltage, so vocm can never be off in the benches. In dsm2 the output common mode moves by the difference between the control voltage the OTA needs and the CMFB reference the bias cell gives.
+     - high
+     - The OTA benches bias the OTA from the extracted bias cell with mismatch, set the servo's target to the common mode that the real CMFB relation gives with that cell's reference, and judge that vocm.
+     - Pending row ``ota:bias_from_cell``. Not covered yet.
+   * - S4
+     - The supply-current row sums the mean current out of every bench source. IBIAS is sunk by the bench, so its term is negative and lowers the sum (257 uA from VDD with 10 uA through IBIAS reads 247 uA).
+     - medium
+     - Sum only the current each source delivers into dsm2. A source that sinks counts as zero, never as a negative term, and the sum is tested with a sinking IBIAS.
+     - Pending row ``dsm2:idd_delivered``. Not covered yet.
+   * - S5
+     - fft.py counts noise in bins 5 to 16 only, 12 of the 16 bins in 8 kHz. For white noise the SNDR reads 10 log(16/12) = 1.25 dB high, more with flicker noise, because the dropped bins hold the most.
+     - medium
+     - Estimate the noise under the dropped and signal bins from neighbouring bins and add it, or lengthen the record until those bins are a negligible share of the band. Test with a sine in known white noise.
+     - Pending row ``dsm2:fft_every_bin``. Not covered yet.

@@ -1,0 +1,33 @@
+# Guarix
+
+Guarix is a Magic Tcl library of analog layout primitives for the sky130 PDK, and the second-order switched-capacitor delta-sigma modulator (dsm2) that it was built to carry. Each primitive is a Tcl generator that takes a parameter dict, draws its layout in Magic and writes its SPICE subcircuit from the same dict, and has an xschem symbol. The plan of the modulator, its OTA and the yield flow that sizes the OTA is in the architecture notes that come with the project.
+
+| cell | contents | ports |
+|---|---|---|
+| gx_mos | one nfet_01v8 or pfet_01v8 finger row with shared diffusion | D G S B |
+| gx_diffpair | common-centroid pair, A B B A in one row or A B B A over B A A B in two rows, dummies at both ends | DA DB GA GB S B |
+| gx_mirror | ratioed mirror of M:N units placed symmetrically in one row, dummies at both ends | DREF DOUT G S B |
+| gx_ring_ptap, gx_ring_ntap | closed ring of p+ tap in the substrate or n+ tap in an n-well, strapped in li and met1 | the ring's net |
+
+Every transistor primitive carries its own guard ring unless `ring 0` is given. A ring test cell can hold a minimum transistor whose body is the ring's net (`device 1`), so that LVS sees the ring tap the substrate or the well.
+
+## Use
+
+    make          # builds every library test cell into build/mag and build/spice
+    make test     # pytest, the ring and centroid checks, signoff on every configuration, then signoff/pending
+
+The library's test cells are named in designs/guarix.tcl. The sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
+
+## Sign-off
+
+The project needs the `signoff` command on the PATH, which is the project's sign-off. It runs DRC in the PDK's KLayout deck and Magic's full rules, LVS, extraction, the specification's benches over corners and the planted faults. A design is signed off only where the last line of `signoff run` reads SIGNOFF PASS.
+
+## Tools and packages
+
+The machine must provide Magic, Netgen, ngspice, KLayout, xschem, `signoff` and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs the rest:
+
+| package | from | why |
+|---|---|---|
+| tcl, tcllib | Debian | tclsh and tcllib for the library and its checks outside Magic |
+| python3-venv | Debian | the virtual environment that holds the test packages |
+| pytest, numpy | PyPI, pinned in requirements.txt | the test runner and the numeric cross-checks |
