@@ -22,13 +22,16 @@ PLACED = {
     "xntap": ("gx_ring_ntap.sym", "test_ring_ntap"),
     "xptap_device": ("gx_ring_ptap_device.sym", "lib_ring_ptap"),
     "xntap_device": ("gx_ring_ntap_device.sym", "lib_ring_ntap"),
+    "xmirror_diode": ("gx_mirror_diode.sym", "test_mirror_diode"),
 }
 
-# designs/guarix.tcl has no single transistor and no ring without its device
+# designs/guarix.tcl has no single transistor, no ring without its device and no
+# diode-connected mirror
 EXTRA_CELLS = """
 dict set design test_mos {gx_mos {type nfet w 1 l 0.5 nf 2}}
 dict set design test_ring_ptap {gx_ring_ptap {width 4 height 4}}
 dict set design test_ring_ntap {gx_ring_ntap {width 4 height 4}}
+dict set design test_mirror_diode {gx_mirror {w 1 l 0.5 m 1 n 4 diode 1}}
 """
 
 MULTIPLIER = re.compile(r"(?i)(?<![\w@])(m|mult)\s*=|@m\b")

@@ -61,3 +61,12 @@ C {lab_pin.sym} 1190 350 0 1 {name=l22 sig_type=std_logic lab=ntap_device_B}
 C {lab_pin.sym} 1120 260 0 1 {name=l23 sig_type=std_logic lab=ntap_device_D}
 C {lab_pin.sym} 1010 350 0 0 {name=l24 sig_type=std_logic lab=ntap_device_G}
 C {lab_pin.sym} 1120 440 0 1 {name=l25 sig_type=std_logic lab=ntap_device_S}
+N 790 640 790 620 {lab=mirror_diode_DREF}
+N 910 640 910 620 {lab=mirror_diode_DOUT}
+N 850 760 850 780 {lab=mirror_diode_S}
+N 930 760 930 780 {lab=mirror_diode_B}
+C {gx_mirror_diode.sym} 850 700 0 0 {name=xmirror_diode cell=test_mirror_diode}
+C {lab_pin.sym} 790 620 3 0 {name=l90 sig_type=std_logic lab=mirror_diode_DREF}
+C {lab_pin.sym} 910 620 3 0 {name=l91 sig_type=std_logic lab=mirror_diode_DOUT}
+C {lab_pin.sym} 850 780 1 0 {name=l92 sig_type=std_logic lab=mirror_diode_S}
+C {lab_pin.sym} 930 780 1 0 {name=l93 sig_type=std_logic lab=mirror_diode_B}
