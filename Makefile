@@ -7,7 +7,7 @@ LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
 
 export PDK_ROOT
 
-.PHONY: all lib test pytest checks signoff pending clean
+.PHONY: all lib test pytest checks ringcheck centroid signoff pending clean
 
 all: lib
 
@@ -32,7 +32,16 @@ test: lib
 pytest:
 	$(PYTEST) -q tests
 
-checks: lib
+# OWN LAYOUT CHECKS
+CENTROID_CELLS := lib_diffpair lib_diffpair2 lib_mirror lib_mirror_p
+
+checks: lib ringcheck centroid
+
+ringcheck: lib
+	GX_MAGS="$(wildcard build/mag/lib_*.mag)" $(MAGIC) guarix/ringcheck.tcl </dev/null
+
+centroid: lib
+	GX_MAGS="$(CENTROID_CELLS:%=build/mag/%.mag)" $(MAGIC) guarix/centroid.tcl </dev/null
 
 signoff: lib
 	@status=0; \
