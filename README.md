@@ -9,14 +9,14 @@ Guarix is a Magic Tcl library of analog layout primitives for the sky130 PDK, an
 | gx_mirror | ratioed mirror of M:N units placed symmetrically in one row, dummies at both ends | DREF DOUT G S B |
 | gx_ring_ptap, gx_ring_ntap | closed ring of p+ tap in the substrate or n+ tap in an n-well, strapped in li and met1 | the ring's net |
 
-Every transistor primitive carries its own guard ring unless `ring 0` is given. A ring test cell can hold a minimum transistor whose body is the ring's net (`device 1`), so that LVS sees the ring tap the substrate or the well.
+Every transistor primitive carries its own guard ring unless `ring 0` is given. A ring test cell can hold a minimum transistor whose body is the ring's net (`device 1`), so that LVS sees the ring tap the substrate or the well. A mirror drawn with `diode 1` has its gate on DREF and the ports DREF DOUT S B. The symbols are in xschem/, one per primitive, with a second ring symbol for a ring that holds its transistor and a second mirror symbol for the diode-connected mirror.
 
 ## Use
 
     make          # builds every library test cell into build/mag and build/spice
     make test     # pytest, the ring and centroid checks, signoff on every configuration, then signoff/pending
 
-The library's test cells are named in designs/guarix.tcl. The sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
+The library's test cells are named in designs/guarix.tcl. Two checks of our own run on the drawn layouts (`make checks`): guarix/ringcheck.tcl fails unless every guard ring is one closed loop of tap, li and met1 and every transistor sits inside a ring of its kind, and guarix/centroid.tcl fails unless the gate centroids of the matched devices coincide within one 5 nm grid step. Both run in Magic and take their files from `GX_MAGS`. The sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
 
 ## Sign-off
 
