@@ -1,0 +1,7 @@
+* B threshold 1 mV above A, so GA must sit 1 mV below GB
+.subckt lib_diffpair DA DB GA GB S B
+MA DA GA S B nstand w=4u l=0.5u
+MB DB GB S B nstand_b w=4u l=0.5u
+.model nstand_b nmos level=1 vto=0.501 kp=200u lambda=0.05 gamma=0.4 phi=0.7
+.ends
+.model nstand nmos level=1 vto=0.5 kp=200u lambda=0.05 gamma=0.4 phi=0.7

@@ -1,0 +1,6 @@
+* matched pair, no offset
+.subckt lib_diffpair DA DB GA GB S B
+MA DA GA S B nstand w=4u l=0.5u
+MB DB GB S B nstand w=4u l=0.5u
+.ends
+.model nstand nmos level=1 vto=0.5 kp=200u lambda=0.05 gamma=0.4 phi=0.7

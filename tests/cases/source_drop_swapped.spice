@@ -1,0 +1,7 @@
+* finger A reaches the port through 200 ohm, finger B through 100 ohm
+.subckt pair DA DB GA GB S B
+X1 DA GA S__a B nfet w=1 l=0.5
+X2 S__b GB DB B nfet w=1 l=0.5
+R1 S S__a 200
+R2 S S__b 100
+.ends pair
