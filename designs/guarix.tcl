@@ -1,8 +1,12 @@
 set design {
-    lib_ring_ptap  {gx_ring_ptap {width 4 height 4 device 1}}
-    lib_ring_ntap  {gx_ring_ntap {width 4 height 4 device 1}}
-    lib_diffpair   {gx_diffpair {w 1 l 0.5 nf 4}}
-    lib_diffpair2  {gx_diffpair {w 1 l 0.5 nf 8 rows 2}}
-    lib_mirror     {gx_mirror {w 1 l 0.5 nf 2 m 1 n 4}}
-    lib_mirror_p   {gx_mirror {type pfet w 2 l 1 nf 2 m 1 n 2}}
+    lib_ring_ptap    {gx_ring_ptap {width 4 height 4 device 1}}
+    lib_ring_ntap    {gx_ring_ntap {width 4 height 4 device 1}}
+    lib_mos_n        {gx_mos {w 2 l 1 nf 4 dummies 1}}
+    lib_mos_p        {gx_mos {type pfet w 0.42 l 0.15 nf 3}}
+    lib_diffpair     {gx_diffpair {w 1 l 0.5 nf 4}}
+    lib_diffpair2    {gx_diffpair {w 1 l 0.5 nf 8 rows 2}}
+    lib_diffpair_p   {gx_diffpair {type pfet w 0.42 l 0.15 nf 8}}
+    lib_mirror       {gx_mirror {w 1 l 0.5 nf 2 m 1 n 4}}
+    lib_mirror_p     {gx_mirror {type pfet w 2 l 1 nf 2 m 1 n 2}}
+    lib_mirror_diode {gx_mirror {w 1 l 0.5 nf 2 m 2 n 2 diode 1}}
 }

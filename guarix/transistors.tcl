@@ -96,6 +96,9 @@ proc gx::gx_mos {name params} {
     set table [concat [gx::mos_table] {{nf count 2} {dummies bool 0}}]
     set p [gx::params gx_mos $table $params]
     dict with p {}
+    if {$dummies && $nf % 2} {
+        error "gx_mos: parameter nf must be even when dummies are drawn: $nf"
+    }
     set row [gx::row $type $w $l [list [list M $nf]] $dummies S {M D} {M G} D G]
     set cell [gx::assemble $name {D G S B} $type [list $row] {}]
     gx::finish cell $type $ring

@@ -49,6 +49,8 @@ REFUSALS = [
     ("gx_mos", "w 1 l 0.5 nf 0", "parameter nf is not a whole count"),
     ("gx_mos", "w 1 l 0.5 type nmos", "parameter type must be one of"),
     ("gx_mos", "w one l 0.5", "parameter w is not a number"),
+    ("gx_mos", "w 1 l 0.5 nf 3 dummies 1", "parameter nf must be even when dummies are drawn"),
+    ("gx_mos", "w 1 l 0.5 dummies maybe", "parameter dummies is not a boolean"),
     ("gx_diffpair", "w 1 l 0.5 nf 4 order ABBA", "unknown parameter order"),
     ("gx_diffpair", "w 1 nf 4", "missing parameter l"),
     ("gx_diffpair", "w 0.3 l 0.5 nf 4", "parameter w is below the minimum width"),

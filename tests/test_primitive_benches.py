@@ -42,6 +42,7 @@ def test_planted_threshold_sets_sign_and_size(cells, expected, tmp_path):
     code, figures, text = run_deck("dp_offset.sp", cells, tmp_path)
     assert code == 0, text
     assert figures["vos_uv"] == pytest.approx(expected, abs=2), text
+    assert figures["vos2_uv"] == pytest.approx(expected, abs=2), text
 
 
 def test_tail_leak_under_one_percent_passes(tmp_path):

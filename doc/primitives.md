@@ -1,17 +1,18 @@
 # Systematic error of the matched primitives
 
-The matched cells must not carry an error of their own into the OTA. We measure two systematic figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and the ratio error of lib_mirror. Run names in square brackets refer to the table of runs at the end.
+The matched cells must not carry an error of their own into the OTA. We measure three systematic figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and of its two-row form lib_diffpair2, and the ratio error of lib_mirror. Run names in square brackets refer to the table of runs at the end.
 
 ## Test cells
 
 | cell | devices | row, left to right |
 |---|---|---|
 | lib_diffpair | nfet_01v8, 4 fingers of 1 um by 0.5 um per side | dummy, A A, B B, B B, A A, dummy |
+| lib_diffpair2 | nfet_01v8, 8 fingers of 1 um by 0.5 um per side | dummy, A A, B B, B B, A A, dummy over dummy, B B, A A, A A, B B, dummy |
 | lib_mirror | nfet_01v8, 1:4 in units of 2 fingers of 1 um by 0.5 um | dummy, O O, O O, R R, O O, O O, dummy |
 
-Both rows sit in a ptap ring that is the body B. Every source or drain region has its own column of licon, li, mcon and met1 up to the buses in met2. A source column between two active fingers carries the current of both. The column at each row end is shared by one active finger and a dummy, which draws nothing, so it carries half as much.
+All rows sit in a ptap ring that is the body B. Every source or drain region has its own column of licon, li, mcon and met1 up to the buses in met2. A source column between two active fingers carries the current of both. The column at each row end is shared by one active finger and a dummy, which draws nothing, so it carries half as much.
 
-Both cells are extracted with parasitics = "rc". The DC error comes from current in the source and drain wiring, and with "c" the netlist has no resistor and identical fingers, so both benches would read zero by construction. The gate and ring nets carry no DC current, and their resistors do no harm. Magic writes the resistances at their nominal values and signoff does not scale them with temperature or the res corner, so the rclow and rchigh corners read exactly as their base corners.
+The three cells are extracted with parasitics = "rc". The DC error comes from current in the source and drain wiring, and with "c" the netlist has no resistor and identical fingers, so both benches would read zero by construction. The gate and ring nets carry no DC current, and their resistors do no harm. Magic writes the resistances at their nominal values and signoff does not scale them with temperature or the res corner, so the rclow and rchigh corners read exactly as their base corners.
 
 ## Bias point
 
@@ -33,12 +34,12 @@ dp_offset (benches/dp_offset.sp) finds the input difference that balances the tw
 | S | ideal 40 uA to ground |
 | B | ground |
 
-The balancing loop sets V(GA) - V(GB) = 1e7 V/A x (I(DB) - I(DA)), bounded to 0.2 V, for a loop gain near 2400. The deck prints vos_uv = V(GA) - V(GB) in uV and the input common mode vicm_mv. A negative figure means that A carries more current than B at equal gate voltages.
+The balancing loop sets V(GA) - V(GB) = 1e7 V/A x (I(DB) - I(DA)), bounded to 0.2 V, for a loop gain near 2400. The deck prints vos_uv = V(GA) - V(GB) in uV and the input common mode vicm_mv. A negative figure means that A carries more current than B at equal gate voltages. The same deck holds lib_diffpair2 with a bench of its own, an 80 uA tail (the same 5 uA per finger) and half the loop's gain in V/A, and prints its offset as vos2_uv. Both servos start from a node set near their answer, because at fs_1v62_125 the two loops together made ngspice fall back to a transient operating point, which left the figures a few microvolts unsettled.
 
 mirror_ratio (benches/mirror_ratio.sp) feeds 10 uA into DREF, with G joined to DREF at the ports. A unity voltage-controlled source holds DOUT at V(DREF) plus dvout (0 in the row), and the current of the source in series is Iout. The deck prints ratio_err_pct = 100 ((Iout/Iref)/4 - 1).
 
 A figure near zero is printed only from a real measurement. Each deck quits with an error, and prints no figure, in these cases:
-- dp_offset: the drains carry more than 1 % more or less than the tail, the common source is more than 5 mV from 0.25 V, or the loop leaves more than 1e-4 of the tail unbalanced.
+- dp_offset: either pair's drains carry more than 1 % more or less than its tail, its common source is more than 5 mV from 0.25 V, or its loop leaves more than 1e-4 of the tail unbalanced.
 - mirror_ratio: DREF lies outside 0.2 to 1.5 V, or Iout is below half of 4 Iref.
 
 tests/test_primitive_benches.py runs both decks on level-1 stand-ins with planted errors of both signs, open drains, a missing diode and an unreachable bias, and on both sides of the tail-current and output-current guards.
@@ -52,7 +53,7 @@ We solve the extracted source network alone with 5 uA drawn at every active fing
 | A | 832.1, 461.4, 341.7, 820.1 | 613.83 |
 | B | 827.5, 832.1, 820.1, 827.5 | 826.78 |
 
-The sources of A therefore sit 212.95 uV lower on average. A source that is lower by d raises both Vgs and Vbs, and the drain current rises by (gm + gmb) d. Balance needs V(GA) - V(GB) = (1 + gmb/gm) x (-212.95 uV). At tt each finger has gm = 60.8 uS and gmb = 11.7 uS [R10], so the estimate is 1.193 x (-212.95) = -254.1 uV. The bench reads -256.22 uV [R2], 0.8 % more.
+The sources of A therefore sit 212.95 uV lower on average. A source that is lower by d raises both Vgs and Vbs, and the drain current rises by (gm + gmb) d. Balance needs V(GA) - V(GB) = (1 + gmb/gm) x (-212.95 uV). At tt each finger has gm = 60.8 uS and gmb = 11.7 uS [R10], so the estimate is 1.193 x (-212.95) = -254.1 uV. The bench reads -256.29 uV [R2], 0.9 % more.
 
 The drains of A sit 841.9 uV below their port and those of B 837.3 uV [R9]. The 4.6 uV of difference acts through gds/gm = 0.72/60.8, which is 0.05 uV at the input.
 
@@ -66,6 +67,7 @@ The output drains sit 867.6 uV below DOUT and the reference drains 830.5 uV belo
 
 The continuous nfet_01v8 model shifts Vth by sw_mm_vth0 = 3.356 mV um / sqrt(W L) times the geometry factor of its delvto expression, (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)(0.001 x 56/(W L) + 0.999). At 1 um by 0.5 um the factor is 1.506, so each finger draws sigma = 7.15 mV, and every extracted finger draws its own sample.
 - Pair, 4 fingers per side: sigma(vos) = 7.15 mV x sqrt(2/4) = 5.05 mV.
+- Two-row pair, 8 fingers per side: sigma(vos) = 7.15 mV x sqrt(2/8) = 3.58 mV.
 - Mirror, 2 reference and 8 output fingers: sigma(Iout/Iref) = gm/Id x 7.15 mV x sqrt(1/2 + 1/8) = 12.09 /V x 5.65 mV = 6.83 %.
 
 A systematic part of a tenth of sigma raises the rms of the total by 0.5 %, which keeps the layout's own error invisible next to the random spread that the OTA's Monte Carlo already covers. Neither the OTA nor the bias cell needs a tighter bound. The modulator drops the DC bins and the OTA benches close the differential loop at DC, so a few hundred microvolts of offset move no specified row. A tail that is 0.6 % high or low moves gm, and with it the unity-gain frequency, by at most 0.6 %.
@@ -73,15 +75,17 @@ A systematic part of a tenth of sigma raises the rms of the total by 0.5 %, whic
 | row | figure | limit | reason |
 |---|---|---|---|
 | dp_offset | dp_offset.vos_uv | -500 to 500 uV | a tenth of 5.05 mV, rounded down |
+| dp2_offset | dp_offset.vos2_uv | -350 to 350 uV | a tenth of 3.58 mV, rounded down |
 | mirror_ratio | mirror_ratio.ratio_err_pct | -0.6 to 0.6 % | a tenth of 6.83 %, rounded down |
 
 ## Results
 
-Both rows are met at all 29 corners [R1]. The whole spec group took 6.6 s of wall time on 8 cores.
+The three rows are met at all 29 corners [R1]. The whole spec group took 9 s of wall time on 8 cores.
 
 | row | worst | at | least | greatest |
 |---|---|---|---|---|
-| dp_offset | -257.15 uV | ss_1v62_125 | -257.15 uV | -255.51 uV |
+| dp_offset | -257.15 uV | fs_1v62_125 | -257.15 uV | -255.51 uV |
+| dp2_offset | -1.13 uV | ff_1v98_m40 | -1.13 uV | -0.56 uV |
 | mirror_ratio | +0.1897 % | ff_1v98_m40 | +0.1312 % | +0.1897 % |
 
 The offset hardly moves, because the wiring resistance is fixed at its nominal value and gmb/gm changes little. The ratio error follows (gm + gmb)/Id, so the cold corners read highest. The extracted resistances do not follow temperature or the res corner. At 125 degC the kit's met1 resistor model rises by about 30 % (tc1 = 3.18e-3 /K from 30 degC), and its high corner adds 15 % (0.143 against 0.124 ohm per square). If the whole column followed both, the offset would reach about -385 uV and the ratio error about 0.29 %, both inside the limits. That is an estimate, not a run.
@@ -90,9 +94,9 @@ The offset hardly moves, because the wiring resistance is fixed at its nominal v
 
 | check | hand figure | bench figure |
 |---|---|---|
-| +1 mV in series with GA | moves by -1000 uV | -1255.7 uV [R4], a move of -999.5 uV |
-| -1 mV in series with GA | moves by +1000 uV | +743.37 uV [R5], a move of +999.6 uV |
-| offset from the source network | -254.1 uV | -256.22 uV [R2] |
+| +1 mV in series with GA | moves by -1000 uV | -1255.7 uV [R4], a move of -999.4 uV |
+| -1 mV in series with GA | moves by +1000 uV | +743.37 uV [R5], a move of +999.7 uV |
+| offset from the source network | -254.1 uV | -256.29 uV [R2] |
 | DOUT held 100 mV above DREF | moves by gds/Id x 0.1 V = +1.29 % | +1.3982 % [R6], a move of +1.239 % |
 | ratio error from the source network | +0.160 % | +0.1593 % [R3] |
 | random sigma of the offset | 5.05 mV | 5.08 mV [R7] |
@@ -104,7 +108,7 @@ The planted source moves the figure by 0.05 % less than its size, which is the l
 
 - With the tail at 0.25 V the pair's gates sit at 997 to 1143 mV over the corners [R1, vicm_mv], well above VCM = VDD/2 (0.81 V at 1.62 V). At tt the pair's Vgs is 822 mV (1072.3 mV less 249.8 mV [R10]), so gates at VCM would leave the tail about 80 mV. An NMOS pair on an NMOS tail therefore needs an input common mode of its own, or the OTA study must choose another input stage.
 - At equal drain voltages the mirror is 0.16 % high, but with DOUT at the tail's 0.25 V, 0.52 V below DREF, it carries 9.55 % less than 4 Iref [R12]. The OTA must take its tail current from a bench at the real drain voltage, or cascode the mirror.
-- The offset comes from the two end source columns, which carry only A fingers. In the two-row form (ABBA over BAAB) each side has two fingers on end columns and this term would cancel. We have not measured that form here.
+- The offset of the one-row pair comes from the two end source columns, which carry only A fingers. In the two-row form (ABBA over BAAB) each side has two fingers on end columns, and the term cancels to about 1 uV at every corner [R1]. The OTA input pair should take the two-row form.
 
 ## Runs
 
