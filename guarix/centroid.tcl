@@ -185,39 +185,4 @@ proc gx::centroid::check {cell scratch} {
     return [list $lines $pass]
 }
 
-proc gx::centroid::main {} {
-    variable usage
-    set files [gx::layout::inputs GX_MAGS]
-    if {![llength $files]} {
-        puts $usage
-        error "no layout given"
-    }
-    set scratch [gx::layout::scratch_dir gx_centroid]
-    set pass 1
-    foreach file $files {
-        puts $file
-        if {[catch {
-            gx::centroid::check [gx::layout::load_flat [file normalize $file] $scratch] $scratch
-        } result]} {
-            puts "  fail: $result"
-            set pass 0
-            continue
-        }
-        lassign $result lines ok
-        puts [join $lines \n]
-        if {!$ok} { set pass 0 }
-    }
-    file delete -force $scratch
-    return $pass
-}
-
-if {[catch {gx::centroid::main} pass]} {
-    puts "centroid: $pass"
-    set pass 0
-}
-if {$pass} {
-    puts "CENTROID PASS"
-    exit 0
-}
-puts "CENTROID FAIL"
-exit 1
+gx::layout::run CENTROID $gx::centroid::usage gx::centroid::check

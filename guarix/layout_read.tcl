@@ -356,3 +356,42 @@ proc gx::layout::scratch_dir {tag} {
     file mkdir $dir
     return $dir
 }
+
+# Run a check on every file that GX_MAGS names and exit with the verdict. The
+# check takes the flattened cell and a scratch folder and returns {lines pass}.
+proc gx::layout::run {title usage check} {
+    set tag [string tolower $title]
+    if {[catch {
+        set files [gx::layout::inputs GX_MAGS]
+        if {![llength $files]} {
+            puts $usage
+            error "no layout given"
+        }
+        set scratch [gx::layout::scratch_dir gx_$tag]
+        set pass 1
+        foreach file $files {
+            puts $file
+            if {[catch {
+                {*}$check [gx::layout::load_flat [file normalize $file] $scratch] $scratch
+            } result]} {
+                puts "  fail: $result"
+                set pass 0
+                continue
+            }
+            lassign $result lines ok
+            puts [join $lines \n]
+            if {!$ok} { set pass 0 }
+        }
+        file delete -force $scratch
+        set pass
+    } pass]} {
+        puts "$tag: $pass"
+        set pass 0
+    }
+    if {$pass} {
+        puts "$title PASS"
+        exit 0
+    }
+    puts "$title FAIL"
+    exit 1
+}

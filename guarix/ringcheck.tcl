@@ -150,7 +150,7 @@ proc gx::ringcheck::net {cell type piece} {
 }
 
 # Check one flattened cell. Returns the report lines and 1 for a pass.
-proc gx::ringcheck::check {cell} {
+proc gx::ringcheck::check {cell {scratch {}}} {
     set lines {}
     set pass 1
     set li [gx::layout::class_rects $cell li]
@@ -218,37 +218,4 @@ proc gx::ringcheck::check {cell} {
     return [list $lines $pass]
 }
 
-proc gx::ringcheck::main {} {
-    variable usage
-    set files [gx::layout::inputs GX_MAGS]
-    if {![llength $files]} {
-        puts $usage
-        error "no layout given"
-    }
-    set scratch [gx::layout::scratch_dir gx_ringcheck]
-    set pass 1
-    foreach file $files {
-        puts $file
-        if {[catch {gx::ringcheck::check [gx::layout::load_flat [file normalize $file] $scratch]} result]} {
-            puts "  fail: $result"
-            set pass 0
-            continue
-        }
-        lassign $result lines ok
-        puts [join $lines \n]
-        if {!$ok} { set pass 0 }
-    }
-    file delete -force $scratch
-    return $pass
-}
-
-if {[catch {gx::ringcheck::main} pass]} {
-    puts "ringcheck: $pass"
-    set pass 0
-}
-if {$pass} {
-    puts "RINGCHECK PASS"
-    exit 0
-}
-puts "RINGCHECK FAIL"
-exit 1
+gx::layout::run RINGCHECK $gx::ringcheck::usage gx::ringcheck::check

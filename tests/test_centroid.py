@@ -1,22 +1,11 @@
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"]
+from conftest import CASES, ROOT, run_magic
+
 FINGER_PITCH_NM = 780  # sd 280 nm plus l 500 nm
 OFFSET = re.compile(r"largest offset dx (\S+) dy (\S+) nm, largest distance (\S+) nm")
-
-
-def run_magic(script, env):
-    result = subprocess.run(MAGIC + [str(script)], cwd=ROOT, env={**os.environ, **env},
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-    return result.returncode, result.stdout
 
 
 def centroid(*paths):
@@ -33,15 +22,6 @@ def assert_fails(code, lines, phrase):
     assert code != 0
     assert lines[-1] == "CENTROID FAIL"
     assert any(phrase in line for line in lines), "\n".join(lines)
-
-
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    out = tmp_path_factory.mktemp("centroid_lib") / "build"
-    code, text = run_magic(ROOT / "guarix" / "build.tcl",
-                           {"GX_DESIGN": str(ROOT / "designs" / "guarix.tcl"), "GX_OUT": str(out)})
-    assert code == 0, text
-    return out / "mag"
 
 
 def test_library_pair_and_mirror_pass(library):

@@ -1,11 +1,9 @@
 import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+from conftest import MAGICRC, ROOT
 
 GOOD = {
     "gx_mos": "w 1 l 0.5 nf 2",

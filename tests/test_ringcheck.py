@@ -1,21 +1,13 @@
 import os
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"]
-LIBRARY = ["lib_ring_ptap", "lib_ring_ntap", "lib_diffpair", "lib_mirror"]
+from conftest import CASES, ROOT, run_magic
 
-
-def run_magic(script, env):
-    result = subprocess.run(MAGIC + [str(script)], cwd=ROOT, env={**os.environ, **env},
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-    return result.returncode, result.stdout
+LIBRARY = ["lib_ring_ptap", "lib_ring_ntap", "lib_mos_n", "lib_mos_p", "lib_diffpair", "lib_diffpair2",
+           "lib_diffpair_p", "lib_mirror", "lib_mirror_p", "lib_mirror_diode"]
 
 
 def ringcheck(*paths):
@@ -28,15 +20,6 @@ def assert_fails(code, lines, phrase):
     assert code != 0
     assert lines[-1] == "RINGCHECK FAIL"
     assert any(phrase in line for line in lines), "\n".join(lines)
-
-
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
-    out = tmp_path_factory.mktemp("ringcheck_lib") / "build"
-    code, text = run_magic(ROOT / "guarix" / "build.tcl",
-                           {"GX_DESIGN": str(ROOT / "designs" / "guarix.tcl"), "GX_OUT": str(out)})
-    assert code == 0, text
-    return out / "mag"
 
 
 # PASSING CELLS
