@@ -29,7 +29,7 @@ First review
      - CI cannot finish in 60 minutes if sndr runs at 21 corners.
      - high
      - CI runs sndr at the three corners of corners.limits.toml plus one fault corner, and the OTA benches at all 29. The other crossings run outside CI (make crossings).
-     - System study (measured sndr cost) and every issue's .ci/run time. The library's part is covered by this issue's .ci/run time in the closing note.
+     - System study (measured sndr cost). Not covered yet for the modulator. The library alone takes 56 s in .ci/run on a clean clone held to two cores, with signoff/guarix.toml at all 29 corners.
    * - R4
      - The extracted modulator is far heavier than its schematic, and white noise sources and full saves make one run take minutes and gigabytes.
      - high

@@ -7,7 +7,7 @@ The matched cells must not carry an error of their own into the OTA. We measure 
 | cell | devices | row, left to right |
 |---|---|---|
 | lib_diffpair | nfet_01v8, 4 fingers of 1 um by 0.5 um per side | dummy, A A, B B, B B, A A, dummy |
-| lib_diffpair2 | nfet_01v8, 8 fingers of 1 um by 0.5 um per side | dummy, A A, B B, B B, A A, dummy over dummy, B B, A A, A A, B B, dummy |
+| lib_diffpair2 | nfet_01v8, 8 fingers of 1 um by 0.5 um per side | lower row dummy, A A, B B, B B, A A, dummy; upper row dummy, B B, A A, A A, B B, dummy |
 | lib_mirror | nfet_01v8, 1:4 in units of 2 fingers of 1 um by 0.5 um | dummy, O O, O O, R R, O O, O O, dummy |
 
 All rows sit in a ptap ring that is the body B. Every source or drain region has its own column of licon, li, mcon and met1 up to the buses in met2. A source column between two active fingers carries the current of both. The column at each row end is shared by one active finger and a dummy, which draws nothing, so it carries half as much.
