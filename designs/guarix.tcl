@@ -9,4 +9,5 @@ set design {
     lib_mirror       {gx_mirror {w 1 l 0.5 nf 2 m 1 n 4}}
     lib_mirror_p     {gx_mirror {type pfet w 2 l 1 nf 2 m 1 n 2}}
     lib_mirror_diode {gx_mirror {w 1 l 0.5 nf 2 m 2 n 2 diode 1}}
+    lib_tgate        {gx_tgate {}}
 }

@@ -52,16 +52,22 @@ proc gx::assemble {name ports type rows joins} {
     if {[llength $joins]} {
         gx::strap cell $joins
     }
-    foreach port $ports {
+    gx::label_buses cell $ports
+    return $cell
+}
+
+# Label each net on the first of its buses
+proc gx::label_buses {cellvar nets} {
+    upvar 1 $cellvar cell
+    foreach net $nets {
         foreach bus [dict get $cell buses] {
-            lassign $bus net layer x1 y1 x2 y2
-            if {$net eq $port} {
-                gx::add_label cell $port $layer $x1 $y1 [expr {$x1 + $::gx::rule::via1}] $y2
+            lassign $bus bnet layer x1 y1 x2 y2
+            if {$bnet eq $net} {
+                gx::add_label cell $net $layer $x1 $y1 [expr {$x1 + $::gx::rule::via1}] $y2
                 break
             }
         }
     }
-    return $cell
 }
 
 proc gx::finish {cellvar type ring} {
