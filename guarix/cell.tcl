@@ -2,10 +2,11 @@ namespace eval gx {}
 
 # A cell under construction is a dict:
 #   name, ports (ordered), shapes {layer x1 y1 x2 y2}, labels {text layer x1 y1 x2 y2},
-#   devices {name model d g s b nf w l}, buses {net layer x1 y1 x2 y2}
+#   devices {name model d g s b nf w l}, caps {name top bottom w l},
+#   buses {net layer x1 y1 x2 y2}
 
 proc gx::cell_new {name ports} {
-    return [dict create name $name ports $ports shapes {} labels {} devices {} buses {}]
+    return [dict create name $name ports $ports shapes {} labels {} devices {} caps {} buses {}]
 }
 
 proc gx::rect {cellvar layer x1 y1 x2 y2} {
@@ -23,6 +24,11 @@ proc gx::add_label {cellvar text layer x1 y1 x2 y2} {
 proc gx::device {cellvar name model d g s b nf w l} {
     upvar 1 $cellvar cell
     dict lappend cell devices [list $name $model $d $g $s $b $nf $w $l]
+}
+
+proc gx::add_cap {cellvar name top bottom w l} {
+    upvar 1 $cellvar cell
+    dict lappend cell caps [list $name $top $bottom $w $l]
 }
 
 proc gx::bus {cellvar net layer x1 y1 x2 y2} {
@@ -66,7 +72,7 @@ proc gx::transform {cell dx dy {flip 0}} {
 
 proc gx::merge {cellvar other} {
     upvar 1 $cellvar cell
-    foreach key {shapes labels devices buses} {
+    foreach key {shapes labels devices caps buses} {
         dict set cell $key [concat [dict get $cell $key] [dict get $other $key]]
     }
 }

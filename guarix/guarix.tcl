@@ -2,7 +2,7 @@ namespace eval gx {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules params cell mos ring transistors tgate netlist} {
+foreach part {rules params cell mos ring transistors tgate caparray netlist} {
     source [file join $gx::home $part.tcl]
 }
 

@@ -67,6 +67,17 @@ proc gx::param_value {gen key kind value} {
             }
             return [expr {int($value)}]
         }
+        counts {
+            if {[catch {llength $value} length] || $length < 2} {
+                error "$gen: parameter $key is not a list of two or more counts: $value"
+            }
+            foreach count $value {
+                if {![string is integer -strict $count] || $count < 1} {
+                    error "$gen: parameter $key holds $count, which is not a whole count of at least 1"
+                }
+            }
+            return [lmap count $value {expr {int($count)}}]
+        }
         bool {
             if {![string is boolean -strict $value]} {
                 error "$gen: parameter $key is not a boolean: $value"

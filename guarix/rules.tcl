@@ -39,6 +39,23 @@ namespace eval gx::rule {
     variable m3_width 420
     variable m3_space 300
 
+    # VIA3 AND MET4
+    variable via3 400             ;# drawn, one 200 nm cut with its border
+    variable m4_via3 5
+    variable m4_space 300
+    variable m4_wide_space 400    ;# beside met4 wider than 3 um
+    variable m4_area 240000       ;# nm2
+    variable track 400            ;# met3 track in a channel of the capacitor array
+    variable track_space 300
+
+    # MIM CAPACITOR
+    variable capm_min 2000        ;# unit side that leaves room for the bottom-plate via
+    variable capm_max 20000
+    variable capm_m3 140          ;# met3 around capm
+    variable capm_far 1340        ;# capm to met3 of another plate
+    variable capm_via3 400        ;# capm to the bottom-plate via3
+    variable capm_mimcc 200       ;# capm around its contact
+
     # TAPS AND WELLS
     variable tap_width 410
     variable tap_licon 120
