@@ -33,7 +33,7 @@ pytest:
 	$(PYTEST) -q tests
 
 # OWN LAYOUT CHECKS
-CENTROID_CELLS := lib_diffpair lib_diffpair2 lib_diffpair_p lib_mirror lib_mirror_p lib_mirror_diode
+CENTROID_CELLS := lib_diffpair lib_diffpair2 lib_diffpair_p lib_mirror lib_mirror_p lib_mirror_diode lib_caparray
 
 checks: lib ringcheck centroid
 

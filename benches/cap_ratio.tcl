@@ -104,9 +104,10 @@ proc cap_ratio::run {design_file cell} {
     if {[catch {exec ngspice -b $deck 2>@1} output]} {
         error "ngspice failed on $deck:\n$output"
     }
+    # A line that ngspice skips leaves a capacitor out, so any warning fails
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error} $line]} {
-            error "ngspice: $line"
+        if {[regexp -nocase {^\s*(error|warning)} $line]} {
+            error "ngspice: [string trim $line]"
         }
     }
 

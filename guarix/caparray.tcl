@@ -287,6 +287,7 @@ proc gx::gx_caparray {name params} {
         gx::ring cell ptap B $box
     }
     dict set cell order $inner
+    dict set cell rows $rowy
     return $cell
 }
 

@@ -1,4 +1,4 @@
-# Run in Magic: GX_MAGS lists the .mag files of gx_diffpair and gx_mirror cells
+# Run in Magic: GX_MAGS lists the .mag files of gx_diffpair, gx_mirror and gx_caparray cells
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root guarix rules.tcl]
 source [file join $root guarix layout_read.tcl]
@@ -7,9 +7,11 @@ namespace eval gx::centroid {
     variable usage "usage: GX_MAGS='CELL.mag ...' magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc guarix/centroid.tcl </dev/null"
 }
 
-# Extract the flat cell that is loaded and return its transistors as
-# {x y gate {diffusion nets} model}. The point x y (nm) lies inside the gate,
-# as Magic gives each device by the first unit square of its gate.
+# Extract the flat cell that is loaded and return its transistors and MIM
+# capacitors as {x y gate {diffusion nets} model}. The point x y (nm) lies
+# inside the gate, as Magic gives each device by the first unit square of its
+# gate. A capacitor's top plate stands as its gate and its bottom plate as
+# its one diffusion net.
 proc gx::centroid::extract_devices {cell scratch} {
     set name [file rootname [file tail [dict get $cell path]]]
     set extfile [file join $scratch $name.ext]
@@ -41,7 +43,7 @@ proc gx::centroid::extract_devices {cell scratch} {
             error "$extfile line $number: unreadable device: $line"
         }
         lassign $line - kind model x1 y1 x2 y2
-        if {$kind ne "msubckt"} {
+        if {$kind ni {msubckt csubckt}} {
             error "$extfile line $number: device kind $kind is not handled"
         }
         foreach value [list $x1 $y1 $x2 $y2] {
@@ -74,10 +76,11 @@ proc gx::centroid::check {cell scratch} {
     set grid $::gx::rule::grid
     set lines {}
 
-    # GATES
+    # GATES AND CAPACITOR PLATES
     set gates [gx::layout::components [concat [gx::layout::class_rects $cell nfet] [gx::layout::class_rects $cell pfet]]]
+    lappend gates {*}[gx::layout::components [gx::layout::class_rects $cell mim]]
     if {![llength $gates]} {
-        error "no transistor gates"
+        error "no transistor gates or capacitor plates"
     }
 
     # DEVICES BY GATE AND DRAIN NETS, DUMMIES LEFT OUT
@@ -85,7 +88,7 @@ proc gx::centroid::check {cell scratch} {
     set used {}
     set dummies 0
     foreach device [gx::centroid::extract_devices $cell $scratch] {
-        lassign $device x y gate diffusions
+        lassign $device x y gate diffusions model
         set found -1
         set index 0
         foreach piece $gates {
@@ -110,7 +113,7 @@ proc gx::centroid::check {cell scratch} {
             incr dummies
             continue
         }
-        dict lappend groups [list $gate [lsort -unique $diffusions]] [lindex $gates $found]
+        dict lappend groups [list $gate [lsort -unique $diffusions] $model] [lindex $gates $found]
     }
     if {[llength $used] != [llength $gates]} {
         error "[llength $gates] gates drawn but [llength $used] devices extracted"
@@ -136,7 +139,7 @@ proc gx::centroid::check {cell scratch} {
     # CENTROIDS
     set centroids {}
     dict for {key pieces} $groups {
-        lassign $key gate nets
+        lassign $key gate nets model
         set drains [lmap net $nets { if {$net in $common} continue; set net }]
         if {![llength $drains]} { set drains $nets }
         set area 0.0
@@ -154,8 +157,12 @@ proc gx::centroid::check {cell scratch} {
         set cx [expr {$sx / $area}]
         set cy [expr {$sy / $area}]
         lappend centroids [list $cx $cy]
-        lappend lines [format "  device gate %s drain %s: %d gates, centroid %.2f %.2f nm" \
-                           $gate [join $drains ,] [llength $pieces] $cx $cy]
+        if {[string match *cap_mim* $model]} {
+            set format "  capacitor top %s bottom %s: %d units, centroid %.2f %.2f nm"
+        } else {
+            set format "  device gate %s drain %s: %d gates, centroid %.2f %.2f nm"
+        }
+        lappend lines [format $format $gate [join $drains ,] [llength $pieces] $cx $cy]
     }
     if {$dummies} {
         lappend lines "  dummies left out: $dummies"

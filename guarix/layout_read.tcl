@@ -9,6 +9,7 @@ namespace eval gx::layout {
         m1 {metal1 viali via1}
         nfet {nmos scnmos npd npass nnmos mvnmos mvnnmos mvnmosesd nmoslvt nsonos}
         pfet {pmos scpmos scpmoshvt ppu mvpmos mvpmosesd pmoslvt pmosmvt pmoshvt}
+        mim {mimcap mimcapcontact}
     }
     variable builtin {space checkpaint error_p error_s error_ps}
     variable lambda_nm 10

@@ -59,6 +59,44 @@ def test_limit_of_one_grid_step(case, dx, dy, passes):
         assert_fails(code, lines, "differ by more than 5 nm")
 
 
+def test_library_caparray_passes(library):
+    code, lines = centroid(library / "lib_caparray.mag")
+    assert code == 0, "\n".join(lines)
+    assert lines[-1] == "CENTROID PASS"
+    assert offsets(lines) == [(0.0, 0.0, 0.0)]
+    assert any("capacitor top TOP1 bottom BOT1: 1 units" in line for line in lines)
+    assert any("capacitor top TOP2 bottom BOT2: 4 units" in line for line in lines)
+    assert any("dummies left out: 20" in line for line in lines)
+
+
+def test_swapped_unit_fails():
+    code, lines = centroid(CASES / "caparray_swapped.mag")
+    assert_fails(code, lines, "differ by more than 5 nm")
+    [(dx, dy, distance)] = offsets(lines)
+    assert (dx, dy) == (8125.0, 0.0)
+
+
+@pytest.mark.parametrize("case, dx, passes", [("caparray_grow_10", 4.50, True),
+                                              ("caparray_grow_15", 6.75, False)])
+def test_capacitor_limit_of_one_grid_step(case, dx, passes):
+    code, lines = centroid(CASES / f"{case}.mag")
+    assert offsets(lines) == [(dx, 0.0, dx)]
+    if passes:
+        assert code == 0 and lines[-1] == "CENTROID PASS", "\n".join(lines)
+    else:
+        assert_fails(code, lines, "differ by more than 5 nm")
+
+
+def test_garbled_caparray_fails(tmp_path):
+    text = (CASES / "caparray_grow_10.mag").read_text()
+    path = tmp_path / "caparray_grow_10.mag"
+    garbled = text.replace("<< mimcap >>\nrect ", "<< mimcap >>\nrect x", 1)
+    assert garbled != text
+    path.write_text(garbled)
+    code, lines = centroid(path)
+    assert_fails(code, lines, "rect with a bad number")
+
+
 def test_single_device_fails(library):
     code, lines = centroid(library / "lib_ring_ptap.mag")
     assert_fails(code, lines, "fewer than two matched devices")

@@ -11,6 +11,7 @@ GOOD = {
     "gx_mirror": "w 1 l 0.5 nf 2 m 1 n 4",
     "gx_ring_ptap": "width 4 height 4",
     "gx_ring_ntap": "width 4 height 4",
+    "gx_caparray": "ratio {1 4} w 5 l 5",
 }
 
 
@@ -67,6 +68,17 @@ REFUSALS = [
     ("gx_ring_ntap", "width -1 height 4", "parameter width is negative"),
     ("gx_ring_ptap", "width 1 height 1 device 1", "leave no room for the device"),
     ("gx_ring_ntap", "width 4 height 4 net 9B", "parameter net is not a net name"),
+    ("gx_caparray", "ratio {1 4} w 5 l 5 rows 2", "unknown parameter rows"),
+    ("gx_caparray", "w 5 l 5", "missing parameter ratio"),
+    ("gx_caparray", "ratio 4 w 5 l 5", "parameter ratio is not a list of two or more counts"),
+    ("gx_caparray", "ratio {1 0} w 5 l 5", "parameter ratio holds 0, which is not a whole count"),
+    ("gx_caparray", "ratio {1 2.5} w 5 l 5", "parameter ratio holds 2.5, which is not a whole count"),
+    ("gx_caparray", "ratio {1 {4 4}} w 5 l 5", "parameter ratio holds 4 4, which is not a whole count"),
+    ("gx_caparray", "ratio {1 1 2} w 5 l 5", "odd unit counts and only one can take the centre, so give 2:2:4"),
+    ("gx_caparray", "ratio {1 4} w 1.995 l 5", "parameter w must lie from 2.000 to 20.000 um"),
+    ("gx_caparray", "ratio {1 4} w 5 l 20.005", "parameter l must lie from 2.000 to 20.000 um"),
+    ("gx_caparray", "ratio {1 4} w 5.002 l 5", "parameter w is off the 5 nm grid"),
+    ("gx_caparray", "ratio {1 4} w 5 l 5 ring maybe", "parameter ring is not a boolean"),
 ]
 
 

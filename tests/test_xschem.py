@@ -23,15 +23,19 @@ PLACED = {
     "xptap_device": ("gx_ring_ptap_device.sym", "lib_ring_ptap"),
     "xntap_device": ("gx_ring_ntap_device.sym", "lib_ring_ntap"),
     "xmirror_diode": ("gx_mirror_diode.sym", "test_mirror_diode"),
+    "xtgate": ("gx_tgate.sym", "lib_tgate"),
+    "xcaparray": ("gx_caparray.sym", "lib_caparray"),
+    "xcaparray3": ("gx_caparray3.sym", "test_caparray3"),
 }
 
-# designs/guarix.tcl has no single transistor, no ring without its device and no
-# diode-connected mirror
+# designs/guarix.tcl has no single transistor, no ring without its device, no
+# diode-connected mirror and no array of three capacitors
 EXTRA_CELLS = """
 dict set design test_mos {gx_mos {type nfet w 1 l 0.5 nf 2}}
 dict set design test_ring_ptap {gx_ring_ptap {width 4 height 4}}
 dict set design test_ring_ntap {gx_ring_ntap {width 4 height 4}}
 dict set design test_mirror_diode {gx_mirror {w 1 l 0.5 m 1 n 4 diode 1}}
+dict set design test_caparray3 {gx_caparray {ratio {2 2 4} w 5 l 5}}
 """
 
 MULTIPLIER = re.compile(r"(?i)(?<![\w@])(m|mult)\s*=|@m\b")

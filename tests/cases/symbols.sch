@@ -70,3 +70,42 @@ C {lab_pin.sym} 790 620 3 0 {name=l90 sig_type=std_logic lab=mirror_diode_DREF}
 C {lab_pin.sym} 910 620 3 0 {name=l91 sig_type=std_logic lab=mirror_diode_DOUT}
 C {lab_pin.sym} 850 780 1 0 {name=l92 sig_type=std_logic lab=mirror_diode_S}
 C {lab_pin.sym} 930 780 1 0 {name=l93 sig_type=std_logic lab=mirror_diode_B}
+C {gx_tgate.sym} 200 1000 0 0 {name=xtgate cell=lib_tgate}
+N 140 1000 120 1000 {lab=tgate_A}
+C {lab_pin.sym} 120 1000 0 0 {name=l94 sig_type=std_logic lab=tgate_A}
+N 260 1000 280 1000 {lab=tgate_Z}
+C {lab_pin.sym} 280 1000 0 1 {name=l95 sig_type=std_logic lab=tgate_Z}
+N 200 950 200 930 {lab=tgate_EN}
+C {lab_pin.sym} 200 930 0 1 {name=l96 sig_type=std_logic lab=tgate_EN}
+N 200 1050 200 1070 {lab=tgate_ENB}
+C {lab_pin.sym} 200 1070 0 1 {name=l97 sig_type=std_logic lab=tgate_ENB}
+N 240 950 240 930 {lab=tgate_VDD}
+C {lab_pin.sym} 240 930 0 1 {name=l98 sig_type=std_logic lab=tgate_VDD}
+N 240 1050 240 1070 {lab=tgate_VSS}
+C {lab_pin.sym} 240 1070 0 1 {name=l99 sig_type=std_logic lab=tgate_VSS}
+C {gx_caparray.sym} 600 1000 0 0 {name=xcaparray cell=lib_caparray}
+N 570 950 570 930 {lab=caparray_TOP1}
+C {lab_pin.sym} 570 930 0 1 {name=l100 sig_type=std_logic lab=caparray_TOP1}
+N 570 1050 570 1070 {lab=caparray_BOT1}
+C {lab_pin.sym} 570 1070 0 1 {name=l101 sig_type=std_logic lab=caparray_BOT1}
+N 630 950 630 930 {lab=caparray_TOP2}
+C {lab_pin.sym} 630 930 0 1 {name=l102 sig_type=std_logic lab=caparray_TOP2}
+N 630 1050 630 1070 {lab=caparray_BOT2}
+C {lab_pin.sym} 630 1070 0 1 {name=l103 sig_type=std_logic lab=caparray_BOT2}
+N 690 1010 710 1010 {lab=caparray_B}
+C {lab_pin.sym} 710 1010 0 1 {name=l104 sig_type=std_logic lab=caparray_B}
+C {gx_caparray3.sym} 1000 1000 0 0 {name=xcaparray3 cell=test_caparray3}
+N 940 950 920 950 {lab=caparray3_TOP1}
+C {lab_pin.sym} 920 950 0 0 {name=l105 sig_type=std_logic lab=caparray3_TOP1}
+N 940 1050 920 1050 {lab=caparray3_BOT1}
+C {lab_pin.sym} 920 1050 0 0 {name=l106 sig_type=std_logic lab=caparray3_BOT1}
+N 1000 950 1000 930 {lab=caparray3_TOP2}
+C {lab_pin.sym} 1000 930 0 1 {name=l107 sig_type=std_logic lab=caparray3_TOP2}
+N 1000 1050 1000 1070 {lab=caparray3_BOT2}
+C {lab_pin.sym} 1000 1070 0 1 {name=l108 sig_type=std_logic lab=caparray3_BOT2}
+N 1060 950 1080 950 {lab=caparray3_TOP3}
+C {lab_pin.sym} 1080 950 0 1 {name=l109 sig_type=std_logic lab=caparray3_TOP3}
+N 1060 1050 1080 1050 {lab=caparray3_BOT3}
+C {lab_pin.sym} 1080 1050 0 1 {name=l110 sig_type=std_logic lab=caparray3_BOT3}
+N 1120 1010 1140 1010 {lab=caparray3_B}
+C {lab_pin.sym} 1140 1010 0 1 {name=l111 sig_type=std_logic lab=caparray3_B}

@@ -1,0 +1,5 @@
+* BOT2 reaches no plate, because capacitor 2 hangs from B
+.subckt lib_caparray TOP1 BOT1 TOP2 BOT2 B
+C1 TOP1 BOT1 50f
+C2 TOP2 B 200f
+.ends

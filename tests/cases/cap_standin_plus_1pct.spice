@@ -1,0 +1,5 @@
+* Capacitor 2 drawn 1 % large
+.subckt lib_caparray TOP1 BOT1 TOP2 BOT2 B
+C1 TOP1 BOT1 50f
+C2 TOP2 BOT2 202f
+.ends

@@ -1,0 +1,6 @@
+* 2:2:4 with capacitor 2 at -0.3 %, the worst, and capacitor 3 at +0.2 %
+.subckt trio TOP1 BOT1 TOP2 BOT2 TOP3 BOT3 B
+C1 TOP1 BOT1 100f
+C2 TOP2 BOT2 99.7f
+C3 TOP3 BOT3 200.4f
+.ends
