@@ -11,6 +11,7 @@ GOOD = {
     "gx_mirror": "w 1 l 0.5 nf 2 m 1 n 4",
     "gx_ring_ptap": "width 4 height 4",
     "gx_ring_ntap": "width 4 height 4",
+    "gx_tgate": "wn 1 ln 0.15 nfn 2 wp 2 lp 0.15 nfp 2",
 }
 
 
@@ -67,6 +68,18 @@ REFUSALS = [
     ("gx_ring_ntap", "width -1 height 4", "parameter width is negative"),
     ("gx_ring_ptap", "width 1 height 1 device 1", "leave no room for the device"),
     ("gx_ring_ntap", "width 4 height 4 net 9B", "parameter net is not a net name"),
+    ("gx_tgate", "wn 8 nfn 6 w 8", "unknown parameter w"),
+    ("gx_tgate", "wn 0.415", "parameter wn is below the minimum width"),
+    ("gx_tgate", "wp 0.3", "parameter wp is below the minimum width"),
+    ("gx_tgate", "ln 0.145", "parameter ln is below the minimum length"),
+    ("gx_tgate", "lp 0.1", "parameter lp is below the minimum length"),
+    ("gx_tgate", "wn 8.002", "parameter wn is off the 5 nm grid"),
+    ("gx_tgate", "lp 0.153", "parameter lp is off the 5 nm grid"),
+    ("gx_tgate", "nfp 12.5", "parameter nfp is not a whole count"),
+    ("gx_tgate", "nfn 6.0", "parameter nfn is not a whole count"),
+    ("gx_tgate", "nfn 0", "parameter nfn is not a whole count"),
+    ("gx_tgate", "nfp 0", "parameter nfp is not a whole count"),
+    ("gx_tgate", "wp eight", "parameter wp is not a number"),
 ]
 
 

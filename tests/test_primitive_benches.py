@@ -16,6 +16,7 @@ def run_deck(deck, cells, tmp_path, vdd=1.8):
     title, body = (BENCHES / deck).read_text().split("\n", 1)
     run = tmp_path / "run.sp"
     run.write_text(f"{title}\n.param vdd={vdd}\n.include {CASES / cells}\n{body}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")   # ngspice's OpenMP default is two
     result = subprocess.run(["ngspice", "-b", str(run)], cwd=tmp_path, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=120)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
@@ -101,6 +102,70 @@ def test_open_output_fails(tmp_path):
 def test_missing_diode_fails(tmp_path):
     code, figures, text = run_deck("mirror_ratio.sp", "mirror_standin_no_diode.spice", tmp_path)
     assert_fails(code, figures, text, "ratio_err_pct", "does not look like a diode")
+
+
+# ON-RESISTANCE BENCH
+
+@pytest.mark.parametrize("cells, ron_max, vin_worst", [("tgate_standin_worst_low.spice", 3090, 450),
+                                                       ("tgate_standin_worst_high.spice", 3270, 1350)])
+def test_worst_point_is_the_higher_hump(cells, ron_max, vin_worst, tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", cells, tmp_path)
+    assert code == 0, text
+    assert figures["ron_max_ohm"] == pytest.approx(ron_max, rel=1e-5), text
+    assert figures["vin_worst_mv"] == pytest.approx(vin_worst, abs=1e-3), text
+    assert figures["ron_vss_ohm"] == pytest.approx(1000, rel=1e-5), text
+    assert figures["ron_vdd_ohm"] == pytest.approx(1360, rel=1e-5), text
+
+
+@pytest.mark.parametrize("vdd", [1.62, 1.8, 1.98])
+def test_resistor_reads_back(vdd, tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", "tgate_standin_1k.spice", tmp_path, vdd)
+    assert code == 0, text
+    for name in ("ron_max_ohm", "ron_vss_ohm", "ron_vdd_ohm"):
+        assert figures[name] == pytest.approx(1000, rel=1e-6), text
+    assert figures["lost_pct"] == pytest.approx(0, abs=1e-6), text
+
+
+def test_one_nanosiemens_at_one_point_is_measured(tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", "tgate_standin_1ns_at_900mv.spice", tmp_path)
+    assert code == 0, text
+    assert figures["ron_max_ohm"] == pytest.approx(1e9, rel=1e-5), text
+    assert figures["vin_worst_mv"] == pytest.approx(900, abs=1e-3), text
+
+
+@pytest.mark.parametrize("cells", ["tgate_standin_open.spice", "tgate_standin_zero_at_900mv.spice",
+                                   "tgate_standin_reversed_at_900mv.spice"])
+def test_switch_without_current_fails(cells, tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", cells, tmp_path)
+    assert_fails(code, figures, text, "ron_max_ohm", "carries no current from Z to A")
+    assert figures == {}, text
+
+
+def test_leak_under_one_percent_is_measured(tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", "tgate_standin_leak_under_1pct.spice", tmp_path)
+    assert code == 0, text
+    assert figures["lost_pct"] == pytest.approx(100 * 10 / 1010, rel=1e-5), text
+    assert figures["ron_max_ohm"] == pytest.approx(1e-3 / 1.01e-6, rel=1e-5), text
+
+
+def test_leak_over_one_percent_fails(tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", "tgate_standin_leak_over_1pct.spice", tmp_path)
+    assert_fails(code, figures, text, "ron_max_ohm", "does not arrive at A")
+    assert figures == {}, text
+
+
+def test_sweep_that_stops_at_the_last_point_fails(tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", "tgate_standin_stops_at_vdd.spice", tmp_path)
+    assert_fails(code, figures, text, "ron_max_ohm", "the sweep stopped after 200 points")
+    assert figures == {}, text
+
+
+@pytest.mark.parametrize("cells, phrase", [("tgate_standin_garbled.spice", "syntax error"),
+                                           ("tgate_standin_missing.spice", "Could not find include file")])
+def test_bad_standin_fails(cells, phrase, tmp_path):
+    code, figures, text = run_deck("tgate_ron.sp", cells, tmp_path)
+    assert_fails(code, figures, text, "ron_max_ohm", phrase)
+    assert figures == {}, text
 
 
 # SOURCE DROP
