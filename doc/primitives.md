@@ -1,6 +1,6 @@
-# Systematic error of the matched primitives
+# Limits of the primitives
 
-The matched cells must not carry an error of their own into the OTA. We measure three systematic figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and of its two-row form lib_diffpair2, and the ratio error of lib_mirror. Run names in square brackets refer to the table of runs at the end.
+The matched cells must not carry an error of their own into the OTA, and the transmission gate must settle the modulator's input sampling. We measure four figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and of its two-row form lib_diffpair2, the ratio error of lib_mirror, and the largest on-resistance of lib_tgate over its input range. Run names in square brackets refer to the table of runs at the end.
 
 ## Test cells
 
@@ -110,6 +110,90 @@ The planted source moves the figure by 0.05 % less than its size, which is the l
 - At equal drain voltages the mirror is 0.16 % high, but with DOUT at the tail's 0.25 V, 0.52 V below DREF, it carries 9.55 % less than 4 Iref [R12]. The OTA must take its tail current from a bench at the real drain voltage, or cascode the mirror.
 - The offset of the one-row pair comes from the two end source columns, which carry only A fingers. In the two-row form (ABBA over BAAB) each side has two fingers on end columns, and the term cancels to about 1 uV at every corner [R1]. The OTA input pair should take the two-row form.
 
+## Transmission gate
+
+lib_tgate is gx_tgate at its default size, which is meant for the first integrator's input switch. An nfet_01v8 and a pfet_01v8 sit in parallel between A and Z, with their gates on EN and ENB.
+
+| cell | devices | row, left to right |
+|---|---|---|
+| lib_tgate | nfet_01v8, 6 fingers of 8 um by 0.15 um, in a ptap ring on VSS, and pfet_01v8, 12 fingers of 8 um by 0.15 um, in an ntap ring on VDD | A Z A Z ... Z A in each row, no dummies, the pfet row above the nfet row |
+
+Met3 straps at the right join A and Z of the two rows. The cell is extracted with parasitics = "rc", because the source and drain wiring adds to the on-resistance. The extracted netlist writes one device per finger (X0 to X17).
+
+### Bench
+
+tgate_ron (benches/tgate_ron.sp) holds the switch on and sweeps A from VSS to VDD in 201 points, with Z 1 mV above A.
+
+| port | connection |
+|---|---|
+| A | a source at a fraction of VDD, swept from 0 to 1 in steps of 0.005, through a 0 V source whose current is the current arriving at A |
+| Z | held dv = 1 mV above A by a unity voltage-controlled source and a source in series, whose current is the current leaving Z |
+| EN, VDD | VDD |
+| ENB, VSS | ground |
+
+At each point the on-resistance is dv over the current leaving Z. The deck prints the largest as ron_max_ohm and the input where it lies as vin_worst_mv, the values at the two ends as ron_vss_ohm and ron_vdd_ohm, and lost_pct, the largest share of the current from Z that does not arrive at A. Of equal values the pick keeps the first.
+
+The deck quits with an error, and prints no figure, in these cases:
+- The sweep stopped before its 201st point, or does not end at VDD.
+- The current from Z is zero or negative at any point.
+- More than 1 % of the current from Z does not arrive at A. A resistive path from Z to a rail would otherwise read as a low on-resistance. The extracted cell loses at most 0.0105 % (at ss_1v62_m40 [R13]) to gmin and junction leakage.
+
+tests/test_primitive_benches.py runs the deck on stand-ins built from ideal elements whose conductance depends on V(A). They are a 1 kohm resistor at 1.62, 1.8 and 1.98 V, two humps of unequal height in both orders, a conductance of 1 nS, of zero and of the wrong sign at a single point, a capacitor alone, leaks of 0.99 % and 1.02 %, a node that has no solution at the last point of the sweep, a garbled expression and a missing file.
+
+### Limit
+
+The first integrator samples the input onto Cs1 = 0.5 pF through this switch.
+- The sampling phase lasts half a clock period, 1/(2 x 2.048 MHz) = 244.1 ns, less two non-overlap gaps taken as 10 ns each, which leaves 224.1 ns. The clock generator is not built yet, and must keep each gap within 10 ns.
+- The residual settling error must stay below 1e-5 of the step (-100 dB), under the thermal floor that lies about 90 dB below a -6 dBFS sine. That takes ln(1e5) = 11.51 time constants, so tau must not exceed 224.1 ns / 11.51 = 19.47 ns.
+- The whole sampling path may then have 19.47 ns / 0.5 pF = 38.94 kohm. The tgate takes half of it, and the top-plate switch and the source take the other half.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| tgate_ron | tgate_ron.ron_max_ohm | at most 19000 ohm | half of 38.94 kohm, 19.47 kohm, rounded down |
+
+The worst point lies near mid-rail, where neither device is strongly on, and the 1.62 V cold corners set the size.
+
+### Results
+
+The row is met at all 29 corners [R13].
+
+| row | worst | at | least | greatest |
+|---|---|---|---|---|
+| tgate_ron | 16124 ohm | ss_1v62_m40 | 85.152 ohm | 16124 ohm |
+
+The least is at ff_1v98_125. Only the five corners at 1.62 V and -40 degC read more than 451 ohm.
+
+| corner | ron_max_ohm | vin_worst_mv |
+|---|---|---|
+| ss_1v62_m40 | 16124 | 899.1 |
+| sf_1v62_m40 | 8727.9 | 955.8 |
+| tt_1v62_m40 | 5440.9 | 907.2 |
+| fs_1v62_m40 | 3427.2 | 858.6 |
+| ff_1v62_m40 | 2068.4 | 907.2 |
+
+The other 24 corners read at most 450.95 ohm (ss_1v98_m40), and tt reads 232.12 ohm at 999 mV. At the ends of the range one device conducts alone, and ron_vss_ohm lies between 18.16 and 33.88 ohm and ron_vdd_ohm between 64.84 and 80.49 ohm. As for the matched cells, the rclow and rchigh corners read exactly as their base corners. The spec group with this row took 14 s of wall time on 8 cores.
+
+### Hand comparison
+
+We solve the operating point at the worst input of tt and of ss_1v62_m40, and sum the gds of the 18 fingers [R16, R17]. The operating point gives the bench's figure at that input to ten digits. Vgs is taken from A, and Vth includes the body effect, because the bodies sit at the rails while the channel sits near mid-rail. The pfet's Vgs and Vth are given as magnitudes.
+
+| corner, input | nfet, per finger | pfet, per finger | 1/(sum of gds) | bench |
+|---|---|---|---|---|
+| tt, 999 mV | gds 243.5 uS, Vgs 0.801 V, Vth 0.861 V | gds 271.1 uS, Vgs 0.999 V, Vth 0.933 V | 212.12 ohm | 232.12 ohm [R14] |
+| ss_1v62_m40, 899.1 mV | gds 4.160 uS, Vgs 0.721 V, Vth 0.922 V | gds 3.025 uS, Vgs 0.899 V, Vth 1.099 V | 16324 ohm | 16124 ohm [R15] |
+
+At tt the hand figure is 20.0 ohm (8.6 %) below the bench. The fingers' own currents over their own Vds give 211.15 ohm, so 20.98 ohm of the bench figure is source and drain wiring, which the gds sum leaves out. The pfet fingers see only 0.876 to 0.886 mV of the 1 mV, and the nfet fingers 0.977 to 0.983 mV [R16].
+
+At ss_1v62_m40 the hand figure is 1.2 % above the bench. The wiring takes at most 1.6 uV of the 1 mV here, and the fingers' own currents over their own Vds give 16105 ohm, 18 ohm below the bench [R17]. The gds at 1 mV is a tangent, and it lies 1.4 % below that chord in the nfet and 1.3 % in the pfet. Both devices lie 0.2 V below threshold. In weak inversion the nfet's gds falls as Vds rises, and the pfet, whose source is the Z side, also gains current through Vgs as Z rises, which gds leaves out. With Z held 1 uV above A, tangent and chord agree, and the gds sum gives 16100 ohm at ss_1v62_m40 and 211.50 ohm at tt [R18]. That is within 0.2 % of the chords at 1 mV, so the bench's 1 mV step moves its figure by no more than that.
+
+A square-law estimate does not apply at either point. At tt the nfet is 60 mV below its threshold and the pfet 66 mV above, and at ss_1v62_m40 both are 0.2 V below, so the worst input finds both devices in weak or moderate inversion by its nature.
+
+### Findings for the modulator
+
+- The default size has 144 um of total width (48 um of nfet, 96 um of pfet) and reads 16.1 kohm at ss_1v62_m40 [R13], 15 % inside the limit. In the dead zone both devices lie 0.2 V below threshold [R17], so the conductance grows only in proportion to width at the same 8 um fingers. By that scaling 122 um would just meet 19 kohm, and a plain tgate at mid-rail needs about 144 um of total width to settle the first integrator's sampling at 1.62 V and -40 degC with some margin. The scaling is an estimate, not a run.
+- The modulator's input common mode is VDD/2, 0.81 V at 1.62 V. At ss_1v62_m40 the switch reads 2.24 kohm there, more than 1 kohm from 0.78 to 1.05 V, and 16.1 kohm at 0.90 V [R19]. At the five 1.62 V cold corners the worst point lies between 0.86 and 0.96 V [R13]. An input that swings around VDD/2 therefore crosses the dead zone on every sample, and the switch's resistance changes by a factor of several hundred over the swing.
+- A smaller switch needs either an input common mode away from mid-rail or boosted gates. Below 0.6 V, where the nfet is strongly on, the switch stays under 79 ohm at ss_1v62_m40 [R19], if the whole swing stays there. The modulator plan must fix its input common mode before the input switch is sized again.
+
 ## Runs
 
 Every run is from the project's root on the extracted netlists.
@@ -128,3 +212,10 @@ Every run is from the project's root on the extracted netlists.
 | R10 | R2's run.sp with a `print` of `@m.xdut.xN.msky130_fd_pr__nfet_01v8[id]` (and gm, gmbs, gds, vdsat) for every finger, `ngspice -b` in a copy of its folder | tt |
 | R11 | the same on R3's run.sp | tt |
 | R12 | `signoff sim signoff/guarix.toml mirror_ratio --corner tt --at dvout=-0.52` | tt |
+| R13 | `signoff run signoff/guarix.toml --only spec`, with lib_tgate and the current balance guard of tgate_ron | all 29 |
+| R14 | `signoff sim signoff/guarix.toml tgate_ron --corner tt` | tt |
+| R15 | `signoff sim signoff/guarix.toml tgate_ron --corner ss_1v62_m40` | ss_1v62_m40 |
+| R16 | R14's run.sp and cells.spice in a scratch folder with the .spiceinit that signoff writes (build/signoff/guarix.sim.tgate_ron/spice), the .control part replaced by `alter vfrac dc = 0.555`, `op` and a `print` of `@m.xdut.xN.msky130_fd_pr__nfet_01v8[gds]` (and vth, vgs, vds, id, and the same of pfet_01v8) for every finger, `ngspice -b` | tt |
+| R17 | the same on R15's folder, with vfrac = 0.8991/1.62 = 0.555 | ss_1v62_m40 |
+| R18 | R16 and R17 with `alter vz dc = 1e-6` ahead of the `op` | tt, ss_1v62_m40 |
+| R19 | R15's run.sp in a copy of its folder, as in R16, with `print vin_mv ron > curve.txt` ahead of the figures | ss_1v62_m40 |
