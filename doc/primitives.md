@@ -1,6 +1,6 @@
 # Limits of the primitives
 
-The matched cells must not carry an error of their own into the OTA, and the transmission gate must settle the modulator's input sampling. We measure four figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and of its two-row form lib_diffpair2, the ratio error of lib_mirror, and the largest on-resistance of lib_tgate over its input range. Run names in square brackets refer to the table of runs at the end.
+The matched cells must not carry an error of their own into the OTA, the transmission gate must settle the modulator's input sampling, and the capacitor array must hold its drawn ratio. We measure five figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and of its two-row form lib_diffpair2, the ratio error of lib_mirror, the largest on-resistance of lib_tgate over its input range, and the ratio error of lib_caparray. Run names in square brackets refer to the table of runs at the end.
 
 ## Test cells
 
@@ -194,6 +194,73 @@ A square-law estimate does not apply at either point. At tt the nfet is 60 mV be
 - The modulator's input common mode is VDD/2, 0.81 V at 1.62 V. At ss_1v62_m40 the switch reads 2.24 kohm there, more than 1 kohm from 0.78 to 1.05 V, and 16.1 kohm at 0.90 V [R19]. At the five 1.62 V cold corners the worst point lies between 0.86 and 0.96 V [R13]. An input that swings around VDD/2 therefore crosses the dead zone on every sample, and the switch's resistance changes by a factor of several hundred over the swing.
 - A smaller switch needs either an input common mode away from mid-rail or boosted gates. Below 0.6 V, where the nfet is strongly on, the switch stays under 79 ohm at ss_1v62_m40 [R19], if the whole swing stays there. The modulator plan must fix its input common mode before the input switch is sized again.
 
+## Capacitor array
+
+lib_caparray is gx_caparray with a 1:4 ratio of 5 um by 5 um cap_mim_m3_1 units, as for a sampling and an integrating capacitor.
+
+| cell | units | grid, top row first |
+|---|---|---|
+| lib_caparray | 1 of capacitor 1, 4 of capacitor 2, 4 empty slots and a ring of 16 dummies, 25 in all | D D D D D / D D 2 D D / D 2 1 2 D / D D 2 D D / D D D D D |
+
+The generator takes the smallest inner grid with the fewest empty slots, preferring the squarer one. Each slot and its mirror through the centre hold the same capacitor, a capacitor with an odd unit count takes the centre, and the pairs nearest the centre are dealt out in turn by each capacitor's remaining share. Only one capacitor can have an odd count, so 1:1:2 is refused with the advice to draw 2:2:4.
+
+Each unit is a met3 bottom plate, the capm top plate and one column of top-plate contacts under a met4 stub. The rows face their top-plate side and their bottom-plate side to alternate channels, so a channel carries either TOP or BOT tracks in met3, with a B track at each edge that shields the plates from the tracks of other nets. Every unit drops one met4 stub per plate onto its own net's track, TOP tracks end on met4 straps at the left and BOT tracks on straps at the right, and no TOP wire crosses a BOT wire. The dummies tie both plates to B, which a via stack takes down to the ptap ring. A capm must keep 1.34 um from met3 of another plate, which sets the 1.5 um gap between columns and the height of every channel.
+
+Magic counts met4 over met3 as wiring capacitance (84.03 aF/um2 plus side overlap in its technology file) even where the capm plate lies between them and shields one from the other. A full met4 pad over a 5 um top plate would therefore add about 84.03 aF/um2 x 22.7 um2 = 1.9 fF, 3.6 % of the unit, that the layout does not have. The single contact column leaves 0.817 fF of such wiring on each unit [R22].
+
+The cell is extracted with parasitics = "c", since only capacitance matters here.
+
+guarix/centroid.tcl groups the extracted capacitors by their top and bottom nets, leaves out the dummies, whose plates are both B, and compares the area centroids of each capacitor's capm plates. lib_caparray reads 0.00 nm. tests/test_centroid.py holds an array with capacitor 1 swapped with its east neighbour (8125 nm off), and one unit of capacitor 2 grown outward by 10 nm and by 15 nm, which moves its centroid by 4.50 nm (passes) and 6.75 nm (fails). The fault caparray_off_centre in signoff/guarix.toml plants the swap in the generator, and `make centroid` catches it.
+
+### Bench
+
+cap_ratio (benches/cap_ratio.tcl) is a command bench. It reads the drawn ratio from designs/guarix.tcl, places one copy of the extracted cell for each capacitor, drives that capacitor's BOT with 1 V at 1 MHz and holds every other pin at AC ground. The current into each TOP gives one column of the transfer capacitance matrix, which counts all wiring between the plates and leaves out the capacitance from either plate to B. Bottom-plate sampling drives BOT from a source and holds TOP at the OTA's virtual ground, so this is the capacitance that sets an integrator's gain.
+
+| figure | meaning |
+|---|---|
+| ck_ff | transfer capacitance of capacitor k, from its BOT to its TOP |
+| ratio_err_pct | 100 ((Ck/rk)/(C1/r1) - 1), the one of largest magnitude over k, the first of equal ones |
+| cross_pct | largest transfer from one capacitor's BOT to another's TOP, in percent of the driven capacitor |
+
+The script fails, and prints no ratio, when an environment variable, the design file, the cell or a TOPk or BOTk port is missing, when ngspice fails or prints an error or a warning (a capacitor line it skips is a warning), or when a transfer capacitance is zero or negative. tests/test_cap_ratio.py runs it on ideal stand-ins with the exact ratio, with 1 % more and less, with three capacitors whose worst is the second or the third and of either sign, and with each of these failures.
+
+### Limit
+
+The kit's continuous MIM model draws each unit's mismatch as sw_mm_cmim / sqrt(wc lc), with sw_mm_cmim = 4.7e-3 and wc = w + 0.15 um. A 5 um unit therefore has sigma = 0.47 % / 5.15 = 0.0913 %, and the ratio of one unit to four has sigma = 0.0913 % x sqrt(1 + 1/4) = 0.1020 %. As for the matched transistors, a systematic part of a tenth of sigma stays invisible next to the random spread.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| cap_ratio | cap_ratio.ratio_err_pct | -0.01 to 0.01 % | a tenth of 0.1020 %, rounded down |
+
+A coefficient error of this size is far below anything a second-order modulator notices, so the limit guards the layout and not the loop.
+
+### Results
+
+The row is met at all 29 corners [R20].
+
+| row | worst | at | least | greatest |
+|---|---|---|---|---|
+| cap_ratio | +0.005367 % | ff_1v98_m40 | +0.0039975 % | +0.005367 % |
+
+The error is the difference in wiring between the units. Each unit of capacitor 2 carries 0.8196 fF of wiring from TOP to BOT and the unit of capacitor 1 carries 0.8171 fF [R22], and the extra 2.5 aF is about 0.005 % of a unit. It reads highest at the low cap corners, where the unit is smallest (capacitor 1 reads 46.301 fF at ff_1v98_m40 [R25] against 53.862 fF at tt [R21]), and lowest at the high ones. The largest coupling between capacitors is 0.0696 % at tt [R21], 37.5 aF from each BOT to the other TOP.
+
+### Comparisons
+
+| check | hand figure | bench figure |
+|---|---|---|
+| capacitor 1 at tt | 2.0 fF/um2 x 5.15 um x 5.15 um = 53.045 fF, plus 0.817 fF of wiring, 53.862 fF | 53.862 fF [R21] |
+| capacitor 2 at tt | 4 x 53.045 fF plus 3.278 fF of wiring, 215.46 fF | 215.46 fF [R21] |
+| capacitor 1 at ss_1v62_m40, high cap corner | 2.23 fF/um2 x 5.245 um x 5.245 um = 61.347 fF, plus 0.817 fF, 62.164 fF | 62.164 fF [R24] |
+| ratio error at tt | (3.278/4 - 0.817) fF / 53.862 fF = +0.0046 % | +0.0046136 % [R21] |
+| random sigma of the ratio | 0.1020 % | 0.101 % [R23] |
+
+The model that signoff simulates has no perimeter term. Its width and length grow by dw = 0.15 um at the typical corner, and that growth stands for about 2.0 fF/um2 x 0.075 um = 0.15 fF per um of edge. The kit's ngspice model library describes the same unit by area and perimeter, 2.0 fF/um2 over 4.975 um by 4.975 um and 0.19 fF/um over 19.9 um, which gives 49.50 + 3.78 = 53.28 fF. The two agree within 0.45 %, so the area and perimeter figure is a check on the simulated one but is not what signoff runs.
+
+### Findings for the modulator
+
+- The array spends most of its area on clearances and dummies. lib_caparray holds 125 um2 of capm in 1983.5 um2 [R20], because every capm keeps 1.34 um from met3 of another plate and a ring of 16 dummies surrounds 5 units. Larger units and more units per array raise the share, and the modulator's arrays should use units near the 20 um limit where the capacitance allows.
+- The ratio row holds at every corner because the cap corners scale every unit alike, and the wiring is fixed. The gain of each integrator therefore follows the drawn ratio to better than 0.01 %, while capacitor 1 moves from 46.301 fF [R25] to 62.164 fF [R24] and the kT/C noise with it.
+
 ## Runs
 
 Every run is from the project's root on the extracted netlists.
@@ -219,3 +286,9 @@ Every run is from the project's root on the extracted netlists.
 | R17 | the same on R15's folder, with vfrac = 0.8991/1.62 = 0.555 | ss_1v62_m40 |
 | R18 | R16 and R17 with `alter vz dc = 1e-6` ahead of the `op` | tt, ss_1v62_m40 |
 | R19 | R15's run.sp in a copy of its folder, as in R16, with `print vin_mv ron > curve.txt` ahead of the figures | ss_1v62_m40 |
+| R20 | `signoff run signoff/guarix.toml`, with lib_caparray and cap_ratio | all 29 |
+| R21 | `signoff sim signoff/guarix.toml cap_ratio --corner tt` | tt |
+| R22 | `signoff extract signoff/guarix.toml lib_caparray`, the wiring capacitors of build/extracted/lib_caparray.spice | none |
+| R23 | `signoff sim signoff/guarix.toml cap_ratio --corner tt --samples 300`, sigma as signoff prints it | tt, 300 samples |
+| R24 | `signoff sim signoff/guarix.toml cap_ratio --corner ss_1v62_m40` | ss_1v62_m40 |
+| R25 | `signoff sim signoff/guarix.toml cap_ratio --corner ff_1v98_m40` | ff_1v98_m40 |
