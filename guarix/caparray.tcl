@@ -324,8 +324,8 @@ proc gx::cap_stack_via {cellvar x y} {
         set h [expr {$size / 2}]
         gx::rect cell $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
-    set h [expr {$::gx::rule::via3 / 2 + 60}]
-    gx::rect cell m3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    set h [expr {$::gx::rule::via2 / 2 + 60}]
-    gx::rect cell m2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    foreach {layer size} [list m3 $::gx::rule::m3_via3_pad m2 $::gx::rule::m2_via2_pad] {
+        set h [expr {$size / 2}]
+        gx::rect cell $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
 }

@@ -42,6 +42,7 @@ namespace eval gx::rule {
     # VIA3 AND MET4
     variable via3 400             ;# drawn, one 200 nm cut with its border
     variable m4_via3 5
+    variable m3_via3_pad 520      ;# met3 square under a lone via3 of a via stack
     variable m4_space 300
     variable m4_wide_space 400    ;# beside met4 wider than 3 um
     variable m4_area 240000       ;# nm2

@@ -87,16 +87,6 @@ def test_capacitor_limit_of_one_grid_step(case, dx, passes):
         assert_fails(code, lines, "differ by more than 5 nm")
 
 
-def test_garbled_caparray_fails(tmp_path):
-    text = (CASES / "caparray_grow_10.mag").read_text()
-    path = tmp_path / "caparray_grow_10.mag"
-    garbled = text.replace("<< mimcap >>\nrect ", "<< mimcap >>\nrect x", 1)
-    assert garbled != text
-    path.write_text(garbled)
-    code, lines = centroid(path)
-    assert_fails(code, lines, "rect with a bad number")
-
-
 def test_single_device_fails(library):
     code, lines = centroid(library / "lib_ring_ptap.mag")
     assert_fails(code, lines, "fewer than two matched devices")
@@ -107,10 +97,12 @@ def test_missing_file_fails(tmp_path):
     assert_fails(code, lines, "cannot read")
 
 
-def test_garbled_file_fails(tmp_path):
-    text = (CASES / "centroid_shift_20.mag").read_text()
-    path = tmp_path / "centroid_shift_20.mag"
-    garbled = text.replace("<< nmos >>\nrect 56 ", "<< nmos >>\nrect 5.6 ", 1)
+@pytest.mark.parametrize("case, layer, old, new", [("centroid_shift_20", "nmos", "rect 56 ", "rect 5.6 "),
+                                                   ("caparray_grow_10", "mimcap", "rect ", "rect x")])
+def test_garbled_file_fails(case, layer, old, new, tmp_path):
+    text = (CASES / f"{case}.mag").read_text()
+    path = tmp_path / f"{case}.mag"
+    garbled = text.replace(f"<< {layer} >>\n{old}", f"<< {layer} >>\n{new}", 1)
     assert garbled != text
     path.write_text(garbled)
     code, lines = centroid(path)
