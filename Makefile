@@ -7,7 +7,7 @@ LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
 
 export PDK_ROOT
 
-.PHONY: all lib test pytest checks ringcheck centroid signoff pending clean
+.PHONY: all lib test pytest checks ringcheck centroid signoff pending study clean
 
 all: lib
 
@@ -52,6 +52,13 @@ signoff: lib
 
 pending:
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(empty)"
+
+# SYSTEM STUDY, NOT RUN IN CI
+STUDY := loop capacitors references ota settling spread amplitude current
+PYTHON := $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+
+study:
+	@for script in $(STUDY); do echo "study/$$script.py"; $(PYTHON) study/$$script.py || exit 1; done
 
 clean:
 	rm -rf build

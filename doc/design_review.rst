@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
+The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, and a later finding (L1) concerns the SNDR reader's window. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - Both OTAs' IBIAS inputs on one pin split the current, so each tail runs at half the signed-off current.
      - high
      - A bias cell with one IBIAS diode and a gx_mirror output per OTA at the current that ota_ac feeds. Both integrators use the same ota, signed off on the first integrator's load.
-     - OTA and bias issue (dsm2 operating point against ota_ac). Not covered yet.
+     - OTA and bias issue (dsm2 operating point against ota_ac). Not covered yet. The system study (doc/system.md, run Y2) found the second integrator's integrating load the heavier, 0.647 pF against 0.531 pF, so the OTA is signed off on that load.
    * - R3
      - CI cannot finish in 60 minutes if sndr runs at 21 corners.
      - high
@@ -34,7 +34,7 @@ First review
      - The extracted modulator is far heavier than its schematic, and white noise sources and full saves make one run take minutes and gigabytes.
      - high
      - Cost counted on extracted device-periods and measured on an extracted proxy. sndr saves the bitstream, integrator outputs and source currents only, one sample a period. Noise is sampled, one trrandom per branch stepping once a period.
-     - System study. Not covered yet.
+     - System study, cost section of doc/system.md. COSTR4
    * - R5
      - Batched yield decks reuse subcircuit names, so ngspice simulates the first candidate for all.
      - high
@@ -49,17 +49,17 @@ First review
      - The tail fault is neither planted nor caught: no rebuild of the layout, a rewritten sizing file, an odd ratio, and SNDR that may hold at half current.
      - high
      - Layout faults rebuild with a build line. The ratio M:N lives in designs/ota.tcl, which the flow never rewrites, and the patch doubles M. If SNDR holds, the item is listed with its figure and the margin is kept.
-     - The library part: the opened-ring fault rebuilds the layout with ``make lib`` and is caught by the ring check in ``signoff/guarix.toml``. The tail fault is not covered yet.
+     - The library part: the opened-ring fault rebuilds the layout with ``make lib`` and is caught by the ring check in ``signoff/guarix.toml``. The system study's settling map (doc/system.md, run Y5) predicts that halving the tail leaves SNDR at 81.3 dB pooled and 78.9 dB at the least of 20 seeds, so spec:sndr is not expected to catch the fault, and only the OTA's ugf row can. The tail fault itself is not written yet.
    * - R8
      - SNDR changes between identical runs with trnoise, and about 12 noise bins spread the estimate by 1.2 dB.
      - medium
      - trrandom under signoff's seed, and a design target of 74.5 dB at each corner with the limit unchanged.
-     - System study. Not covered yet.
+     - System study (doc/system.md, run Y6). Over 20 seeds the reading spreads by 1.8 to 2.0 dB at the three CI corners, more than assumed, so the design target is raised to 78 dB (72 dB plus three sigma). The limit is unchanged.
    * - R9
      - An amplitude fixed in volts sits 0.9 dB closer to full scale at 1.62 V.
      - low
      - Amplitude in dBFS of each corner's full scale.
-     - sndr bench issue. Not covered yet.
+     - System study (doc/system.md, run Y7) chose -6 dBFS of each corner's VDD, 1.6 dB under the peak at tt and 4.5 dB from overload. The sndr bench that applies it is not built yet.
    * - R10
      - Stretch rows could never leave the open list.
      - low
@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-These cases come from reading the plan. None could be simulated yet, because the OTA, the bias cell, fft.py and the sndr bench are not built. Each is listed in ``signoff/pending`` under the block it concerns.
+These cases come from reading the plan. S4 and S5 are covered in fft.py and its tests. The others wait for the OTA, the bias cell and the sndr bench, and each is listed in ``signoff/pending`` under the block it concerns.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +99,27 @@ These cases come from reading the plan. None could be simulated yet, because the
      - The supply-current row sums the mean current out of every bench source. IBIAS is sunk by the bench, so its term is negative and lowers the sum (257 uA from VDD with 10 uA through IBIAS reads 247 uA).
      - medium
      - Sum only the current each source delivers into dsm2. A source that sinks counts as zero, never as a negative term, and the sum is tested with a sinking IBIAS.
-     - Pending row ``dsm2:idd_delivered``. Not covered yet.
+     - fft.py sums only delivered currents, and tests/test_fft.py checks it with a sinking IBIAS. The sndr bench that prints each source's current is not built, so pending row ``dsm2:idd_delivered`` stays.
    * - S5
      - fft.py counts noise in bins 5 to 16 only, 12 of the 16 bins in 8 kHz. For white noise the SNDR reads 10 log(16/12) = 1.25 dB high, more with flicker noise, because the dropped bins hold the most.
      - medium
      - Estimate the noise under the dropped and signal bins from neighbouring bins and add it, or lengthen the record until those bins are a negligible share of the band. Test with a sine in known white noise.
-     - Pending row ``dsm2:fft_every_bin``. Not covered yet.
+     - fft.py adds 16 times the mean noise bin, and tests/test_fft.py reads a sine in white noise within 0.3 dB of the hand figure. Pure flicker noise still reads 2.86 dB high, listed as ``miss:fft_flicker``.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - case
+     - severity
+     - rule for the part
+     - covered by
+   * - L1
+     - numpy's hanning is the symmetric window. A coherent sine at bin 3 leaks into the band at -81 dB, so an ideal loop reads 79 to 81 dB instead of about 85 dB.
+     - medium
+     - fft.py uses the periodic window 0.5 - 0.5 cos(2 pi n / N).
+     - tests/test_fft.py, a noiseless sine reads above 150 dB.

@@ -20,6 +20,10 @@ Every transistor primitive carries its own guard ring unless `ring 0` is given. 
 
 The library's test cells are named in designs/guarix.tcl. Two checks of our own run on the drawn layouts (`make checks`): guarix/ringcheck.tcl fails unless every guard ring is one closed loop of tap, li and met1 and every transistor sits inside a ring of its kind, and guarix/centroid.tcl fails unless the centroids of the matched devices coincide within one 5 nm grid step (the gates of a pair or mirror, the capm plates of each capacitor of an array). Both run in Magic and take their files from `GX_MAGS`. The sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
 
+## System study
+
+doc/system.md fixes the modulator's loop, coefficients, capacitors, amplitude, OTA requirements and current budget, and measures what one run of the sndr bench costs. The behavioural model and its scripts are in study/ (`make study` rewrites study/results in about a minute, not in CI), and the transistor-level cost proxy is in study/proxy/. benches/fft.py is the sndr bench's reader: it takes bitstream.txt and run.log from a run folder and prints sndr_db and idd_ua.
+
 ## Sign-off
 
 The project needs the `signoff` command on the PATH, which is the project's sign-off. It runs DRC in the PDK's KLayout deck and Magic's full rules, LVS, extraction, the specification's benches over corners and the planted faults. A design is signed off only where the last line of `signoff run` reads SIGNOFF PASS.
@@ -32,4 +36,4 @@ The machine must provide Magic, Netgen, ngspice, KLayout, xschem, `signoff` and 
 |---|---|---|
 | tcl, tcllib | Debian | tclsh and tcllib for the library and its checks outside Magic |
 | python3-venv | Debian | the virtual environment that holds the test packages |
-| pytest, numpy | PyPI, pinned in requirements.txt | the test runner and the numeric cross-checks |
+| pytest, numpy | PyPI, pinned in requirements.txt | the test runner, the numeric cross-checks, fft.py and the behavioural model |

@@ -1,0 +1,48 @@
+# dsm2 system study
+
+dsm2_model.py is a discrete-time model of the modulator, one step per clock period, in differential volts. It is a Boser-Wooley loop of two delaying integrators with the 1-bit DAC into both, and the scripts beside it fix the coefficients, capacitors, amplitude and OTA figures the blocks are designed to. Every SNDR comes from benches/fft.py on the 4096 samples after 64 settling periods, with a coherent sine at bin 3.
+
+## Model
+
+    x1[n+1] = x1[n] + a1 (u[n] - v[n] VDD)
+    x2[n+1] = x2[n] + b2 x1[n] - a2 v[n] VDD
+    v[n]    = +1 if x2[n] >= threshold, else -1
+
+Integrator 1 samples the input and takes the reference on the same capacitor, so a1 = b1 = Cs1/Ci1, b2 = Cs2/Ci2 and a2 = Cr2/Ci2. With a2 = 2 a1 b2 the ideal loop is y = z^-2 u + (1 - z^-1)^2 e, and tests/test_dsm2_model.py checks the bitstream against the textbook loop bit for bit. The non-ideal parts are these:
+
+- Finite OTA gain, from charge conservation at the summing node (formula in `charge_transfer`), with the OTA input capacitance in the feedback factor.
+- One-pole settling with a slew limit over 239 ns (244 ns less the non-overlap), with tau = 1/(2 pi ugf beta), after Malcovati et al., "Behavioral modeling of switched-capacitor sigma-delta modulators", IEEE Transactions on Circuits and Systems I, 2003 (formula in `settle`).
+- A hard clip of both integrator outputs, and comparator offset and hysteresis.
+- kT/C noise of 4kT/Cs1 per period at the input of integrator 1 and 4kT(Cs2 + Cr2)/Cs2^2 at x1, drawn from a fixed seed. Each side samples kT/C in both phases, and the two sides are uncorrelated.
+- White noise on VDD - VSS at the DAC, for the reference study only.
+
+Both OTAs are the same design, so `ugf` and `slew` are given on the heaviest integrating load and the lighter one gets them scaled by the load ratio.
+
+## Running
+
+Each script writes study/results/NAME.txt. The longest takes about 25 s on two cores.
+
+    taskset -c 6,7 .venv/bin/python study/loop.py
+    taskset -c 6,7 .venv/bin/python -m pytest tests/test_dsm2_model.py
+
+| script | result |
+|---|---|
+| loop.py | SQNR against the NTF ratio, the coefficients and the swing histograms at 1.62 V |
+| capacitors.py | noise budget, capacitor units, area estimate, OTA loads per phase |
+| references.py | DAC references, supply noise, pin list |
+| ota.py | SNDR against DC gain, ugf, slew rate, clip and the comparator, with the needed figures |
+| settling.py | SNDR map over ugf and slew rate, the design point and the halved tail |
+| spread.py | SNDR over 20 seeds per corner and the design target |
+| amplitude.py | SNDR against amplitude, peak, overload and the bench amplitude |
+| current.py | supply current per block at the ff 1.98 V corners |
+
+## Assumptions
+
+- OTA linear output range 0.6 V differential at 1.62 V, growing by the supply above it; swing allowed 0.48 V.
+- OTA input 0.15 pF per side, CMFB capacitors 0.1 pF per output, 0.1 pF of wiring and bottom plates at each OTA output, 20 fF of comparator input.
+- Unit capacitor 54 fF at its nominal value at every corner.
+- A design just at the rows has A0 = 55 dB, 20 MHz on the heaviest integrating load and the slew rate of its tail at gm/Id = 15, with a comparator of 10 mV offset and 1 mV hysteresis.
+
+## Not modelled
+
+The OTA's thermal and flicker noise (a line of the budget), its second pole and phase margin, the first OTA's settling when it charges Cs2 in phase 1, charge injection, the on-resistance of the switches, clock jitter, capacitor mismatch and the MIM corners, and OTA gain that falls with swing.
