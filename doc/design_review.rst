@@ -29,12 +29,12 @@ First review
      - CI cannot finish in 60 minutes if sndr runs at 21 corners.
      - high
      - CI runs sndr at the three corners of corners.limits.toml plus one fault corner, and the OTA benches at all 29. The other crossings run outside CI (make crossings).
-     - System study (measured sndr cost). Not covered yet for the modulator. The library alone takes 56 s in .ci/run on a clean clone held to two cores, with signoff/guarix.toml at all 29 corners.
+     - System study (doc/system.md, cost section, runs P4, P11 and P12). On the transistor-level proxy one sndr run whose SNDR holds costs 27.7 core-minutes at tt, about 14 at ss_1v62_125 and about 36 at ff_1v98_m40, so the three CI corners and a fault corner need about 105 core-minutes, 53 minutes on two cores, which does not fit next to the rest of CI. Pending row ``dsm2:sndr_cost``. The library alone takes about a minute in .ci/run on a clean clone held to two cores, with signoff/guarix.toml at all 29 corners.
    * - R4
      - The extracted modulator is far heavier than its schematic, and white noise sources and full saves make one run take minutes and gigabytes.
      - high
      - Cost counted on extracted device-periods and measured on an extracted proxy. sndr saves the bitstream, integrator outputs and source currents only, one sample a period. Noise is sampled, one trrandom per branch stepping once a period.
-     - System study, cost section of doc/system.md. COSTR4
+     - System study (doc/system.md, cost section). A 305-device proxy with the extracted cells' wiring saves only OUT, the integrator outputs and the source currents, one trrandom per branch, and peaks at 289 MB. The cost stays at 27.7 core-minutes at tt and up to about 36 at the extremes against 4, limited by Newton iterations per clock period, and wiring resistors would multiply it by 3.5, so dsm2 is extracted with capacitance only for the sndr bench. Pending row ``dsm2:sndr_cost``.
    * - R5
      - Batched yield decks reuse subcircuit names, so ngspice simulates the first candidate for all.
      - high
