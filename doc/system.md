@@ -183,7 +183,7 @@ Full 4160-period runs at tt with capacitance-only wiring unless the table says r
 | P3 | c | 50 ns, 5e-3 | 1e-10, 1e-5, 1e-13 | 8.8 min | 276 MB | 45 | 5.2 | 24.7 dB |
 | P4 | c | 10 ns, 1e-3 | 1e-10, 1e-5, 1e-13 | 27.5 to 27.8 min | 291 MB | 96 | 8.7 | 78.4, 82.9, 74.2, 76.4 dB over seeds 1 to 4, 77.0 dB pooled |
 | P5 | c | 10 ns, 2e-3 | 1e-10, 1e-5, 1e-13 | 22.3 to 22.9 min | 290 MB | 87 | 7.3 | 66.3 and 66.3 dB over seeds 1 and 2 |
-| P6 | c | 2 ns, 1e-4 | 1e-12, 1e-6, 1e-14 | P6ROW |
+| P6 | c | 2 ns, 1e-4 | 1e-12, 1e-6, 1e-14 | over 150 min at seed 1 and over 90 to 111 min at seeds 2 to 4, stopped | | | | not read |
 | P7 | c | 10 ns, 1e-3 | 1e-12, 1e-6, 1e-14 | over 53 min, stopped | | | | |
 
 At the other two CI corners [P8 to P12]. P10 to P12 run the first 1040 periods only, and four times that over-reads tt's full run (P4) by 10 %, so the full-run figure is estimated as 3.65 times the quarter:
@@ -197,14 +197,14 @@ At the other two CI corners [P8 to P12]. P10 to P12 run the first 1040 periods o
 | P12 | ff_1v98_m40, 1040 periods | as P4 | 10.0 min, about 36 min for a full run | 271 MB | 120 | 10.0 | not read |
 
 - A maximum step of 20 ns is too coarse. Over five seeds P1 reads from 37 to 66 dB, while P4 at 10 ns reads 74 to 83 dB (3.7 dB sigma over four seeds, against 1.8 dB over 20 seeds of the behavioural model [Y6]), and P5 at 10 ns and reltol 2e-3 reads 66.3 dB at both seeds, a floor of its own. At 20 ns some decisions of the latch land late in the simulation, and P1 sampled at 0.75 of the period caught two samples of OUT between the rails, which fft.py refused. Looser still does not pay: P3 saves 16 % of P1's cost and reads 24.7 dB.
-- The settings we keep for the sndr bench are P4's, `reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=7 method=trap maxord=2 klu`, tmax 10 ns, with the proxy's `rshunt=1e12` and start-up conditions. CHOSENCHECK
+- The settings we keep for the sndr bench are P4's, `reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-13 trtol=7 method=trap maxord=2 klu`, tmax 10 ns, with the proxy's `rshunt=1e12` and start-up conditions. No tight run finished in the time we had (P6), and its first 520 periods had taken over 18 CPU-minutes against 4.2 for P4's [P13], so P4 is not compared with a tight reference. Its readings agree with the behavioural model's scatter, and the looser P1, P3 and P5 each fall far below them.
 - Four core-minutes is not reached. The best credible figure is 27.7 core-minutes at tt, about 14 at ss_1v62_125 and about 36 at ff_1v98_m40. The cold fast corner is the slow one, as it was with 20 ns steps (P9). Peak memory is under 300 MB in every run, of which about 250 MB is ngspice and the PDK's models before the first time point.
-- What limits it is the count of Newton iterations. One iteration of P1 takes 0.53 ms, of which 72 % is loading the 305 BSIM4 instances and 13 % the KLU factorisation. A period holds about a dozen fast edges (CLK, four phases and their complements, the latch, the SR latch, the DAC drivers and the noise step). At tt they take 63 time points per period at 4.5 iterations each with a 20 ns step, and 96 at 8.7 with 10 ns. At ss and ff the iterations per point rise to 10 and 13, and so does the cost. Four minutes allows 108 iterations per period at this cost per iteration, two time points per edge, so no tolerance reaches it.
+- What limits it is the count of Newton iterations. One iteration of P1 takes 0.53 ms, of which 72 % is loading the 305 BSIM4 instances and 13 % the KLU factorisation. A period holds about a dozen fast edges (CLK, four phases and their complements, the latch, the SR latch, the DAC drivers and the noise step). At tt they take 63 time points per period at 4.5 iterations each with a 20 ns step, and 96 at 8.7 with 10 ns. With 20 ns steps the iterations per point rise to 10 at ss and 13 at ff. With 10 ns steps they are 4.5 at ss and 10 at ff, against 9.4 at tt over the same 1040 periods, and the cost follows them. Four minutes allows 108 iterations per period at this cost per iteration, two time points per edge, so no tolerance reaches it.
 - The wiring resistors cost a factor of 3.5 (P2 against P1) through a larger matrix, for nothing this bench can see: their time constants are picoseconds against a 239 ns phase, and the switches' kilohms dominate every branch. So dsm2 is extracted with capacitance only (signoff's default) for the sndr bench, while the OTA and the matched cells keep "rc" where DC offsets matter.
 - The proxy at P4 reads 77.0 dB pooled over four seeds at tt, against 81.2 dB pooled from the behavioural model at the same amplitude [Y6]. Its OTA is not designed (a plain pair with PMOS loads) and its reading of ss_1v62_125 falls to 40 dB, so this is a check of the model's order of magnitude at tt only.
 - The first proxy (dsm2_proxy_half.sp, with the plan's gains of 0.5 and 1 pF) read 38 to 43 dB, because its integrator swings reach 0.45 V per side, beyond what its OTA holds linearly. That is the swing limit of this note seen at transistor level. Its runs with wiring resistors cost 50 to 73 core-minutes at tt.
 
-With P4's settings the three CI corners and one fault corner at tt need about 27.7 + 14 + 36 + 27.7 = 105 core-minutes, 53 minutes on two cores, which does not fit the 60-minute budget next to the rest of CI. The sndr cost stays open as pending row dsm2:sndr_cost, The CI corners are locked, so the dsm2 issues must bring the cost down, with fewer iterations per edge in the clock generator and the latch and fewer devices, and measure it again on the real netlist.
+With P4's settings the three CI corners and one fault corner at tt need about 27.7 + 14 + 36 + 27.7 = 105 core-minutes, 53 minutes on two cores, which does not fit the 60-minute budget next to the rest of CI. The sndr cost stays open as pending row dsm2:sndr_cost. The CI corners are locked, so the dsm2 issues must bring the cost down, with fewer iterations per edge in the clock generator and the latch and fewer devices, and measure it again on the real netlist.
 
 ## Runs
 
@@ -225,10 +225,11 @@ With P4's settings the three CI corners and one fault corner at tt need about 27
 | P3 | `study/proxy/run.sh v2c_t50r5a_tt tt t50r5a` | the same |
 | P4 | `study/proxy/run.sh v2c_t10r3a_tt_sN tt t10r3a 4160 N` for seeds 1 to 4 | the same |
 | P5 | `study/proxy/run.sh v2c_t10r2a_tt_sN tt t10r2a 4160 N` for seeds 1 and 2 | the same |
-| P6 | `study/proxy/run.sh v2c_t2r4_tt tt t2r4`, and seeds 2 to 4 | the same |
+| P6 | `study/proxy/run.sh v2c_t2r4_tt tt t2r4`, and seeds 2 to 4, stopped | the same |
 | P7 | `study/proxy/run.sh v2c_t10r3_tt tt t10r3`, stopped | the same |
 | P8, P9 | `study/proxy/run.sh v2c_t20r2a_ss ss_1v62_125 t20r2a`, and the same at ff_1v98_m40 | the same |
 | P10 to P12 | `study/proxy/run.sh v2c_t10r3a_CORNER_1040 CORNER t10r3a 1040` at tt, ss_1v62_125 and ff_1v98_m40 | the same |
+| P13 | `study/proxy/run.sh v2c_t10r3a_tt_520 tt t10r3a 520` and `v2c_t2r4_tt_520 tt t2r4 520`, the second stopped | the same |
 
 The proxy runs were made with other runs of the study on the remaining cores of an 8-core machine, and the same run read 569 s and 634 s of CPU at two times (P1 and its copy sampled at 0.75 of the period), so their CPU figures carry about 10 %. The first seed of P1, and P2, P3, P6, P7, P8 and P9, were run by a copy of run.sh outside the repository, and the generator in study/proxy writes their decks again byte for byte.
 

@@ -69,9 +69,12 @@ The summing nodes and the CMFB gates have no DC path. They are held at VDD/2 and
 
 The run folder is build/study/proxy/NAME. The settings are rows of settings.tsv. The script pins ngspice to the cores given (2 to 5 unless CORES says otherwise), measures it with `/usr/bin/time -v`, runs benches/fft.py on a full run and writes a row to runs.tsv. spread.py gives the scatter of the SNDR reading of an ideal loop with the same gains (`.venv/bin/python study/proxy/spread.py`).
 
-## Cost at tt
+## Cost of the first proxy at tt
 
-Every figure below is from one ngspice process on one core, CPU time as user plus system from `/usr/bin/time -v`. Other ngspice jobs, not part of this study, ran on the remaining cores for the whole time, so the figures may read some percent high. The SNDR is from benches/fft.py on the full 4160-period run. The full table with the settings and commands is runs.tsv.
+This section and the next two are about dsm2_proxy_half.sp with its wiring resistors. The runs of dsm2_proxy.sp, the settings kept for the sndr bench and the cost at the three CI corners are in doc/system.md (Cost of the sndr bench).
+
+
+Every figure below is from one ngspice process on one core, CPU time as user plus system from `/usr/bin/time -v`. Other runs of this study ran on the remaining cores for the whole time, so the figures may read some percent high. The SNDR is from benches/fft.py on the full 4160-period run. The full table with the settings and commands is runs.tsv.
 
 | run | tmax | reltol | abstol, vntol, chgtol | CPU | points per period | SNDR | against ref |
 |---|---|---|---|---|---|---|---|
@@ -86,13 +89,13 @@ Every figure below is from one ngspice process on one core, CPU time as user plu
 - Gear (order 2) took 44 % more time points and 23 % more CPU than trap in a 10-period screen, and Sparse 1.3 took 57 % more CPU than KLU for the same points. Both were dropped.
 - Cost is close to linear in periods. The 10-period screens read 0.65 s and 1.26 s a period for t10r3a and ref, the full runs 0.73 s and 1.06 s.
 
-## What limits the cost
+## What limits the cost of the first proxy
 
 One Newton iteration of the 3059-equation matrix takes 1.85 ms. Of that, 55 % is device evaluation (297 BSIM4 instances), 31 % is the KLU factorisation (24k non-zeros, 56k after fill-in) and 4 % the solve. ref_tt takes 114 time points a period at 4.4 iterations each (14 % of the points rejected). A period holds about a dozen edges (CLK, four phases with their complements, the comparator, the SR latch, the DAC drivers and the noise step), and each edge needs several points.
 
 Four CPU-minutes is 58 ms a period, about 31 iterations at this matrix size. That is under three iterations per edge, so it cannot be reached by tolerances alone. It needs fewer equations (wiring reduced before simulation), fewer device evaluations, or a shorter run.
 
-## Corners
+## Corners of the first proxy
 
 The corners were started with t10r3a before ref_tt had finished, on the guess that looser absolute tolerances would hold the SNDR. They did not (see above), so these are the corner figures of a setting we do not recommend, and no corner was run at the ref settings.
 
@@ -104,7 +107,7 @@ The corners were started with t10r3a before ref_tt had finished, on the guess th
 
 The ff run was stopped at the end of the time we had, after 121 CPU-minutes against 50 at tt and ss, so ff is the slow corner. Peak memory stays under 300 MB in every run, of which about 250 MB is ngspice and the PDK models before the first time point.
 
-For now the settings we would use for the sndr bench are those of ref_tt (`reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14 trtol=7 method=trap maxord=2 klu`, tmax 10 ns), at about 75 CPU-minutes a run at tt.
+With the wiring resistors the first proxy costs about 75 CPU-minutes a run at tt at ref_tt's settings. dsm2_proxy.sp with capacitance-only wiring reads 74 to 83 dB at 27.7 CPU-minutes (doc/system.md).
 
 ## Findings
 
