@@ -2,6 +2,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,3 +26,14 @@ def library(tmp_path_factory):
                            {"GX_DESIGN": str(ROOT / "designs" / "guarix.tcl"), "GX_OUT": str(out)})
     assert code == 0, text
     return out / "mag"
+
+
+def textbook_loop(u):
+    """Ideal second-order loop in units of full scale, y = z^-2 u + (1 - z^-1)^2 e."""
+    x1 = x2 = 0.0
+    y = np.empty(len(u))
+    for k, value in enumerate(u):
+        y[k] = 1.0 if x2 >= 0 else -1.0
+        x2 += x1 - 2 * y[k]
+        x1 += value - y[k]
+    return y

@@ -4,23 +4,12 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, textbook_loop as textbook
 
 sys.path.insert(0, str(ROOT / "study"))
 import dsm2_model as model  # noqa: E402
 
 PF = 1e-12
-
-
-def textbook(u):
-    """y = z^-2 u + (1 - z^-1)^2 e, u in units of full scale."""
-    x1 = x2 = 0.0
-    y = np.empty(len(u))
-    for k, value in enumerate(u):
-        y[k] = 1.0 if x2 >= 0 else -1.0
-        x2 += x1 - 2 * y[k]
-        x1 += value - y[k]
-    return y
 
 
 # A first integrator of 1:1 with a heavy load, so its own figures are the ones given

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, textbook_loop as second_order
 
 sys.path.insert(0, str(ROOT / "benches"))
 import fft  # noqa: E402
@@ -17,17 +17,6 @@ VDD = 1.8
 
 def sine(amplitude, bin_=3, length=N, phase=0.3):
     return amplitude * np.sin(2 * np.pi * bin_ * np.arange(length) / N + phase)
-
-
-def second_order(u):
-    """Ideal second-order loop, y = z^-2 u + (1 - z^-1)^2 e."""
-    x1 = x2 = 0.0
-    y = np.empty(len(u))
-    for k, value in enumerate(u):
-        y[k] = 1.0 if x2 >= 0 else -1.0
-        x2 += x1 - 2 * y[k]
-        x1 += value - y[k]
-    return y
 
 
 def write_run(folder, bits, vdd=VDD, delivered=None, spacing=PERIOD, levels=(0.0, 1.0)):

@@ -1,6 +1,6 @@
 # dsm2 system study
 
-dsm2 is a Boser-Wooley loop of two delaying switched-capacitor integrators with the 1-bit DAC fed back into both. The DAC references are VDD and VSS, so the differential full scale is VDD peak at every corner, and the sndr bench drives a coherent sine at -6 dBFS of that full scale. With a1 = b1 = 1/16, b2 = 1/3 and a2 = 1/24 the loop has the textbook noise transfer function (1 - z^-1)^2 and both integrator outputs stay under 0.38 V differential up to -1 dBFS at 1.62 V. The capacitors are whole 5 um by 5 um MIM units, and the first sampling capacitor is 216 fF. The figures below come from a discrete-time model of the loop (study/dsm2_model.py), read by the same SNDR reader as the sndr bench (benches/fft.py), and from a transistor-level proxy of the extracted modulator for the bench's cost. The design target is 78 dB at every corner, because one SNDR reading spreads by up to 2 dB. One run of the sndr bench costs 27.7 core-minutes at tt on the proxy against a budget of 4, so the bench's cost stays open. Each figure names its run in brackets, and the runs are listed at the end.
+dsm2 is a Boser-Wooley loop of two delaying switched-capacitor integrators with the 1-bit DAC fed back into both. The DAC references are VDD and VSS, so the differential full scale is VDD peak at every corner, and the sndr bench drives a coherent sine at -6 dBFS of that full scale. With a1 = b1 = 1/16, b2 = 1/3 and a2 = 1/24 the loop has the textbook noise transfer function (1 - z^-1)^2 and both integrator outputs stay under 0.38 V differential up to -1 dBFS at 1.62 V [Y1]. The capacitors are whole 5 um by 5 um MIM units, and the first sampling capacitor is 216 fF. The figures below come from a discrete-time model of the loop (study/dsm2_model.py), read by the same SNDR reader as the sndr bench (benches/fft.py), and from a transistor-level proxy of the extracted modulator for the bench's cost. The design target is 78 dB at every corner, because one SNDR reading spreads by up to 2 dB [Y6]. One run of the sndr bench costs 27.7 core-minutes at tt on the proxy against a budget of 4 [P4], so the bench's cost stays open. Each figure names its run in brackets, and the runs are listed at the end.
 
 ## Model
 
@@ -22,7 +22,7 @@ tests/test_dsm2_model.py holds the model to hand figures. The ideal model gives 
 
 ## Loop and coefficients
 
-The ratio r = a2 / (a1 b2) sets the noise transfer function, and a1 and b2 only scale x1 and x2. r = 2 (the textbook loop) reads within 1 dB of the best ratio from -6 to -3 dBFS [Y1], so it is kept. The OTA's linear output range at 1.62 V is taken as 0.6 V differential, which a cascoded single stage holds with 70 mV of Vds margin per device, and 20 % margin leaves 0.48 V for the swing. The noiseless peaks up to -1 dBFS are 3.21 and 11.65 in units of the textbook loop, which bounds a1 at 0.092 and a1 b2 at 0.025. With room for noise and the OTA, and with ratios of whole units of which at most one count per array is odd, we take the values below.
+The ratio r = a2 / (a1 b2) sets the noise transfer function, and a1 and b2 only scale x1 and x2. r = 2 (the textbook loop) reads within 1 dB of the best ratio from -6 to -3 dBFS [Y1], so it is kept. The OTA's linear output range at 1.62 V is taken as 0.6 V differential, which a cascoded single stage holds with 70 mV of Vds margin per device, and 20 % margin leaves 0.48 V for the swing. The noiseless peaks up to -1 dBFS are 3.21 and 11.65 in units of the textbook loop, which bounds a1 at 0.092 and a1 b2 at 0.025 [Y1]. With room for noise and the OTA, and with ratios of whole units of which at most one count per array is odd, we take the values below.
 
 | coefficient | value | capacitors per side (MIM units) |
 |---|---|---|
@@ -93,7 +93,7 @@ The references are VDD and VSS. VDD gives the DAC capacitors 0.24 pC a period at
 
 ## Input switch
 
-doc/primitives.md found that the default gx_tgate (144 um of total width) reads 16.1 kohm at its worst input at ss_1v62_m40, near mid-supply where the modulator's input lies. With Cs1 = 216 fF and about 50 fF of bottom-plate and wiring capacitance, the input branch's time constant there is 16.1 kohm x 0.27 pF = 4.3 ns, and the 239 ns phase holds 55 of them. Bottom-plate sampling fixes the sampling instant with the early phase's top-plate switch, so the input switch's resistance, which changes by a factor of several hundred over the swing, enters only through settling, and exp(-55) leaves nothing of it. The default switch therefore serves the first integrator at its worst corner. This is a hand figure, not a run.
+doc/primitives.md found that the default gx_tgate (144 um of total width) reads 16.1 kohm at its worst input at ss_1v62_m40 (its run R13), near mid-supply where the modulator's input lies. With Cs1 = 216 fF and about 50 fF of bottom-plate and wiring capacitance, the input branch's time constant there is 16.1 kohm x 0.27 pF = 4.3 ns, and the 239 ns phase holds 55 of them. Bottom-plate sampling fixes the sampling instant with the early phase's top-plate switch, so the input switch's resistance, which changes by a factor of several hundred over the swing, enters only through settling, and exp(-55) leaves nothing of it. The default switch therefore serves the first integrator at its worst corner. This is a hand figure, not a run.
 
 ## OTA requirements
 
