@@ -38,10 +38,10 @@ CENTROID_CELLS := lib_diffpair lib_diffpair2 lib_diffpair_p lib_mirror lib_mirro
 checks: lib ringcheck centroid
 
 ringcheck: lib
-	GX_MAGS="$(wildcard build/mag/lib_*.mag)" $(MAGIC) guarix/ringcheck.tcl </dev/null
+	GX_MAGS="$(wildcard build/mag/lib_*.mag)" $(MAGIC) checks/ringcheck.tcl </dev/null
 
 centroid: lib
-	GX_MAGS="$(CENTROID_CELLS:%=build/mag/%.mag)" $(MAGIC) guarix/centroid.tcl </dev/null
+	GX_MAGS="$(CENTROID_CELLS:%=build/mag/%.mag)" $(MAGIC) checks/centroid.tcl </dev/null
 
 signoff: lib
 	@status=0; \

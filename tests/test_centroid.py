@@ -9,7 +9,7 @@ OFFSET = re.compile(r"largest offset dx (\S+) dy (\S+) nm, largest distance (\S+
 
 
 def centroid(*paths):
-    code, out = run_magic(ROOT / "guarix" / "centroid.tcl", {"GX_MAGS": " ".join(str(p) for p in paths)})
+    code, out = run_magic(ROOT / "checks" / "centroid.tcl", {"GX_MAGS": " ".join(str(p) for p in paths)})
     return code, out.strip().splitlines()
 
 
@@ -110,5 +110,5 @@ def test_garbled_file_fails(case, layer, old, new, tmp_path):
 
 
 def test_call_without_files_fails():
-    code, out = run_magic(ROOT / "guarix" / "centroid.tcl", {"GX_MAGS": ""})
+    code, out = run_magic(ROOT / "checks" / "centroid.tcl", {"GX_MAGS": ""})
     assert_fails(code, out.strip().splitlines(), "usage: GX_MAGS=")

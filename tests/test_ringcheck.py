@@ -11,7 +11,7 @@ LIBRARY = ["lib_ring_ptap", "lib_ring_ntap", "lib_mos_n", "lib_mos_p", "lib_diff
 
 
 def ringcheck(*paths):
-    code, out = run_magic(ROOT / "guarix" / "ringcheck.tcl", {"GX_MAGS": " ".join(str(p) for p in paths)})
+    code, out = run_magic(ROOT / "checks" / "ringcheck.tcl", {"GX_MAGS": " ".join(str(p) for p in paths)})
     lines = out.strip().splitlines()
     return code, lines
 
@@ -136,13 +136,13 @@ def test_garbled_file_fails(tmp_path, how, phrase):
 
 
 def test_call_without_files_fails():
-    code, out = run_magic(ROOT / "guarix" / "ringcheck.tcl", {"GX_MAGS": ""})
+    code, out = run_magic(ROOT / "checks" / "ringcheck.tcl", {"GX_MAGS": ""})
     lines = out.strip().splitlines()
     assert_fails(code, lines, "usage: GX_MAGS=")
 
 
 def test_run_outside_magic_fails():
-    result = subprocess.run(["tclsh", str(ROOT / "guarix" / "ringcheck.tcl")], cwd=ROOT,
+    result = subprocess.run(["tclsh", str(ROOT / "checks" / "ringcheck.tcl")], cwd=ROOT,
                             env={**os.environ, "GX_MAGS": str(CASES / "ring_hier_sub.mag")},
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
     assert_fails(result.returncode, result.stdout.strip().splitlines(), "fail:")

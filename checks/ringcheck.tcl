@@ -1,9 +1,9 @@
 # Run in Magic: GX_MAGS lists the .mag files to check
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root guarix layout_read.tcl]
+source [file join $root checks layout_read.tcl]
 
 namespace eval gx::ringcheck {
-    variable usage "usage: GX_MAGS='CELL.mag ...' magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc guarix/ringcheck.tcl </dev/null"
+    variable usage "usage: GX_MAGS='CELL.mag ...' magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/ringcheck.tcl </dev/null"
     variable bits {tap 1 li 2 m1 4}
 }
 

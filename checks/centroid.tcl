@@ -1,10 +1,10 @@
 # Run in Magic: GX_MAGS lists the .mag files of gx_diffpair, gx_mirror and gx_caparray cells
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root guarix rules.tcl]
-source [file join $root guarix layout_read.tcl]
+source [file join $root checks layout_read.tcl]
 
 namespace eval gx::centroid {
-    variable usage "usage: GX_MAGS='CELL.mag ...' magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc guarix/centroid.tcl </dev/null"
+    variable usage "usage: GX_MAGS='CELL.mag ...' magic -dnull -noconsole -rcfile \$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/centroid.tcl </dev/null"
 }
 
 # Extract the flat cell that is loaded and return its transistors and MIM
