@@ -48,8 +48,11 @@ def read_netlist(path):
 # is held at 0 V. Dummies, whose gate is on NET, draw nothing.
 def solve(devices, resistors, net, current):
     pieces = {n for a, b, _ in resistors for n in (a, b) if base(n) == net}
-    if not pieces:
+    if not resistors:
         raise ValueError(f"net {net} has no resistor, so the netlist was not extracted with resistance")
+    if not any("__" in node for node in pieces):
+        raise ValueError(f"no resistor node is named {net}__PIECE, the form of signoff's rc extraction, "
+                         f"so the pieces of {net} cannot be told apart")
     if net not in pieces:
         raise ValueError(f"port node {net} is not in its own resistor network")
     inner = sorted(pieces - {net})
