@@ -2,21 +2,20 @@
 
 * OTA INPUT PAIR BIAS
 .param vmid = {vdd/2}
-.param itail = 40u
 .param vtail = 0.25   ; tail mirror Vdsat plus 70 mV, rounded up
 .param vplant = 0     ; known offset in series with GA
 .param kloop = 1e7    ; V/A, a loop gain near 2400 at 0.24 mS
 
 Vda da 0 {vmid}
 Vdb db 0 {vmid}
-Itail s 0 {itail}
+Itail s 0 {lib_diffpair_itail}
 Vplant gadut ga {vplant}
 Xdut da db gadut gb s 0 lib_diffpair
 
-* TWO-ROW PAIR, TWICE THE FINGERS AND THE TAIL
+* TWO-ROW PAIR, TWICE THE FINGERS
 Vda2 da2 0 {vmid}
 Vdb2 db2 0 {vmid}
-Itail2 s2 0 {2*itail}
+Itail2 s2 0 {lib_diffpair2_itail}
 Xdut2 da2 db2 ga2 gb2 s2 0 lib_diffpair2
 
 * COMMON-MODE SERVO

@@ -1,17 +1,17 @@
 * mirror_ratio: ratio error of the extracted lib_mirror at equal drain voltages
 
 * OTA TAIL MIRROR BIAS
-.param iref = 10u
 .param dvout = 0
 
-Iref 0 dref {iref}
+Iref 0 dref {lib_mirror_iref}
+Vratio ratio 0 {lib_mirror_ratio}
 Xdut dref dout dref 0 0 lib_mirror
 Ehold hold 0 dref 0 1
 Vout dout hold {dvout}
 
 .control
 op
-let ratio = 4   ; N/M of lib_mirror
+let ratio = v(ratio)
 let iref = @iref[dc]
 let iout = -i(vout)
 

@@ -9,6 +9,11 @@ set design {
     lib_mirror       {gx_mirror {w 1 l 0.5 nf 2 m 1 n 4}}
     lib_mirror_p     {gx_mirror {type pfet w 2 l 1 nf 2 m 1 n 2}}
     lib_mirror_diode {gx_mirror {w 1 l 0.5 nf 2 m 2 n 2 diode 1}}
+    lib_shared_n     {gx_shared_ring {w 1 l 0.5 nf 2}}
+    lib_shared_p     {gx_shared_ring {type pfet w 1 l 0.5 nf 2}}
     lib_tgate        {gx_tgate {}}
     lib_caparray     {gx_caparray {ratio {1 4} w 5 l 5}}
 }
+
+# Drain current of every finger in the benches of the matched cells
+set finger_current 5e-6

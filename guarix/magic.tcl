@@ -1,5 +1,5 @@
 namespace eval gx {
-    variable paint_order {nwell ndiff pdiff psd nsd poly li m1 m2 m3 m4 mimcap ndc pdc psc nsc pc mcon via1 via2 via3 mimcc}
+    variable paint_order {nwell pwell ndiff pdiff psd nsd poly li m1 m2 m3 m4 mimcap ndc pdc psc nsc pc mcon via1 via2 via3 mimcc}
 }
 
 # Paint a finished cell into Magic and save it. Contacts go last so that the

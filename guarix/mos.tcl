@@ -21,8 +21,10 @@ proc gx::row_plan {w} {
 
 # Draw one finger row. Units are {device fingers} in order from left to right.
 # Dummy fingers at both ends have drain, gate and source on the source net.
+# With span set, every drain bus reaches as far as the widest drain bus, and
+# every gate bus as far as the widest gate bus.
 # Returns a cell fragment with its buses and the finger count of each device.
-proc gx::row {type w l units dummies snet drains gates dorder gorder} {
+proc gx::row {type w l units dummies snet drains gates dorder gorder {span 0} {shield {0 0}}} {
     set sd $::gx::rule::sd
     set pitch [expr {$sd + $l}]
     set plan [gx::row_plan $w]
@@ -107,6 +109,7 @@ proc gx::row {type w l units dummies snet drains gates dorder gorder} {
     lassign [dict get $plan pc] py1 py2
     lassign [dict get $plan pad] ay1 ay2
     set gvias {}
+    set dummy_pads {}
     set i 0
     set groups {}
     while {$i < $nfing} {
@@ -144,6 +147,7 @@ proc gx::row {type w l units dummies snet drains gates dorder gorder} {
         set a2 [expr {$p2 + $::gx::rule::m1_mcon}]
         if {$dev eq {}} {
             gx::rect frag m1 $a1 $ay1 $a2 $sbot
+            lappend dummy_pads [expr {($p1 + $p2) / 2}]
             continue
         }
         gx::rect frag m1 $a1 $ay1 $a2 $ay2
@@ -160,15 +164,49 @@ proc gx::row {type w l units dummies snet drains gates dorder gorder} {
     }
 
     # DRAIN AND GATE BUSES IN MET2
+    set reach {}
+    foreach kind {drain gate} group [list $dvias $gvias] {
+        set xs {}
+        foreach {net vias} $group {
+            foreach v $vias { lappend xs [lindex $v 0] }
+        }
+        dict set reach $kind $xs
+    }
     foreach {net vias} [concat $dvias $gvias] {
         set xs {}
         foreach v $vias { lappend xs [lindex $v 0] }
+        if {$span} {
+            set xs [dict get $reach [expr {[dict exists $dvias $net] ? "drain" : "gate"}]]
+        }
         set y1 [lindex $vias 0 1]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $::gx::rule::via1 / 2 - $e}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $::gx::rule::via1 / 2 + $e}]
         set y2 [expr {$y1 + $::gx::rule::via1}]
         gx::rect frag m2 $x1 $y1 $x2 $y2
         gx::bus frag $net m2 $x1 $y1 $x2 $y2
+    }
+
+    # SHIELDS ON THE SOURCE NET BEYOND THE OUTERMOST BUSES
+    # The end source columns rise and the dummy gate pads fall to them, so the
+    # outermost drain and gate buses see the source net on their outer side.
+    # shield gives the distance of each in bus pitches, 0 for none.
+    lassign [concat $shield 0 0] drain_shield gate_shield
+    set vh [expr {$::gx::rule::via1 / 2}]
+    set half [expr {$::gx::rule::licon / 2 + $::gx::rule::m1_mcon}]
+    set top [expr {[dict get $plan dbus0] + ([llength $dorder] - 1 + $drain_shield) * $gx::bus_pitch}]
+    set bottom [expr {[dict get $plan gbus0] - ([llength $gorder] - 1 + $gate_shield) * $gx::bus_pitch - $::gx::rule::via1}]
+    foreach {on xs y1 y2 vy} [list $drain_shield [list [lindex $sxs 0] [lindex $sxs end]] $w $top $top \
+                                   $gate_shield $dummy_pads $bottom $ay1 $bottom] {
+        if {!$on} continue
+        if {[llength $xs] != 2} {
+            error "row: a shield needs the two end source columns and two dummy gates"
+        }
+        foreach cx $xs {
+            gx::rect frag m1 [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2
+            gx::rect frag m1 [expr {$cx - $vh}] [expr {$vy - $e}] [expr {$cx + $vh}] [expr {$vy + $::gx::rule::via1 + $e}]
+            gx::rect frag via1 [expr {$cx - $vh}] $vy [expr {$cx + $vh}] [expr {$vy + $::gx::rule::via1}]
+        }
+        gx::rect frag m2 [expr {[lindex $xs 0] - $vh - $e}] $vy [expr {[lindex $xs 1] + $vh + $e}] [expr {$vy + $::gx::rule::via1}]
     }
 
     set counts {}
@@ -191,12 +229,19 @@ proc gx::unit_break {units fingers j dummies} {
     return 0
 }
 
-# Join buses with a met3 strap at the right of the cell, one strap per group of
-# nets. Straps stand side by side.
-proc gx::strap {cellvar groups} {
+# Join buses with a met3 strap beside the cell, one strap per group of nets.
+# Straps stand side by side outward from the cell, at the right or the left.
+proc gx::strap {cellvar groups {side right}} {
     upvar 1 $cellvar cell
-    set right [lindex [gx::bbox $cell] 2]
-    set x [expr {$right + $::gx::rule::m3_space + $::gx::rule::m3_width / 2 + 200}]
+    lassign [gx::bbox $cell] left - right -
+    set step [expr {$::gx::rule::m3_width + $::gx::rule::m3_space + 100}]
+    set offset [expr {$::gx::rule::m3_space + $::gx::rule::m3_width / 2 + 200}]
+    if {$side eq "right"} {
+        set x [expr {$right + $offset}]
+    } else {
+        set x [expr {$left - $offset}]
+        set step [expr {-$step}]
+    }
     set pad [expr {$::gx::rule::m2_via2_pad / 2}]
     set vh [expr {$::gx::rule::via2 / 2}]
     set mh [expr {$::gx::rule::m3_width / 2}]
@@ -208,7 +253,11 @@ proc gx::strap {cellvar groups} {
             set yc [expr {($y1 + $y2) / 2}]
             if {$yc in $ys} continue
             lappend ys $yc
-            gx::rect cell m2 $x2 $y1 [expr {$x + $pad}] $y2
+            if {$side eq "right"} {
+                gx::rect cell m2 $x2 $y1 [expr {$x + $pad}] $y2
+            } else {
+                gx::rect cell m2 [expr {$x - $pad}] $y1 $x1 $y2
+            }
             gx::rect cell m2 [expr {$x - $pad}] [expr {$yc - $pad}] [expr {$x + $pad}] [expr {$yc + $pad}]
             gx::rect cell via2 [expr {$x - $vh}] [expr {$yc - $vh}] [expr {$x + $vh}] [expr {$yc + $vh}]
         }
@@ -218,6 +267,6 @@ proc gx::strap {cellvar groups} {
         set ylo [tcl::mathfunc::min {*}$ys]
         set yhi [tcl::mathfunc::max {*}$ys]
         gx::rect cell m3 [expr {$x - $mh}] [expr {$ylo - $pad}] [expr {$x + $mh}] [expr {$yhi + $pad}]
-        set x [expr {$x + $::gx::rule::m3_width + $::gx::rule::m3_space + 100}]
+        set x [expr {$x + $step}]
     }
 }

@@ -15,3 +15,28 @@ proc gx::spice {cell source} {
     append text ".ends\n"
     return $text
 }
+
+# Bias of the matched cells' benches: the tail of each pair and the reference
+# and ratio of each mirror, at the given drain current per finger
+proc gx::bench_params {design cells finger source} {
+    set text "* bench parameters, written by guarix from $source\n"
+    foreach cell $cells {
+        set name [dict get $cell name]
+        set fingers {}
+        foreach dev [dict get $cell devices] {
+            dict set fingers [lindex $dev 0] [lindex $dev 6]
+        }
+        switch -- [lindex [dict get $design $name] 0] {
+            gx_diffpair {
+                set tail [expr {([dict get $fingers MA] + [dict get $fingers MB]) * $finger}]
+                append text ".param ${name}_itail = [format %.6g $tail]\n"
+            }
+            gx_mirror {
+                set reference [dict get $fingers MR]
+                append text ".param ${name}_iref = [format %.6g [expr {$reference * $finger}]]\n"
+                append text ".param ${name}_ratio = [format %.6g [expr {double([dict get $fingers MO]) / $reference}]]\n"
+            }
+        }
+    }
+    return $text
+}

@@ -98,9 +98,63 @@ proc gx::ring_cell {gen type name params} {
         lappend devices [lreplace $dev 5 5 $net]
     }
     dict set cell devices $devices
-    if {$fet eq "pfet"} {
-        dict set cell shapes [lsearch -all -inline -not -index 0 [dict get $cell shapes] nwell]
-    }
+    dict set cell shapes [lsearch -all -inline -not -index 0 [dict get $cell shapes] [expr {$fet eq "pfet" ? "nwell" : "pwell"}]]
+    dict set cell labels [lsearch -all -inline -not -index 0 [dict get $cell labels] B]
     gx::ring cell $type $net $box
+    return $cell
+}
+
+# TWO DEVICES IN ONE SHARED RING
+# Two ring-0 transistors placed side by side as a block places them, with
+# their wells labelled B under the block's own tap ring.
+
+proc gx::shared_table {} {
+    return {
+        {type enum:nfet,pfet nfet}
+        {w width -}
+        {l length -}
+        {nf count 2}
+    }
+}
+
+proc gx::gx_shared_ring {name params} {
+    set p [gx::params gx_shared_ring [gx::shared_table] $params]
+    dict with p {}
+    set cell [gx::cell_new $name {D1 G1 S1 D2 G2 S2 B}]
+    set x 0
+    foreach k {1 2} {
+        set member [gx::gx_mos M$k [list type $type w [gx::um $w] l [gx::um $l] nf $nf ring 0]]
+        set member [gx::rename_nets $member [list D D$k G G$k S S$k M1 M$k]]
+        lassign [gx::bbox $member] x1 y1 x2 y2
+        gx::merge cell [gx::transform $member [expr {$x - $x1}] [expr {-$y1}]]
+        set x [expr {$x + $x2 - $x1 + $::gx::rule::ring_clear}]
+    }
+    gx::ring_around cell [expr {$type eq "nfet" ? "ptap" : "ntap"}] B
+    return $cell
+}
+
+# Rename nets in the labels, buses and devices of a cell, and devices by the same map
+proc gx::rename_nets {cell map} {
+    set labels {}
+    foreach label [dict get $cell labels] {
+        lappend labels [lreplace $label 0 0 [string map $map [lindex $label 0]]]
+    }
+    set buses {}
+    foreach bus [dict get $cell buses] {
+        lappend buses [lreplace $bus 0 0 [string map $map [lindex $bus 0]]]
+    }
+    set devices {}
+    foreach dev [dict get $cell devices] {
+        lassign $dev dname model d g s b nf w l
+        set nets {}
+        foreach net [list $d $g $s] {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : $net}]
+        }
+        set dname [expr {[dict exists $map $dname] ? [dict get $map $dname] : $dname}]
+        lappend devices [list $dname $model {*}$nets $b $nf $w $l]
+    }
+    dict set cell labels $labels
+    dict set cell buses $buses
+    dict set cell devices $devices
     return $cell
 }

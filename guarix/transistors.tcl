@@ -70,18 +70,21 @@ proc gx::label_buses {cellvar nets} {
     }
 }
 
+# Without a ring the body is the well under the row, labelled B, so that LVS
+# sees the port and the ring of the block that places the cell reaches it
 proc gx::finish {cellvar type ring} {
     upvar 1 $cellvar cell
-    if {$type eq "pfet"} {
-        set g $::gx::rule::nwell_pdiff
-        if {!$ring} {
-            lassign [gx::bbox $cell pdiff] x1 y1 x2 y2
-            gx::rect cell nwell [expr {$x1 - $g}] [expr {$y1 - $g}] [expr {$x2 + $g}] [expr {$y2 + $g}]
-        }
-    }
     if {$ring} {
         gx::ring_around cell [expr {$type eq "nfet" ? "ptap" : "ntap"}] B
+        return
     }
+    set well [expr {$type eq "nfet" ? "pwell" : "nwell"}]
+    set g $::gx::rule::nwell_pdiff
+    lassign [gx::bbox $cell [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]] x1 y1 x2 y2
+    set x1 [expr {$x1 - $g}]
+    set y1 [expr {$y1 - $g}]
+    gx::rect cell $well $x1 $y1 [expr {$x2 + $g}] [expr {$y2 + $g}]
+    gx::add_label cell B $well $x1 $y1 [expr {$x1 + $g}] [expr {$y1 + $g}]
 }
 
 proc gx::add_devices {cellvar type w l devs nets dummies} {
@@ -113,6 +116,14 @@ proc gx::gx_mos {name params} {
 }
 
 # COMMON-CENTROID DIFFERENTIAL PAIR
+# No symmetry of a single row exchanges A and B, so the one-row form can only
+# be balanced on the whole. Its A buses lie nearest the row, every bus spans
+# the row, and source shields run two bus pitches beyond the drain buses and
+# one beyond the gate buses, which balanced best in the wiring study.
+# The two-row form turns the upper row over, so that the drain buses of both
+# rows face each other, and swaps A and B in it, bus order included. Turning
+# the cell through 180 degrees then maps every A wire onto a B wire, and the A
+# straps stand at the left where the B straps stand at the right.
 
 proc gx::gx_diffpair {name params} {
     set table [concat [gx::mos_table] {{nf count 4} {rows enum:1,2 1}}]
@@ -121,36 +132,43 @@ proc gx::gx_diffpair {name params} {
     if {$nf % 4} {
         error "gx_diffpair: parameter nf must be a multiple of 4 fingers per side: $nf"
     }
-    set units [expr {$nf / 2}]
-    if {$rows == 1} {
-        set orders [list [gx::cc_sequence A $units B $units]]
-    } else {
-        set half [expr {$units / 2}]
-        if {$half % 2} {
-            set first {}
-            for {set i 0} {$i < $half} {incr i} { lappend first A B }
-        } else {
-            set first [gx::cc_sequence A $half B $half]
-        }
-        set second [string map {A b B A} $first]
-        set orders [list $first [string toupper $second]]
+    if {$rows == 2 && $nf % 8} {
+        error "gx_diffpair: parameter nf must be a multiple of 8 fingers per side in two rows, so that each row is symmetric: $nf"
     }
-
     set drains {A DA B DB}
     set gates {A GA B GB}
-    set built {}
-    foreach order $orders {
-        set list {}
-        foreach dev $order { lappend list [list $dev 2] }
-        lappend built [gx::row $type $w $l $list 1 S $drains $gates {DA DB} {GA GB}]
+    set units [expr {$nf / 2}]
+    if {$rows == 1} {
+        set order [gx::cc_sequence A $units B $units]
+        set cell [gx::assemble $name {DA DB GA GB S B} $type \
+                      [list [gx::pair_row $type $w $l $order {DA DB} {GA GB} 1 {2 1}]] {}]
+        set orders [list $order]
+    } else {
+        set half [expr {$units / 2}]
+        set lower_order [gx::cc_sequence A $half B $half]
+        set upper_order [string map {A B B A} $lower_order]
+        set lower [gx::pair_row $type $w $l $lower_order {DA DB} {GA GB}]
+        set upper [gx::pair_row $type $w $l $upper_order {DB DA} {GB GA}]
+        lassign [gx::bbox $lower] - - - top
+        lassign [gx::bbox $upper] - uy1 - uy2
+        set cell [gx::cell_new $name {DA DB GA GB S B}]
+        gx::merge cell $lower
+        gx::merge cell [gx::transform $upper 0 [expr {$top + 1000 + $uy2}] 1]
+        gx::strap cell {S DB GB} right
+        gx::strap cell {S DA GA} left
+        gx::label_buses cell {DA DB GA GB S B}
+        set orders [list $lower_order $upper_order]
     }
-    set joins {}
-    if {$rows == 2} { set joins {S DA DB GA GB} }
-    set cell [gx::assemble $name {DA DB GA GB S B} $type $built $joins]
     gx::finish cell $type $ring
     gx::add_devices cell $type $w $l [list A $nf B $nf] {A {DA GA S} B {DB GB S}} [expr {2 * $rows}]
     dict set cell order $orders
     return $cell
+}
+
+proc gx::pair_row {type w l order dorder gorder {span 0} {shield {0 0}}} {
+    set list {}
+    foreach dev $order { lappend list [list $dev 2] }
+    return [gx::row $type $w $l $list 1 S {A DA B DB} {A GA B GB} $dorder $gorder $span $shield]
 }
 
 # RATIOED MIRROR

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 
 import pytest
@@ -13,6 +14,7 @@ GOOD = {
     "gx_ring_ntap": "width 4 height 4",
     "gx_caparray": "ratio {1 4} w 5 l 5",
     "gx_tgate": "wn 1 ln 0.15 nfn 2 wp 2 lp 0.15 nfp 2",
+    "gx_shared_ring": "type pfet w 1 l 0.5 nf 4",
 }
 
 
@@ -28,6 +30,37 @@ def build(tmp_path, generator, params):
     return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
 
 
+# Devices that GOOD must give, as {instance: (model, W, L, nf)}, worked out by hand
+# from the parameters. W is the total over all fingers; a capacitor has no nf.
+DEVICES = {
+    "gx_mos": {"XM1": ("nfet_01v8", 2.0, 0.5, 2)},
+    "gx_diffpair": {"XMA": ("nfet_01v8", 4.0, 0.5, 4), "XMB": ("nfet_01v8", 4.0, 0.5, 4),
+                    "XMDUM1": ("nfet_01v8", 1.0, 0.5, 1), "XMDUM2": ("nfet_01v8", 1.0, 0.5, 1)},
+    "gx_mirror": {"XMR": ("nfet_01v8", 2.0, 0.5, 2), "XMO": ("nfet_01v8", 8.0, 0.5, 8),
+                  "XMDUM1": ("nfet_01v8", 1.0, 0.5, 1), "XMDUM2": ("nfet_01v8", 1.0, 0.5, 1)},
+    "gx_ring_ptap": {},
+    "gx_ring_ntap": {},
+    "gx_caparray": {**{f"XC{k}": ("cap_mim_m3_1", 5.0, 5.0, None) for k in ("1_13", "2_8", "2_12", "2_14", "2_18")},
+                    **{f"XCDUM{k}": ("cap_mim_m3_1", 5.0, 5.0, None)
+                       for k in (1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 15, 16, 17, 19, 20, 21, 22, 23, 24, 25)}},
+    "gx_tgate": {"XMN": ("nfet_01v8", 2.0, 0.15, 2), "XMP": ("pfet_01v8", 4.0, 0.15, 2)},
+    "gx_shared_ring": {"XM1": ("pfet_01v8", 4.0, 0.5, 4), "XM2": ("pfet_01v8", 4.0, 0.5, 4)},
+}
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        model = next(word for word in words[1:] if word.startswith("sky130_fd_pr__"))
+        nf = int(values["nf"]) if "nf" in values else None
+        found[words[0]] = (model.removeprefix("sky130_fd_pr__"), float(values["W"]), float(values["L"]), nf)
+    return found
+
+
 @pytest.mark.parametrize("generator", sorted(GOOD))
 def test_good_dict_builds(tmp_path, generator):
     result = build(tmp_path, generator, GOOD[generator])
@@ -35,6 +68,7 @@ def test_good_dict_builds(tmp_path, generator):
     text = (tmp_path / "out/spice/cut.spice").read_text()
     assert text.count(".subckt cut ") == 1
     assert " m=" not in text.lower()
+    assert devices(text) == DEVICES[generator]
 
 
 REFUSALS = [
@@ -57,6 +91,8 @@ REFUSALS = [
     ("gx_diffpair", "w 1 l 0.5 nf 4.0", "parameter nf is not a whole count"),
     ("gx_diffpair", "w 1 l 0.5 nf 6", "parameter nf must be a multiple of 4"),
     ("gx_diffpair", "w 1 l 0.5 nf 4 rows 3", "parameter rows must be one of"),
+    ("gx_diffpair", "w 1 l 0.5 nf 12 rows 2", "parameter nf must be a multiple of 8 fingers per side in two rows"),
+    ("gx_shared_ring", "w 1 l 0.5 ring 1", "unknown parameter ring"),
     ("gx_mirror", "w 1 l 0.5 ratio 4", "unknown parameter ratio"),
     ("gx_mirror", "l 0.5", "missing parameter w"),
     ("gx_mirror", "w 1 l 0.1", "parameter l is below the minimum length"),
@@ -129,4 +165,43 @@ def test_magic_build_writes_nothing_on_refusal(tmp_path):
     )
     assert result.returncode != 0
     assert "gx_mos: parameter nf is not a whole count" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def bench_params(tmp_path, design_text, finger):
+    design = tmp_path / "design.tcl"
+    design.write_text(design_text)
+    script = tmp_path / "run.tcl"
+    script.write_text(
+        "source {%s}\nsource {%s}\n"
+        "if {[catch {gx::build $design {%s} {%s} 0 %s} message]} {puts stderr $message; exit 1}\n"
+        % (ROOT / "guarix/guarix.tcl", design, design, tmp_path / "out", finger)
+    )
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+    if result.returncode:
+        return result, {}
+    text = (tmp_path / "out/spice/bench.param").read_text()
+    return result, {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def test_bench_params_follow_the_design_file(tmp_path):
+    result, params = bench_params(tmp_path, (ROOT / "designs/guarix.tcl").read_text(), "5e-6")
+    assert result.returncode == 0, result.stderr
+    assert params["lib_diffpair_itail"] == pytest.approx(40e-6)
+    assert params["lib_diffpair2_itail"] == pytest.approx(80e-6)
+    assert params["lib_mirror_iref"] == pytest.approx(10e-6)
+    assert params["lib_mirror_ratio"] == 4
+
+
+def test_bench_params_of_an_uneven_mirror(tmp_path):
+    design = "set design {\n    pair {gx_diffpair {w 1 l 0.5 nf 12}}\n    mirror {gx_mirror {w 1 l 0.5 nf 4 m 2 n 3}}\n}\n"
+    result, params = bench_params(tmp_path, design, "2e-6")
+    assert result.returncode == 0, result.stderr
+    assert params == pytest.approx({"pair_itail": 48e-6, "mirror_iref": 16e-6, "mirror_ratio": 1.5})
+
+
+def test_bench_params_refuse_a_garbled_current(tmp_path):
+    result, params = bench_params(tmp_path, "set design {\n    pair {gx_diffpair {w 1 l 0.5 nf 4}}\n}\n", "5u")
+    assert result.returncode != 0
+    assert "not a positive number: 5u" in result.stderr
     assert not (tmp_path / "out").exists()

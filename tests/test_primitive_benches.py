@@ -11,11 +11,15 @@ BENCHES = ROOT / "benches"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-# Stand in for signoff: supply, then cells, then the deck below its title line
+# The bias that build/spice/bench.param gives the stand-ins' cells at 5 uA per finger
+BIAS = ".param lib_diffpair_itail=40u lib_diffpair2_itail=80u lib_mirror_iref=10u lib_mirror_ratio=4"
+
+
+# Stand in for signoff: supply and bias, then cells, then the deck below its title line
 def run_deck(deck, cells, tmp_path, vdd=1.8):
     title, body = (BENCHES / deck).read_text().split("\n", 1)
     run = tmp_path / "run.sp"
-    run.write_text(f"{title}\n.param vdd={vdd}\n.include {CASES / cells}\n{body}")
+    run.write_text(f"{title}\n.param vdd={vdd}\n{BIAS}\n.include {CASES / cells}\n{body}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")   # ngspice's OpenMP default is two
     result = subprocess.run(["ngspice", "-b", str(run)], cwd=tmp_path, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=120)
@@ -186,6 +190,8 @@ def test_drop_follows_each_finger(case, da, db):
 
 
 @pytest.mark.parametrize("case, phrase", [("source_drop_no_r.spice", "no resistor"),
+                                          ("source_drop_dotted.spice", "the form of signoff's rc extraction"),
+                                          ("source_drop_numbered.spice", "the form of signoff's rc extraction"),
                                           ("source_drop_garbled.spice", "unreadable resistance"),
                                           ("source_drop_island.spice", "not joined to its port"),
                                           ("no_such_netlist.spice", "No such file")])
