@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, and a later finding (L1) concerns the SNDR reader's window. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
+The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
 
 First review
 ------------
@@ -123,3 +123,18 @@ Later findings
      - medium
      - fft.py uses the periodic window 0.5 - 0.5 cos(2 pi n / N).
      - tests/test_fft.py, a noiseless sine reads above 150 dB.
+   * - L2
+     - The buses of gx::row stack in one order, so the A nets of a pair take the bus nearest the row and the B nets cross under them. In the two-row pair DA reads 1.89 fF to S against 1.04 fF for DB, which turns common-mode charge at the OTA's summing nodes into a differential error.
+     - high
+     - The two-row pair turns its upper row over with A and B swapped, so that a turn through 180 degrees maps A onto B, straps included. The one-row pair takes the wiring that balanced best in a study of twelve, with S shields beyond its outermost buses.
+     - Rows dp_match, dp2_match and dpp_match at all 29 corners (doc/primitives.md, Wiring of the matched nets). The two-row pair reads 0 aF, the one-row pairs at most 167 and 232 aF.
+   * - L3
+     - A cell drawn with ``ring 0`` has no B label while its subcircuit has port B, and a pfet's n-well floats.
+     - high
+     - The well under the row is drawn and labelled B. Such a cell is placed only inside a block's ring.
+     - tests/test_ports.py compares the extracted ports with the netlist for every option, and lib_shared_n and lib_shared_p (two ring-0 transistors in one ring) pass DRC, LVS and the ring check.
+   * - L4
+     - signoff extracts the wiring once at nominal values, so the res, cap and temperature corners read nominal wiring, and the offset at rchigh was not measured.
+     - high
+     - Our own extraction at each corner with the kit's factors for every layer and contact, and Magic's capacitance variant of the cap corner.
+     - Pending row ``rc:wiring`` (a fault of signoff), and rows dp_offset_rc, dp2_offset_rc, mirror_ratio_rc and the three match rows. dp_offset reaches -429.02 uV at ss_1v62_125 against 500 uV.

@@ -1,18 +1,18 @@
 # Limits of the primitives
 
-The matched cells must not carry an error of their own into the OTA, the transmission gate must settle the modulator's input sampling, and the capacitor array must hold its drawn ratio. We measure five figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and of its two-row form lib_diffpair2, the ratio error of lib_mirror, the largest on-resistance of lib_tgate over its input range, and the ratio error of lib_caparray. Run names in square brackets refer to the table of runs at the end.
+The matched cells must not carry an error of their own into the OTA, the transmission gate must settle the modulator's input sampling, and the capacitor array must hold its drawn ratio. We measure these figures after extraction, at every one of the 29 corners: the input offset of lib_diffpair and of its two-row form lib_diffpair2, the ratio error of lib_mirror, the largest on-resistance of lib_tgate over its input range, the ratio error of lib_caparray, and the difference of wiring capacitance between the A and B nets of each pair. The offset and the ratio error are measured twice, on signoff's extraction and on our own extraction with the corner's wiring. Run names in square brackets refer to the table of runs at the end.
 
 ## Test cells
 
 | cell | devices | row, left to right |
 |---|---|---|
 | lib_diffpair | nfet_01v8, 4 fingers of 1 um by 0.5 um per side | dummy, A A, B B, B B, A A, dummy |
-| lib_diffpair2 | nfet_01v8, 8 fingers of 1 um by 0.5 um per side | lower row dummy, A A, B B, B B, A A, dummy; upper row dummy, B B, A A, A A, B B, dummy |
+| lib_diffpair2 | nfet_01v8, 8 fingers of 1 um by 0.5 um per side | lower row dummy, A A, B B, B B, A A, dummy; upper row, turned over, dummy, B B, A A, A A, B B, dummy |
 | lib_mirror | nfet_01v8, 1:4 in units of 2 fingers of 1 um by 0.5 um | dummy, O O, O O, R R, O O, O O, dummy |
 
 All rows sit in a ptap ring that is the body B. Every source or drain region has its own column of licon, li, mcon and met1 up to the buses in met2. A source column between two active fingers carries the current of both. The column at each row end is shared by one active finger and a dummy, which draws nothing, so it carries half as much.
 
-The three cells are extracted with parasitics = "rc". The DC error comes from current in the source and drain wiring, and with "c" the netlist has no resistor and identical fingers, so both benches would read zero by construction. The gate and ring nets carry no DC current, and their resistors do no harm. Magic writes the resistances at their nominal values and signoff does not scale them with temperature or the res corner, so the rclow and rchigh corners read exactly as their base corners.
+The three cells are extracted with parasitics = "rc". The DC error comes from current in the source and drain wiring, and with "c" the netlist has no resistor and identical fingers, so both benches would read zero by construction. The gate and ring nets carry no DC current, and their resistors do no harm. signoff extracts each cell once, with Magic's nominal resistance and capacitance, and simulates every corner on that netlist. The wiring therefore does not follow the res, cap and temperature corners in signoff's rows, and our own extraction at each corner stands in for it (see Wiring at the corners).
 
 ## Bias point
 
@@ -21,7 +21,7 @@ The pair is biased as the OTA input pair will be.
 - The common source is held at 0.25 V. The tail is a lib_mirror output, which needs its Vdsat (133 mV at tt [R11]) plus the 70 mV margin of the functional constraints. A servo moves the input common mode until the source sits there.
 - The drains are held at VDD/2. Their effect on the figure is below 0.1 uV (see below), so the choice between a telescopic and a current-reuse stage does not matter here.
 
-The mirror takes 10 uA into DREF, so its output carries the same 40 uA tail at the same 5 uA per finger.
+The mirror takes 10 uA into DREF, so its output carries the same 40 uA tail at the same 5 uA per finger. The benches read these currents from build/spice/bench.param, which the build writes from the cells' parameters and the drain current per finger set in designs/guarix.tcl (lib_diffpair_itail, lib_diffpair2_itail, lib_mirror_iref and lib_mirror_ratio). signoff includes the file in every run through the [spice] table of signoff/guarix.toml.
 
 ## Benches
 
@@ -31,12 +31,12 @@ dp_offset (benches/dp_offset.sp) finds the input difference that balances the tw
 |---|---|
 | DA, DB | held at VDD/2 by voltage sources, whose currents are the drain currents |
 | GA, GB | common mode from the servo, difference from the balancing loop, and a planted source (0 V in the row) in series with GA |
-| S | ideal 40 uA to ground |
+| S | ideal lib_diffpair_itail (40 uA) to ground |
 | B | ground |
 
-The balancing loop sets V(GA) - V(GB) = 1e7 V/A x (I(DB) - I(DA)), bounded to 0.2 V, for a loop gain near 2400. The deck prints vos_uv = V(GA) - V(GB) in uV and the input common mode vicm_mv. A negative figure means that A carries more current than B at equal gate voltages. The same deck holds lib_diffpair2 with a bench of its own, an 80 uA tail (the same 5 uA per finger) and half the loop's gain in V/A, and prints its offset as vos2_uv. Both servos start from a node set near their answer, because at fs_1v62_125 the two loops together made ngspice fall back to a transient operating point, which left the figures a few microvolts unsettled.
+The balancing loop sets V(GA) - V(GB) = 1e7 V/A x (I(DB) - I(DA)), bounded to 0.2 V, for a loop gain near 2400. The deck prints vos_uv = V(GA) - V(GB) in uV and the input common mode vicm_mv. A negative figure means that A carries more current than B at equal gate voltages. The same deck holds lib_diffpair2 with a bench of its own, a tail of lib_diffpair2_itail (80 uA, the same 5 uA per finger) and half the loop's gain in V/A, and prints its offset as vos2_uv. Both servos start from a node set near their answer, because at fs_1v62_125 the two loops together made ngspice fall back to a transient operating point, which left the figures a few microvolts unsettled.
 
-mirror_ratio (benches/mirror_ratio.sp) feeds 10 uA into DREF, with G joined to DREF at the ports. A unity voltage-controlled source holds DOUT at V(DREF) plus dvout (0 in the row), and the current of the source in series is Iout. The deck prints ratio_err_pct = 100 ((Iout/Iref)/4 - 1).
+mirror_ratio (benches/mirror_ratio.sp) feeds lib_mirror_iref (10 uA) into DREF, with G joined to DREF at the ports. A unity voltage-controlled source holds DOUT at V(DREF) plus dvout (0 in the row), and the current of the source in series is Iout. The deck prints ratio_err_pct = 100 ((Iout/Iref)/r - 1), with r = lib_mirror_ratio (4).
 
 A figure near zero is printed only from a real measurement. Each deck quits with an error, and prints no figure, in these cases:
 - dp_offset: either pair's drains carry more than 1 % more or less than its tail, its common source is more than 5 mV from 0.25 V, or its loop leaves more than 1e-4 of the tail unbalanced.
@@ -50,12 +50,12 @@ We solve the extracted source network alone with 5 uA drawn at every active fing
 
 | side | finger potentials above the S port (uV) | mean (uV) |
 |---|---|---|
-| A | 832.1, 461.4, 341.7, 820.1 | 613.83 |
-| B | 827.5, 832.1, 820.1, 827.5 | 826.78 |
+| A | 338.0, 819.5, 829.7, 461.8 | 612.26 |
+| B | 819.5, 826.0, 826.0, 829.7 | 825.30 |
 
-The sources of A therefore sit 212.95 uV lower on average. A source that is lower by d raises both Vgs and Vbs, and the drain current rises by (gm + gmb) d. Balance needs V(GA) - V(GB) = (1 + gmb/gm) x (-212.95 uV). At tt each finger has gm = 60.8 uS and gmb = 11.7 uS [R10], so the estimate is 1.193 x (-212.95) = -254.1 uV. The bench reads -256.29 uV [R2], 0.9 % more.
+The sources of A therefore sit 213.04 uV lower on average. A source that is lower by d raises both Vgs and Vbs, and the drain current rises by (gm + gmb) d. Balance needs V(GA) - V(GB) = (1 + gmb/gm) x (-213.04 uV). At tt each finger has gm = 60.8 uS and gmb = 11.7 uS [R10], so the estimate is 1.193 x (-213.04) = -254.2 uV. The bench reads -256.41 uV [R2], 0.9 % more.
 
-The drains of A sit 841.9 uV below their port and those of B 837.3 uV [R9]. The 4.6 uV of difference acts through gds/gm = 0.72/60.8, which is 0.05 uV at the input.
+The drains of A sit 841.86 uV below their port and those of B 852.29 uV [R9]. The 10.4 uV of difference acts through gds/gm = 0.72/60.8, which is 0.12 uV at the input.
 
 ## Hand estimate of the ratio error
 
@@ -80,35 +80,149 @@ A systematic part of a tenth of sigma raises the rms of the total by 0.5 %, whic
 
 ## Results
 
-The three rows are met at all 29 corners [R1]. The whole spec group took 9 s of wall time on 8 cores.
+The three rows are met at all 29 corners on signoff's extraction [R26]. The whole spec group, with the rows of the following sections, took 39 s of wall time on 8 cores.
 
 | row | worst | at | least | greatest |
 |---|---|---|---|---|
-| dp_offset | -257.15 uV | fs_1v62_125 | -257.15 uV | -255.51 uV |
-| dp2_offset | -1.13 uV | ff_1v98_m40 | -1.13 uV | -0.56 uV |
+| dp_offset | -257.42 uV | ss_1v62_125 | -257.42 uV | -255.77 uV |
+| dp2_offset | -0.78 uV | ff_1v62_m40 | -0.78 uV | -0.52 uV |
 | mirror_ratio | +0.1897 % | ff_1v98_m40 | +0.1312 % | +0.1897 % |
 
-The offset hardly moves, because the wiring resistance is fixed at its nominal value and gmb/gm changes little. The ratio error follows (gm + gmb)/Id, so the cold corners read highest. The extracted resistances do not follow temperature or the res corner. At 125 degC the kit's met1 resistor model rises by about 30 % (tc1 = 3.18e-3 /K from 30 degC), and its high corner adds 15 % (0.143 against 0.124 ohm per square). If the whole column followed both, the offset would reach about -385 uV and the ratio error about 0.29 %, both inside the limits. That is an estimate, not a run.
+On signoff's extraction the offset hardly moves, because the wiring resistance stays at its nominal value and gmb/gm changes little. The ratio error follows (gm + gmb)/Id, so the cold corners read highest. With the wiring of each corner the offset reaches -429.02 uV at ss_1v62_125, 86 % of its limit (see Wiring at the corners). An earlier version of this note estimated about -385 uV from the temperature and corner factors of met1 alone. The source columns are mostly licon-to-diffusion cuts, whose high corner is 63 % above nominal, so that estimate was low.
 
 ## Comparisons
 
 | check | hand figure | bench figure |
 |---|---|---|
-| +1 mV in series with GA | moves by -1000 uV | -1255.7 uV [R4], a move of -999.4 uV |
-| -1 mV in series with GA | moves by +1000 uV | +743.37 uV [R5], a move of +999.7 uV |
-| offset from the source network | -254.1 uV | -256.29 uV [R2] |
+| +1 mV in series with GA | moves by -1000 uV | -1256 uV [R4], a move of -999.6 uV |
+| -1 mV in series with GA | moves by +1000 uV | +743.14 uV [R5], a move of +999.55 uV |
+| offset from the source network | -254.2 uV | -256.41 uV [R2] |
 | DOUT held 100 mV above DREF | moves by gds/Id x 0.1 V = +1.29 % | +1.3982 % [R6], a move of +1.239 % |
 | ratio error from the source network | +0.160 % | +0.1593 % [R3] |
 | random sigma of the offset | 5.05 mV | 5.08 mV [R7] |
 | random sigma of the ratio | 6.83 % | 6.74 % [R8] |
 
-The planted source moves the figure by 0.05 % less than its size, which is the loop gain of about 2400. The mirror moves 4 % less than gds/Id predicts because gds falls as Vds rises, and the hand figure takes gds at the starting point. The Monte Carlo means, -197 uV with a standard error of 294 uV [R7] and -0.15 % with 0.39 % [R8], agree with the systematic figures.
+The planted source moves the figure by about 0.05 % less than its size, which is the loop gain of about 2400. The mirror moves 4 % less than gds/Id predicts because gds falls as Vds rises, and the hand figure takes gds at the starting point. The Monte Carlo means, -197 uV with a standard error of 294 uV [R7] and -0.15 % with 0.39 % [R8], agree with the systematic figures.
 
 ## Findings for the OTA and bias design
 
 - With the tail at 0.25 V the pair's gates sit at 997 to 1143 mV over the corners [R1, vicm_mv], well above VCM = VDD/2 (0.81 V at 1.62 V). At tt the pair's Vgs is 822 mV (1072.3 mV less 249.8 mV [R10]), so gates at VCM would leave the tail about 80 mV. An NMOS pair on an NMOS tail therefore needs an input common mode of its own, or the OTA study must choose another input stage.
 - At equal drain voltages the mirror is 0.16 % high, but with DOUT at the tail's 0.25 V, 0.52 V below DREF, it carries 9.55 % less than 4 Iref [R12]. The OTA must take its tail current from a bench at the real drain voltage, or cascode the mirror.
-- The offset of the one-row pair comes from the two end source columns, which carry only A fingers. In the two-row form (ABBA over BAAB) each side has two fingers on end columns, and the term cancels to about 1 uV at every corner [R1]. The OTA input pair should take the two-row form.
+- The offset of the one-row pair comes from the two end source columns, which carry only A fingers. In the two-row form (ABBA over BAAB) each side has two fingers on end columns, and the term cancels to about 1 uV at every corner [R26], and to under 2 uV with the corner's wiring. Its wiring capacitance is also exactly balanced, while the one-row form reads up to 232 aF of difference. The OTA input pair should take the two-row form.
+
+## Wiring of the matched nets
+
+At the OTA's inputs the gates of the pair are the summing nodes of the integrator, and a common-mode move of those nodes puts a charge of dC x dV on each side. A difference dC between the A and B nets turns common-mode charge into a differential error, which neither the DC benches nor the centroid check can see. We measure the extracted wiring capacitance of DA, DB, GA and GB, in total and to S, for each pair.
+
+### Two rows
+
+The upper row of lib_diffpair2 is turned over, so that the drain buses of both rows face each other between the rows, and it swaps A and B, bus order included. The lower row has DA and GA on the buses nearest the row, the upper row DB and GB. Turning the whole cell through 180 degrees then maps every A wire onto a B wire. The met3 straps that join the rows follow the same symmetry: S has a strap at each side, DA and GA stand at the left and DB and GB at the right. The rows must then be symmetric sequences of their own, so the two-row form takes a multiple of 8 fingers per side, and the generator refuses other counts with that reason. Magic extracts exactly equal capacitances for A and B, 3.8642 fF on each drain and 7.9125 fF on each gate at tt [R26, R30]. Before this wiring the two-row pair read DA to S 1.89 fF against 1.04 fF for DB.
+
+### One row
+
+No symmetry of a single common-centroid row exchanges A and B, because the A units sit at the ends next to the dummies and the B units in the middle. The one-row form can therefore only be balanced on the whole. We drew twelve ways to wire lib_diffpair and lib_diffpair_p and extracted each at the typical corner and the two cap corners [R27]. The figure is the largest of the four differences (drains in total and to S, gates in total and to S), in aF.
+
+| variant | drain buses, nearest first | gate buses, nearest first | buses span the row | S shield beyond drains, gates (bus pitches) | nfet tt | high | low | pfet tt | high | low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| a, as first drawn | DA DB | GA GB | no | none | 468.9 | 417.7 | 394.4 | 562.1 | 503.9 | 471.9 |
+| b | DB DA | GB GA | no | none | 597.3 | 603.6 | 489.7 | 544.8 | 587.4 | 433.2 |
+| c | DA DB | GA GB | yes | none | 467.5 | 416.7 | 391.0 | 560.7 | 502.8 | 470.4 |
+| d | DB DA | GB GA | yes | none | 289.2 | 303.3 | 220.1 | 366.6 | 411.3 | 302.7 |
+| e | DA DB | GB GA | no | none | 596.8 | 603.5 | 489.0 | 542.7 | 585.9 | 430.9 |
+| f | DA DB | GB GA | yes | none | 288.7 | 302.9 | 219.4 | 364.6 | 409.8 | 303.6 |
+| g | DA DB | GA GB | yes | 1, 1 | 274.5 | 338.0 | 319.8 | 268.6 | 358.6 | 321.6 |
+| h | DB DA | GB GA | yes | 1, 1 | 534.1 | 570.0 | 503.3 | 693.4 | 768.5 | 662.5 |
+| i | DA DB | GA GB | yes | 0, 1 | 185.5 | 176.3 | 152.7 | 357.6 | 354.2 | 303.6 |
+| j, chosen | DA DB | GA GB | yes | 2, 1 | 79.0 | 167.1 | 100.5 | 89.3 | 231.8 | 150.0 |
+| k | DA DB | GA GB | yes | 3, 1 | 59.3 | 169.4 | 101.6 | 182.9 | 232.3 | 160.6 |
+| l | DA DB | GA GB | yes | 4, 1 | 81.5 | 170.8 | 102.5 | 230.3 | 248.7 | 203.2 |
+
+Three effects set the difference.
+- The outermost bus has no neighbour on its outer side, so its fringe reaches the substrate in full, and it reads the larger total.
+- The bus nearest the row lies next to the ends of the source columns (drains) or the source bus and the dummy gate pads (gates), and reads more to S.
+- A bus that ends short of the row (B in the middle of the row) reads less, which is why spanning the row helps.
+
+A met2 shield on S beyond the outermost bus gives that bus a neighbour like the inner one has. The end source columns rise to the drain shield and the dummy gate pads fall to the gate shield, so no new contact is needed. Variant j (A buses nearest, buses spanning the row, the drain shield two pitches and the gate shield one pitch beyond the outermost bus) has the smallest worst figure of both cells over the three corners, and gx_diffpair draws one-row pairs so. It costs 27 % of area (lib_diffpair grows from 61.5 to 78.3 um2). The balance is made at the typical corner, and the cap corners move the share between fringe and coupling, so the high-cap corner reads about twice the typical figure.
+
+### Limits
+
+The random part of the same error comes from the capacitors on the summing node. Cs1 is 4 units of 5 um by 5 um on each side. The kit's MIM mismatch is sigma = 0.0913 % of a unit (see Capacitor array), 48.4 aF of the 53.05 fF that the model draws, so Cs1 has sigma = 2 x 48.4 = 96.9 aF and the difference between the two sides sigma(dCs1) = 137 aF. A systematic part of a tenth of that sigma stays invisible next to the random one, as for the other matched rows.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| dp2_match | match_dp2.worst_af | at most 13 aF | a tenth of 137 aF, rounded down, for the pair that the OTA takes |
+| dp_match | match_dp.worst_af | at most 410 aF | three sigma of 137 aF, rounded down |
+| dpp_match | match_dpp.worst_af | at most 410 aF | the same, for the pfet form |
+
+The OTA takes the two-row pair, which is exact by construction. The one-row forms can only be balanced on the whole, and they are not for a summing node. They are held to the three-sigma tail of the random difference, so that a block placing one there would add no more than an unlucky sample of Cs1 already does. The limits are fixed at the typical corner. At the high-cap corner Cs1 and its sigma are 15 % larger (62.16 fF against 53.86 fF per unit, see Capacitor array), so there the fixed limit is the stricter reading.
+
+### Bench
+
+The rows read the figures of benches/match_cap.tcl, which sums the capacitors of a netlist per pair of nets. A node's net is the name before `__` in signoff's "rc" netlists. The total of a net counts every capacitor with one end on it, and a capacitor between two pieces of one net is left out. The reader prints d_total_af, d_s_af, g_total_af and g_s_af (A less B), the four totals in fF, and worst_af, the largest magnitude of the four. It fails when the netlist, the subcircuit or one of the ports DA DB GA GB S is missing, when one of the four nets has no capacitor, or when a line is garbled or carries a negative or non-finite value. Magic prints a coupling below its resolution as 0, and such a capacitor loads nothing. tests/test_match_cap.py covers each of these, and unequal values in both orders.
+
+signoff extracts the wiring capacitance once, at nominal values, so the benches match_dp, match_dp2 and match_dpp run the reader on our own extraction at each corner (`tclsh benches/rc_corner.tcl match CELL`, see Wiring at the corners). At the typical corner that extraction reads the same as signoff's netlist to the last printed digit: 79.042 aF for lib_diffpair, 0 for lib_diffpair2 and 89.29 aF for lib_diffpair_p [R26, R30].
+
+### Results
+
+The rows are met at all 29 corners [R26].
+
+| row | worst | at | least | greatest |
+|---|---|---|---|---|
+| dp_match | 167.14 aF | ss_1v62_125 (high cap) | 79.04 aF | 167.14 aF |
+| dp2_match | 0 aF | every corner | 0 aF | 0 aF |
+| dpp_match | 231.83 aF | ss_1v62_125 (high cap) | 89.29 aF | 231.83 aF |
+
+The typical corners read 79.04 and 89.29 aF, the low-cap corners 100.53 and 150.04 aF.
+
+### Hand comparison
+
+We took the wiring of DA in lib_diffpair2 rectangle by rectangle from the layout [R28]: four met1 drain columns with their via1 pads, a met2 bus in each row (5.0 um and 1.88 um long, 0.26 um wide), the met2 runs out to the strap at the left (2.87 and 4.43 um), two via2 pads and a met3 strap of 2.26 um. The li and the lower part of each met1 column lie on DA's own diffusion and count nothing. With the technology file's unit capacitances to the substrate (met1 25.78 aF/um2 and 40.57 aF/um, met2 17.5 aF/um2 and 37.76 aF/um, met3 12.37 aF/um2 and 40.99 aF/um), area and edge give 90 aF and 1.70 fF, 1.79 fF in all, against 0.588 fF extracted from DA to B. Magic does not give the whole edge to the substrate. It keeps only the share of the fringe that lands before the nearest other conductor, (2/pi) atan(0.02 Ca d) at a distance d, and gives the rest to that conductor. Most of DA's edge faces the DB bus 280 nm away, its own pads or the poly of the gate ends. Applied edge by edge, that rule leaves 500 aF of fringe to the substrate, and with the area term 0.59 fF, within 1 % of the extraction. The fringe that leaves the substrate appears as DA's coupling to S, DB and GA (3.28 fF of DA's 3.86 fF total), so the totals that the rows compare are the firmer figures, and the split between substrate and neighbours is the least certain part of the extraction.
+
+## Wiring at the corners
+
+signoff extracts every cell once, with Magic's nominal resistance and capacitance, and simulates all 29 corners on that netlist. The rclow and rchigh corners and the temperature corners therefore read nominal wiring in signoff's rows. This stands in signoff/pending as the row rc:wiring, and our own extraction at each corner stands in for it.
+
+benches/rc_corner.tcl writes a copy of the kit's Magic technology file for the corner, extracts the cells again from build/mag with signoff's own recipe (GDS written and read back, extresist with the same tolerance and threshold), and runs a deck on them as signoff would (`tclsh benches/rc_corner.tcl DECK CELL ...`). With `match CELL` it extracts capacitance only, by signoff's "c" recipe, and runs the capacitance reader.
+- Every resistance line is Magic's nominal value times the kit's factor, value(corner)/value(typical) x (1 + tc1 dT + tc2 dT^2), with dT from the model's tref of 30 degC. Generic poly is a subcircuit without a tref, so it runs from ngspice's 27 degC.
+- Sheet resistances come from the continuous parameter files of the res corner (the sw_ parameters that the kit's resistor models read). Contact resistances come from the rescap file of the corner's res and cap pair (rcn, rcp, rcp1, rcl1 and rcvia to rcvia4, which the contact models read). The continuous files also define sw_rcn and the like, which no model reads and which disagree at the low corner (sw_rcn 70 ohm against rcn 103.6 ohm in res_low__cap_low).
+- The capacitance is Magic's own variant for the corner, ngspice(hrhc) at res and cap high and ngspice(lrlc) at low, whose resistance lines are replaced as above.
+- Substrate, deep n-well, resistor bodies (which the kit's own models carry), MiM contacts and RDL keep their values.
+
+| layer or contact | typical, 27 degC | high, 125 degC | low, -40 degC |
+|---|---|---|---|
+| licon to n diffusion (ndc) | 0.9993 | 1.6465 | 0.5574 |
+| mcon | 0.9968 | 2.1078 | 0.3781 |
+| via1 | 0.9968 | 2.8992 | 0.5643 |
+| li | 0.9982 | 1.2683 | 0.7460 |
+| met1 | 0.9905 | 1.5047 | 0.6596 |
+
+Magic reads resistances as whole milliohms, so a scaled sheet value is rounded. That costs up to 0.55 % on met1 and met2 (125 milliohm per square) and 2.5 % on met5, and less than 0.06 % on licon, li and diffusion. The kit's change of metal width at its corners (sw_m1_dw and the like) is not applied.
+
+With every factor equal to 1 (res typical, 30 degC), the extraction of lib_diffpair, lib_diffpair2 and lib_mirror gives 775, 1325 and 862 resistors whose values equal those of Magic's netlist in signoff's run, and lib_diffpair reads vos_uv = -256.2247 against signoff's -256.2926 [R29]. Without its capacitors signoff's netlist reads -256.2240, so the difference is a numerical one of the balancing loop and not the wiring. That comparison was run on the cells as they were drawn before the matched nets were rewired, with the same recipe.
+
+| row | figure | limit | reason |
+|---|---|---|---|
+| dp_offset_rc | dp_offset_rc.vos_uv | -500 to 500 uV | as dp_offset |
+| dp2_offset_rc | dp2_offset_rc.vos2_uv | -350 to 350 uV | as dp2_offset |
+| mirror_ratio_rc | mirror_ratio_rc.ratio_err_pct | -0.6 to 0.6 % | as mirror_ratio |
+
+The rows are met at all 29 corners [R26]. One corner of the three benches takes about 2 to 3 s for the pairs and 1 s for the mirror.
+
+| row | worst | at | least | greatest | tt |
+|---|---|---|---|---|---|
+| dp_offset_rc | -429.02 uV | ss_1v62_125 | -429.02 uV | -140.56 uV | -256.26 uV |
+| dp2_offset_rc | -1.78 uV | ff_1v62_125_rchigh | -1.78 uV | -0.18 uV | -0.61 uV |
+| mirror_ratio_rc | +0.2988 % | ff_1v62_m40_rchigh | +0.0770 % | +0.2988 % | +0.1591 % |
+
+The res-high corners read -407 to -429 uV and the res-low corners -140 to -149 uV. The one-row pair stays inside its limit with 14 % to spare, and the two-row pair, which the OTA takes, stays near 1 uV.
+
+The offset scales with the difference of the source networks, so we solved the source network of lib_diffpair on the corner's extraction at ss_1v62_125 with 5 uA at every finger, as for the hand estimate above [R31]. The A sources sit 988.19 uV and the B sources 1343.27 uV above S, a difference of -355.08 uV against -213.04 uV on signoff's netlist [R9], 1.667 times as much. The bench reads -429.02 uV against -257.42 uV on the same devices at that corner, also 1.667 times as much. The factor lies between that of licon (1.647) and of mcon (2.108), because the source columns are mostly licon cuts. The review of the primitives had re-extracted lib_diffpair by hand with 301 ohm per cut and found the A-B source difference 1.62 times larger, which agrees.
+
+## Cells without a ring
+
+With `ring 0` a transistor cell draws the well of its row (p-well under an nfet, n-well under a pfet, 180 nm beyond the diffusion) and labels it B. LVS sees B as the body of every device, and a block's tap ring reaches it through the substrate, or through the n-well that the block's ntap ring draws over its whole inside. A ring-0 cell fails the latch-up rules (LU.2, LU.3) and, for a pfet, the rule that every n-well holds a tap (nwell.4) on its own, so it is only placed inside a ring and is no library test cell by itself.
+
+lib_shared_n and lib_shared_p are two ring-0 transistors of 2 fingers of 1 um by 0.5 um each, side by side in one ptap or ntap ring, as a block places them (generator gx_shared_ring, ports D1 G1 S1 D2 G2 S2 B). Both pass DRC, LVS and the ring check [R26]. tests/test_ports.py builds every generator option that changes the ports or the bulk (nfet and pfet, ring 0 and 1, one and two rows, diode 0 and 1, a ring with and without its device, the shared ring, the gate and the array), extracts each layout in Magic and compares its port list with the .subckt line of the netlist, in order.
 
 ## Transmission gate
 
@@ -171,7 +285,7 @@ The least is at ff_1v98_125. Only the five corners at 1.62 V and -40 degC read m
 | fs_1v62_m40 | 3427.2 | 858.6 |
 | ff_1v62_m40 | 2068.4 | 907.2 |
 
-The other 24 corners read at most 450.95 ohm (ss_1v98_m40), and tt reads 232.12 ohm at 999 mV. At the ends of the range one device conducts alone, and ron_vss_ohm lies between 18.16 and 33.88 ohm and ron_vdd_ohm between 64.84 and 80.49 ohm. As for the matched cells, the rclow and rchigh corners read exactly as their base corners. The spec group with this row took 14 s of wall time on 8 cores.
+The other 24 corners read at most 450.95 ohm (ss_1v98_m40), and tt reads 232.12 ohm at 999 mV. At the ends of the range one device conducts alone, and ron_vss_ohm lies between 18.16 and 33.88 ohm and ron_vdd_ohm between 64.84 and 80.49 ohm. The rclow and rchigh corners read exactly as their base corners, because signoff extracts the wiring once at nominal values (see Wiring at the corners), and our own extraction at the corner's wiring is not run on lib_tgate. The wiring takes about 21 ohm of the 232 ohm at tt [R16] and about 18 ohm of the 16124 ohm at ss_1v62_m40 [R17], so even factors of 1.5 to 2.9 on every layer would move the worst figure by well under 1 %. That is an estimate, not a run. The spec group with this row took 14 s of wall time on 8 cores.
 
 ### Hand comparison
 
@@ -208,9 +322,9 @@ Each unit is a met3 bottom plate, the capm top plate and one column of top-plate
 
 Magic counts met4 over met3 as wiring capacitance (84.03 aF/um2 plus side overlap in its technology file) even where the capm plate lies between them and shields one from the other. A full met4 pad over a 5 um top plate would therefore add about 84.03 aF/um2 x 22.7 um2 = 1.9 fF, 3.6 % of the unit, that the layout does not have. The single contact column leaves 0.817 fF of such wiring on each unit [R22].
 
-The cell is extracted with parasitics = "c", since only capacitance matters here.
+The cell is extracted with parasitics = "c", since only capacitance matters here. signoff's extraction keeps the wiring capacitance at its nominal value at every corner, and our own extraction at the corner's capacitance is not run on lib_caparray. The ratio error is a wiring difference of 2.5 aF on a unit, so even a change of a quarter in the wiring capacitance would move it by about 0.001 %. That is an estimate, not a run.
 
-guarix/centroid.tcl groups the extracted capacitors by their top and bottom nets, leaves out the dummies, whose plates are both B, and compares the area centroids of each capacitor's capm plates. lib_caparray reads 0.00 nm. tests/test_centroid.py holds an array with capacitor 1 swapped with its east neighbour (8125 nm off), and one unit of capacitor 2 grown outward by 10 nm and by 15 nm, which moves its centroid by 4.50 nm (passes) and 6.75 nm (fails). The fault caparray_off_centre in signoff/guarix.toml plants the swap in the generator, and `make centroid` catches it.
+checks/centroid.tcl groups the extracted capacitors by their top and bottom nets, leaves out the dummies, whose plates are both B, and compares the area centroids of each capacitor's capm plates. lib_caparray reads 0.00 nm. tests/test_centroid.py holds an array with capacitor 1 swapped with its east neighbour (8125 nm off), and one unit of capacitor 2 grown outward by 10 nm and by 15 nm, which moves its centroid by 4.50 nm (passes) and 6.75 nm (fails). The fault caparray_off_centre in signoff/guarix.toml plants the swap in the generator, and `make centroid` catches it.
 
 ### Bench
 
@@ -263,7 +377,7 @@ The model that signoff simulates has no perimeter term. Its width and length gro
 
 ## Runs
 
-Every run is from the project's root on the extracted netlists.
+Every run is from the project's root on the extracted netlists. R1, R7, R8, R10, R11 and R12 ran on the pairs as first drawn, before the matched nets were rewired. The rewiring leaves the bias and the devices as they were, and it moves the offset of lib_diffpair from -256.29 to -256.41 uV at tt. R2, R4, R5 and R9 were run again on the rewired cells.
 
 | run | command | corner |
 |---|---|---|
@@ -292,3 +406,9 @@ Every run is from the project's root on the extracted netlists.
 | R23 | `signoff sim signoff/guarix.toml cap_ratio --corner tt --samples 300`, sigma as signoff prints it | tt, 300 samples |
 | R24 | `signoff sim signoff/guarix.toml cap_ratio --corner ss_1v62_m40` | ss_1v62_m40 |
 | R25 | `signoff sim signoff/guarix.toml cap_ratio --corner ff_1v98_m40` | ff_1v98_m40 |
+| R26 | `signoff run signoff/guarix.toml`, with the rewired pairs, lib_shared_n and lib_shared_p, and the rows on the corner's wiring | all 29 |
+| R27 | `sh study/pair_wiring/run.sh`, output in study/pair_wiring/results.txt | none, then typical, high and low wiring |
+| R28 | the rectangles of DA in build/mag/lib_diffpair2.mag and the unit capacitances of style ngspice() in the technology file, summed by hand, then again with Magic's fringe rule applied edge by edge, against the capacitors from DA to B in build/signoff/guarix/netlists/lib_diffpair2.spice | none |
+| R29 | benches/rc_corner.tcl with SIGNOFF_RES=typ, SIGNOFF_CAP=typ and every factor 1 (30 degC, with the reference of generic poly also set to 30 degC), its resistor values against those of Magic's netlist in signoff's run folder, and dp_offset on it with the tt header | tt |
+| R30 | after R26, `SIGNOFF_NETLIST=build/signoff/guarix/netlists/CELL.spice tclsh benches/match_cap.tcl CELL` for the three pairs | none |
+| R31 | after R26, the lib_diffpair subcircuit of build/signoff/guarix/spec/dp_offset_rc/ss_1v62_125/cells.spice with its node names NET.x written as NET__x, then `python3 benches/source_drop.py FILE S 5u` | ss_1v62_125 wiring |

@@ -46,3 +46,9 @@ Each script writes study/results/NAME.txt. The longest takes about 25 s on two c
 ## Not modelled
 
 The OTA's thermal and flicker noise (a line of the budget), its second pole and phase margin, the first OTA's settling when it charges Cs2 in phase 1, charge injection, the on-resistance of the switches, clock jitter, capacitor mismatch and the MIM corners, and OTA gain that falls with swing.
+
+## Wiring of the one-row pair
+
+study/pair_wiring/ is apart from the modulator. variants.tcl draws lib_diffpair (nfet, 4 fingers per side) and lib_diffpair_p (pfet, 8 fingers per side) in twelve wirings, run.sh checks them with signoff, extracts them and reads the difference of capacitance between their A and B nets with benches/match_cap.tcl, first on signoff's extraction and then on our own at the typical corner and the two cap corners (benches/rc_corner.tcl). It writes study/pair_wiring/results.txt in about two minutes. doc/primitives.md (Wiring of the matched nets) gives the table and the choice.
+
+    sh study/pair_wiring/run.sh > study/pair_wiring/results.txt
