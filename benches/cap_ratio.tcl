@@ -3,6 +3,8 @@
 #   tclsh benches/cap_ratio.tcl DESIGN CELL
 # with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 
+source [file join [file dirname [file normalize [info script]]] spice_text.tcl]
+
 namespace eval cap_ratio {
     variable frequency 1e6
 }
@@ -25,20 +27,7 @@ proc cap_ratio::drawn {design_file cell} {
 
 # Ports of the cell's .subckt line, continuation lines joined
 proc cap_ratio::ports {netlist cell} {
-    if {![file readable $netlist]} {
-        error "cannot read the netlist $netlist"
-    }
-    set fd [open $netlist r]
-    set text [read $fd]
-    close $fd
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice_text::lines [spice_text::read $netlist "the netlist"]]
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $cell} {

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] spice_text.tcl]
+
 namespace eval match_cap {
     variable ports {DA DB GA GB S}
     variable matched {DA DB GA GB}
@@ -7,12 +9,7 @@ namespace eval match_cap {
 
 # Statements with their line numbers
 proc match_cap::statements {netlist} {
-    if {![file readable $netlist]} {
-        error "cannot read the netlist $netlist"
-    }
-    set fd [open $netlist r]
-    set text [read $fd]
-    close $fd
+    set text [spice_text::read $netlist "the netlist"]
     set statements {}
     set number 0
     foreach line [split $text \n] {

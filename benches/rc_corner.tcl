@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] spice_text.tcl]
+
 namespace eval rc_corner {
     # WIRING TABLE
     # name, Magic line in style ngspice, kit source, corner parameter, tc1, tc2.
@@ -63,16 +65,6 @@ namespace eval rc_corner {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-proc rc_corner::slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 proc rc_corner::spit {path text} {
     set fd [open $path w]
     puts -nonewline $fd $text
@@ -93,26 +85,13 @@ proc rc_corner::kit_root {} {
     return /opt/pdk/sky130A/libs.tech
 }
 
-# Continuation lines joined to the line they continue
-proc rc_corner::spice_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # KIT FILES
 proc rc_corner::corner_values {path} {
     variable number
     set pattern "^\\.param\\s+(\\w+)\\s*=\\s*\\{\\s*($number)\\s*\\+\\s*corner_factor\\s*\\*\\s*($number)\\s*\\}\\s*(\\+.*)?\$"
     set values {}
     set count 0
-    foreach line [split [slurp $path] \n] {
+    foreach line [split [spice_text::read $path] \n] {
         incr count
         if {[regexp {^\s*(\*.*)?$} $line]} continue
         if {![regexp $pattern [string trimright $line] -> name base step]} {
@@ -130,7 +109,7 @@ proc rc_corner::corner_values {path} {
 proc rc_corner::rescap_values {path} {
     variable number
     set values {}
-    foreach line [spice_lines [slurp $path]] {
+    foreach line [spice_text::lines [spice_text::read $path]] {
         set line [string trim [lindex [split $line ";"] 0]]
         if {![regexp -nocase {^\.param\M(.*)$} $line -> rest]} continue
         foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $rest] {
@@ -150,7 +129,7 @@ proc rc_corner::kit_models {path} {
     set models {}
     set subckts {}
     set subckt ""
-    foreach line [spice_lines [slurp $path]] {
+    foreach line [spice_text::lines [spice_text::read $path]] {
         set line [string trim $line]
         if {$subckt ne ""} {
             dict append subckts $subckt "$line\n"
@@ -374,7 +353,7 @@ proc rc_corner::write_tech {source target factors variant} {
         lassign $entry line factor
         dict set scale $line $factor
     }
-    set text [slurp $source]
+    set text [spice_text::read $source]
     set wiring [wiring_lines $text]
 
     set nominal {}
@@ -451,7 +430,7 @@ proc rc_corner::point_labels {source target} {
     set out {}
     set ports {}
     set label ""
-    foreach line [split [slurp $source] \n] {
+    foreach line [split [spice_text::read $source] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             use {
@@ -505,7 +484,7 @@ proc rc_corner::magic {tech folder script log} {
     } finally {
         cd $here
     }
-    set text [slurp [file join $folder $log]]
+    set text [spice_text::read [file join $folder $log]]
     # Magic reports a layout that it cannot read without raising an error
     set trouble {(?i)^(Error: .*|.*(format error|couldn't be read|creating new cell|has technology).*)$}
     if {[regexp -line $trouble $text problem]} {
@@ -580,7 +559,7 @@ ext2spice -o flat.spice
     }
     set body {}
     set inside 0
-    foreach line [spice_lines [slurp $netlist]] {
+    foreach line [spice_text::lines [spice_text::read $netlist]] {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq "flat"} {
             set found [lrange $words 2 end]
@@ -599,7 +578,7 @@ ext2spice -o flat.spice
             error "$netlist lacks the port $port of $cell"
         }
     }
-    set devices [llength [regexp -all -inline -line {^device \S+ (?!Ignore|None)} [slurp [file join $folder flat.ext]]]]
+    set devices [llength [regexp -all -inline -line {^device \S+ (?!Ignore|None)} [spice_text::read [file join $folder flat.ext]]]]
     set written [llength [lsearch -all -regexp $body {^[Xx]}]]
     if {$devices != $written} {
         error "$netlist holds $written of the $devices devices that Magic found in $cell"
@@ -638,7 +617,7 @@ proc rc_corner::corner_cells {cells title {resistance 1}} {
 proc rc_corner::run {deck cells} {
     set dir [file normalize [setting SIGNOFF_DIR]]
     set header [file normalize [setting SIGNOFF_HEADER]]
-    set lines [split [slurp $deck] \n]
+    set lines [split [spice_text::read $deck] \n]
     set factors [corner_cells $cells [file rootname [file tail $deck]]]
 
     # DECK AND SIMULATION
@@ -655,7 +634,7 @@ proc rc_corner::run {deck cells} {
     } finally {
         cd $here
     }
-    set output [slurp [file join $dir run.log]]
+    set output [spice_text::read [file join $dir run.log]]
     set problem ""
     regexp -line -nocase {^\s*error.*$} $output problem
     if {$failed || $problem ne ""} {
