@@ -191,8 +191,7 @@ proc rc_corner::kit_row {kit name source parameter tc1 tc2} {
         if {![regexp "^\\{(\\w+)(\\*$number)?\\}\$" $value -> used]} {
             error ".model $kit_name has an unexpected value $value"
         }
-        set plain [regsub {^rescap:} $parameter {}]
-        if {$used ne $plain && "sw_$used" ne $plain} {
+        if {$used ne [regsub {^rescap:} $parameter {}]} {
             error ".model $kit_name reads $used, not $parameter as the table says for $name"
         }
         foreach key {tc1 tc2} tc [list $tc1 $tc2] {

@@ -133,25 +133,25 @@ proc gx::gx_shared_ring {name params} {
     return $cell
 }
 
-# Rename nets in the labels, buses and devices of a cell, and devices by the same map
+# Rename the nets of a cell's labels, buses and devices, and its devices, by one map
 proc gx::rename_nets {cell map} {
+    set renamed {{map name} {expr {[dict exists $map $name] ? [dict get $map $name] : $name}}}
     set labels {}
     foreach label [dict get $cell labels] {
-        lappend labels [lreplace $label 0 0 [string map $map [lindex $label 0]]]
+        lappend labels [lreplace $label 0 0 [apply $renamed $map [lindex $label 0]]]
     }
     set buses {}
     foreach bus [dict get $cell buses] {
-        lappend buses [lreplace $bus 0 0 [string map $map [lindex $bus 0]]]
+        lappend buses [lreplace $bus 0 0 [apply $renamed $map [lindex $bus 0]]]
     }
     set devices {}
     foreach dev [dict get $cell devices] {
         lassign $dev dname model d g s b nf w l
         set nets {}
         foreach net [list $d $g $s] {
-            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : $net}]
+            lappend nets [apply $renamed $map $net]
         }
-        set dname [expr {[dict exists $map $dname] ? [dict get $map $dname] : $dname}]
-        lappend devices [list $dname $model {*}$nets $b $nf $w $l]
+        lappend devices [list [apply $renamed $map $dname] $model {*}$nets $b $nf $w $l]
     }
     dict set cell labels $labels
     dict set cell buses $buses

@@ -16,7 +16,7 @@ proc gx::tgate_table {} {
 # One device of the switch in its own ring, buses A and Z and its gate
 proc gx::tgate_half {type w l nf gate net} {
     set row [gx::row $type $w $l [list [list M $nf]] 0 A {M Z} [list M $gate] Z $gate]
-    set half [gx::assemble half {} $type [list $row] {}]
+    set half [gx::assemble half {} $row]
     gx::ring_around half [expr {$type eq "nfet" ? "ptap" : "ntap"}] $net
     return $half
 }

@@ -39,19 +39,10 @@ proc gx::model {type} {
     return sky130_fd_pr__${type}_01v8
 }
 
-# Stack rows bottom to top, join nets that appear in more than one row, ring the lot
-proc gx::assemble {name ports type rows joins} {
+# A cell of one row, its lower edge at y = 0 and its buses labelled
+proc gx::assemble {name ports row} {
     set cell [gx::cell_new $name $ports]
-    set y 0
-    foreach row $rows {
-        lassign [gx::bbox $row] rx1 ry1 rx2 ry2
-        set moved [gx::transform $row 0 [expr {$y - $ry1}]]
-        gx::merge cell $moved
-        set y [expr {$y - $ry1 + $ry2 + 1000}]
-    }
-    if {[llength $joins]} {
-        gx::strap cell $joins
-    }
+    gx::merge cell [gx::transform $row 0 [expr {-[lindex [gx::bbox $row] 1]}]]
     gx::label_buses cell $ports
     return $cell
 }
@@ -109,7 +100,7 @@ proc gx::gx_mos {name params} {
         error "gx_mos: parameter nf must be even when dummies are drawn: $nf"
     }
     set row [gx::row $type $w $l [list [list M $nf]] $dummies S {M D} {M G} D G]
-    set cell [gx::assemble $name {D G S B} $type [list $row] {}]
+    set cell [gx::assemble $name {D G S B} $row]
     gx::finish cell $type $ring
     gx::add_devices cell $type $w $l [list 1 $nf] {1 {D G S}} [expr {$dummies ? 2 : 0}]
     return $cell
@@ -140,8 +131,7 @@ proc gx::gx_diffpair {name params} {
     set units [expr {$nf / 2}]
     if {$rows == 1} {
         set order [gx::cc_sequence A $units B $units]
-        set cell [gx::assemble $name {DA DB GA GB S B} $type \
-                      [list [gx::pair_row $type $w $l $order {DA DB} {GA GB} 1 {2 1}]] {}]
+        set cell [gx::assemble $name {DA DB GA GB S B} [gx::pair_row $type $w $l $order {DA DB} {GA GB} 1 {2 1}]]
         set orders [list $order]
     } else {
         set half [expr {$units / 2}]
@@ -194,7 +184,7 @@ proc gx::gx_mirror {name params} {
         set ports {DREF DOUT G S B}
         set gate G
     }
-    set cell [gx::assemble $name $ports $type [list $row] {}]
+    set cell [gx::assemble $name $ports $row]
     if {$diode} {
         gx::strap cell {{DREF G}}
     }

@@ -30,8 +30,10 @@ def build(tmp_path, generator, params):
     return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
 
 
-# Devices that GOOD must give, as {instance: (model, W, L, nf)}, worked out by hand
-# from the parameters. W is the total over all fingers; a capacitor has no nf.
+# Devices that GOOD must give, as {instance: (model, W, L, nf)}. W, L and nf are
+# worked out by hand from the parameters, W the total over all fingers; a capacitor
+# has no nf. The array's instance names carry its slot numbers as the generator
+# writes them.
 DEVICES = {
     "gx_mos": {"XM1": ("nfet_01v8", 2.0, 0.5, 2)},
     "gx_diffpair": {"XMA": ("nfet_01v8", 4.0, 0.5, 4), "XMB": ("nfet_01v8", 4.0, 0.5, 4),

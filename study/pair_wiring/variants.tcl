@@ -28,7 +28,7 @@ set pairs {
 proc variant {name type w l nf dorder gorder span shield} {
     set order [gx::cc_sequence A [expr {$nf / 2}] B [expr {$nf / 2}]]
     set row [gx::pair_row $type $w $l $order $dorder $gorder $span $shield]
-    set cell [gx::assemble $name {DA DB GA GB S B} $type [list $row] {}]
+    set cell [gx::assemble $name {DA DB GA GB S B} $row]
     gx::finish cell $type 1
     gx::add_devices cell $type $w $l [list A $nf B $nf] {A {DA GA S} B {DB GB S}} 2
     return $cell

@@ -116,7 +116,7 @@ At the OTA's inputs the gates of the pair are the summing nodes of the integrato
 
 ### Two rows
 
-The upper row of lib_diffpair2 is turned over, so that the drain buses of both rows face each other between the rows, and it swaps A and B, bus order included. The lower row has DA and GA on the buses nearest the row, the upper row DB and GB. Turning the whole cell through 180 degrees then maps every A wire onto a B wire. The met3 straps that join the rows follow the same symmetry: S has a strap at each side, DA and GA stand at the left and DB and GB at the right. The rows must then be symmetric sequences of their own, so the two-row form takes a multiple of 8 fingers per side, and the generator refuses other counts with that reason. Magic extracts exactly equal capacitances for A and B, 3.8642 fF on each drain and 7.9125 fF on each gate at tt [R26, R30]. Before this wiring the two-row pair read DA to S 1.89 fF against 1.04 fF for DB.
+The upper row of lib_diffpair2 is turned over, so that the drain buses of both rows face each other between the rows, and it swaps A and B, bus order included. The lower row has DA and GA on the buses nearest the row, the upper row DB and GB. Turning the whole cell through 180 degrees then maps every A wire onto a B wire. The met3 straps that join the rows follow the same symmetry: S has a strap at each side, DA and GA stand at the left and DB and GB at the right. The rows must then be symmetric sequences of their own, so the two-row form takes a multiple of 8 fingers per side, and the generator refuses other counts with that reason. Magic extracts exactly equal capacitances for A and B, 3.8642 fF on each drain and 7.9125 fF on each gate at tt [R26, R30]. Before this wiring the review of the primitives read DA to S 1.89 fF against 1.04 fF for DB in the two-row pair.
 
 ### One row
 
@@ -142,7 +142,7 @@ Three effects set the difference.
 - The bus nearest the row lies next to the ends of the source columns (drains) or the source bus and the dummy gate pads (gates), and reads more to S.
 - A bus that ends short of the row (B in the middle of the row) reads less, which is why spanning the row helps.
 
-A met2 shield on S beyond the outermost bus gives that bus a neighbour like the inner one has. The end source columns rise to the drain shield and the dummy gate pads fall to the gate shield, so no new contact is needed. Variant j (A buses nearest, buses spanning the row, the drain shield two pitches and the gate shield one pitch beyond the outermost bus) has the smallest worst figure of both cells over the three corners, and gx_diffpair draws one-row pairs so. It costs 27 % of area (lib_diffpair grows from 61.5 to 78.3 um2). The balance is made at the typical corner, and the cap corners move the share between fringe and coupling, so the high-cap corner reads about twice the typical figure.
+A met2 shield on S beyond the outermost bus gives that bus a neighbour like the inner one has. The end source columns rise to the drain shield and the dummy gate pads fall to the gate shield, so no new contact is needed. Variant j (A buses nearest, buses spanning the row, the drain shield two pitches and the gate shield one pitch beyond the outermost bus) has the smallest worst figure of both cells over the three corners, and gx_diffpair draws one-row pairs so. It costs 27 % of area (lib_diffpair grows from 61.5 to 78.3 um2 [R27, R26]). The balance is made at the typical corner, and the cap corners move the share between fringe and coupling, so the high-cap corner reads about twice the typical figure.
 
 ### Limits
 
@@ -176,7 +176,7 @@ The typical corners read 79.04 and 89.29 aF, the low-cap corners 100.53 and 150.
 
 ### Hand comparison
 
-We took the wiring of DA in lib_diffpair2 rectangle by rectangle from the layout [R28]: four met1 drain columns with their via1 pads, a met2 bus in each row (5.0 um and 1.88 um long, 0.26 um wide), the met2 runs out to the strap at the left (2.87 and 4.43 um), two via2 pads and a met3 strap of 2.26 um. The li and the lower part of each met1 column lie on DA's own diffusion and count nothing. With the technology file's unit capacitances to the substrate (met1 25.78 aF/um2 and 40.57 aF/um, met2 17.5 aF/um2 and 37.76 aF/um, met3 12.37 aF/um2 and 40.99 aF/um), area and edge give 90 aF and 1.70 fF, 1.79 fF in all, against 0.588 fF extracted from DA to B. Magic does not give the whole edge to the substrate. It keeps only the share of the fringe that lands before the nearest other conductor, (2/pi) atan(0.02 Ca d) at a distance d, and gives the rest to that conductor. Most of DA's edge faces the DB bus 280 nm away, its own pads or the poly of the gate ends. Applied edge by edge, that rule leaves 500 aF of fringe to the substrate, and with the area term 0.59 fF, within 1 % of the extraction. The fringe that leaves the substrate appears as DA's coupling to S, DB and GA (3.28 fF of DA's 3.86 fF total), so the totals that the rows compare are the firmer figures, and the split between substrate and neighbours is the least certain part of the extraction.
+We took the wiring of DA in lib_diffpair2 rectangle by rectangle from the layout and summed it in a scratch script [R28]: four met1 drain columns with their via1 pads, a met2 bus in each row (5.0 um and 1.88 um long, 0.26 um wide), the met2 runs out to the strap at the left (2.87 and 4.43 um), two via2 pads and a met3 strap of 2.26 um. The li and the lower part of each met1 column lie on DA's own diffusion and count nothing. With the technology file's unit capacitances to the substrate (met1 25.78 aF/um2 and 40.57 aF/um, met2 17.5 aF/um2 and 37.76 aF/um, met3 12.37 aF/um2 and 40.99 aF/um), area and edge give 90 aF and 1.70 fF, 1.79 fF in all, against 0.588 fF extracted from DA to B. Magic does not give the whole edge to the substrate. It keeps only the share of the fringe that lands before the nearest other conductor, (2/pi) atan(0.02 Ca d) at a distance d, and gives the rest to that conductor. Most of DA's edge faces the DB bus 280 nm away, its own pads or the poly of the gate ends. Applied edge by edge, that rule leaves 500 aF of fringe to the substrate, and with the area term 0.59 fF, within 1 % of the extraction. The fringe that leaves the substrate appears as DA's coupling to S, DB and GA (3.28 fF of DA's 3.86 fF total), so the totals that the rows compare are the firmer figures, and the split between substrate and neighbours is the least certain part of the extraction.
 
 ## Wiring at the corners
 
@@ -216,7 +216,7 @@ The rows are met at all 29 corners [R26]. One corner of the three benches takes 
 
 The res-high corners read -407 to -429 uV and the res-low corners -140 to -149 uV. The one-row pair stays inside its limit with 14 % to spare, and the two-row pair, which the OTA takes, stays near 1 uV.
 
-The offset scales with the difference of the source networks, so we solved the source network of lib_diffpair on the corner's extraction at ss_1v62_125 with 5 uA at every finger, as for the hand estimate above [R31]. The A sources sit 988.19 uV and the B sources 1343.27 uV above S, a difference of -355.08 uV against -213.04 uV on signoff's netlist [R9], 1.667 times as much. The bench reads -429.02 uV against -257.42 uV on the same devices at that corner, also 1.667 times as much. The factor lies between that of licon (1.647) and of mcon (2.108), because the source columns are mostly licon cuts. The review of the primitives had re-extracted lib_diffpair by hand with 301 ohm per cut and found the A-B source difference 1.62 times larger, which agrees.
+The offset scales with the difference of the source networks, so we solved the source network of lib_diffpair on the corner's extraction at ss_1v62_125 with 5 uA at every finger, as for the hand estimate above [R31]. The A sources sit 988.19 uV and the B sources 1343.27 uV above S, a difference of -355.08 uV against -213.04 uV on signoff's netlist [R9], 1.667 times as much. The bench reads -429.02 uV against -257.42 uV on the same devices at that corner, also 1.667 times as much. The factor lies between that of licon (1.647) and of mcon (2.108), because the source columns are mostly licon cuts. The review of the primitives had re-extracted lib_diffpair with 301 ohm per cut and found the A-B source difference 1.62 times larger, which agrees.
 
 ## Cells without a ring
 
@@ -408,7 +408,7 @@ Every run is from the project's root on the extracted netlists. R1, R7, R8, R10,
 | R25 | `signoff sim signoff/guarix.toml cap_ratio --corner ff_1v98_m40` | ff_1v98_m40 |
 | R26 | `signoff run signoff/guarix.toml`, with the rewired pairs, lib_shared_n and lib_shared_p, and the rows on the corner's wiring | all 29 |
 | R27 | `sh study/pair_wiring/run.sh`, output in study/pair_wiring/results.txt | none, then typical, high and low wiring |
-| R28 | the rectangles of DA in build/mag/lib_diffpair2.mag and the unit capacitances of style ngspice() in the technology file, summed by hand, then again with Magic's fringe rule applied edge by edge, against the capacitors from DA to B in build/signoff/guarix/netlists/lib_diffpair2.spice | none |
+| R28 | the area and edge of every rectangle of DA in build/mag/lib_diffpair2.mag times the unit capacitances of style ngspice() in the technology file, summed in a scratch script that is not kept, then again with Magic's fringe rule applied edge by edge, against the capacitors from DA to B in build/signoff/guarix/netlists/lib_diffpair2.spice | none |
 | R29 | benches/rc_corner.tcl with SIGNOFF_RES=typ, SIGNOFF_CAP=typ and every factor 1 (30 degC, with the reference of generic poly also set to 30 degC), its resistor values against those of Magic's netlist in signoff's run folder, and dp_offset on it with the tt header | tt |
 | R30 | after R26, `SIGNOFF_NETLIST=build/signoff/guarix/netlists/CELL.spice tclsh benches/match_cap.tcl CELL` for the three pairs | none |
 | R31 | after R26, the lib_diffpair subcircuit of build/signoff/guarix/spec/dp_offset_rc/ss_1v62_125/cells.spice with its node names NET.x written as NET__x, then `python3 benches/source_drop.py FILE S 5u` | ss_1v62_125 wiring |
