@@ -2,14 +2,14 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTEST := $(if $(wildcard .venv/bin/pytest),.venv/bin/pytest,python3 -m pytest)
-CONFIGS := signoff/guarix.toml
+CONFIGS := signoff/guarix.toml signoff/ota.toml
 LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
 
 export PDK_ROOT
 
-.PHONY: all lib test pytest checks ringcheck centroid signoff pending study clean
+.PHONY: all lib blocks test pytest checks ringcheck centroid signoff pending study clean
 
-all: lib
+all: lib blocks
 
 # LIBRARY TEST CELLS
 lib: build/guarix.stamp
@@ -20,8 +20,28 @@ build/guarix.stamp: $(LIBRARY)
 		|| { cat build/guarix.log; exit 1; }
 	touch $@
 
+# OTA AND BIAS CELL
+# Each block's netlist holds its instance cells, written by guarix from the
+# design dict, ahead of the block subcircuit that xschem writes.
+BLOCKS := ota bias
+BLOCK_DESIGN := designs/ota.tcl designs/ota_sizes.tcl
+XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl "set top_is_subckt 1"
+
+blocks: $(BLOCKS:%=build/spice/%.spice)
+
+build/blocks.stamp: $(BLOCK_DESIGN) $(wildcard guarix/*.tcl)
+	@mkdir -p build/spice
+	tclsh guarix/netlists.tcl designs/ota.tcl build
+	touch $@
+
+build/spice/%.spice: xschem/%.sch build/blocks.stamp $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem
+	$(XSCHEM) -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@if grep -i -E 'error|warning|not found' build/xschem/$*.log; then exit 1; fi
+	cat $(filter-out build/spice/$*.spice,$(wildcard build/spice/$*_*.spice)) build/xschem/$*.spice >$@
+
 # TESTS AND SIGN-OFF
-test: lib
+test: lib blocks
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory checks || status=1; \
@@ -43,7 +63,7 @@ ringcheck: lib
 centroid: lib
 	GX_MAGS="$(CENTROID_CELLS:%=build/mag/%.mag)" $(MAGIC) checks/centroid.tcl </dev/null
 
-signoff: lib
+signoff: lib blocks
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

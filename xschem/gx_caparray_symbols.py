@@ -1,4 +1,4 @@
-"""Writes gx_caparray.sym (two capacitors) and gx_caparray3.sym (three) beside this file."""
+"""Writes gx_caparray.sym (two capacitors), gx_caparray3.sym (three) and gx_caparray4.sym (four) beside this file."""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -35,3 +35,4 @@ def symbol(count, cell):
 if __name__ == "__main__":
     (HERE / "gx_caparray.sym").write_text(symbol(2, "gx_caparray"))
     (HERE / "gx_caparray3.sym").write_text(symbol(3, "gx_caparray3"))
+    (HERE / "gx_caparray4.sym").write_text(symbol(4, "gx_caparray4"))
