@@ -20,8 +20,8 @@ proc ota::number {text} {
     if {![string is double -strict $text]} {
         return ""
     }
-    set value [expr {double($text)}]
-    if {$value != $value || abs($value) > 1e300} {
+    # Tcl accepts NaN as a double but raises an error on reading it.
+    if {[catch {expr {double($text)}} value] || abs($value) > 1e300} {
         return ""
     }
     return $value

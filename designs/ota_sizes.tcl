@@ -1,6 +1,6 @@
 # OTA and bias cell sizes: finger width and length in um, fingers per side or unit
 set sizes {
-    pair        {w 0.8 l 1 nf 8}
+    pair        {w 0.8 l 2 nf 16}
     tail        {w 2 l 1 nf 2}
     casn        {w 1 l 0.5 nf 4}
     casp        {w 2.5 l 1 nf 4}

@@ -1,0 +1,23 @@
+[[spec]]
+name = "gain"
+figure = "ota_ac.gain_db"
+min = 55
+unit = "dB"
+
+[[spec]]
+name = "ugf"
+figure = "ota_ac.ugf_mhz"
+min = 20
+unit = "MHz"
+
+[[spec]]
+name = "pm"
+figure = "ota_ac.pm_deg"
+min = 60
+unit = "deg"
+
+[[spec]]
+name = "gain"
+figure = "ota_ac.gain_db"
+min = 60
+unit = "dB"

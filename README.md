@@ -12,16 +12,22 @@ Guarix is a Magic Tcl library of analog layout primitives for the sky130 PDK, an
 | gx_ring_ptap, gx_ring_ntap | closed ring of p+ tap in the substrate or n+ tap in an n-well, strapped in li and met1 | the ring's net |
 | gx_shared_ring | test arrangement of two `ring 0` transistors in one tap ring, as a block places them, without a symbol | D1 G1 S1 D2 G2 S2 B |
 
-Every transistor primitive carries its own guard ring unless `ring 0` is given. Without a ring the body is the p-well or n-well drawn under the row and labelled B, which LVS sees as the port and a block's own ring reaches. Such a cell fails the latch-up and well-tap rules on its own, so it is placed only inside a ring. A ring test cell can hold a minimum transistor whose body is the ring's net (`device 1`), so that LVS sees the ring tap the substrate or the well. A mirror drawn with `diode 1` has its gate on DREF and the ports DREF DOUT S B. A capacitor array takes its unit counts as `ratio` (for example `{1 4}`) and its unit size as `w` and `l` from 2 to 20 um. At most one count may be odd, because only one capacitor can take the centre, so 1:1:2 is drawn as 2:2:4. The dummy units tie both plates to B, and the array sits in a ptap ring on B unless `ring 0` is given. The symbols are in xschem/, one per primitive, with a second ring symbol for a ring that holds its transistor, a second mirror symbol for the diode-connected mirror, and array symbols for two and three capacitors (written by xschem/gx_caparray_symbols.py).
+Every transistor primitive carries its own guard ring unless `ring 0` is given. Without a ring the body is the p-well or n-well drawn under the row and labelled B, which LVS sees as the port and a block's own ring reaches. Such a cell fails the latch-up and well-tap rules on its own, so it is placed only inside a ring. A ring test cell can hold a minimum transistor whose body is the ring's net (`device 1`), so that LVS sees the ring tap the substrate or the well. A mirror drawn with `diode 1` has its gate on DREF and the ports DREF DOUT S B. A capacitor array takes its unit counts as `ratio` (for example `{1 4}`) and its unit size as `w` and `l` from 2 to 20 um. At most one count may be odd, because only one capacitor can take the centre, so 1:1:2 is drawn as 2:2:4. The dummy units tie both plates to B, and the array sits in a ptap ring on B unless `ring 0` is given. The symbols are in xschem/, one per primitive, with a second ring symbol for a ring that holds its transistor, a second mirror symbol for the diode-connected mirror, and array symbols for two, three and four capacitors (written by xschem/gx_caparray_symbols.py).
 
 ## Use
 
-    make          # builds every library test cell into build/mag and build/spice
+    make          # builds every library test cell into build/mag and build/spice, and the OTA and bias netlists
     make test     # pytest, the ring and centroid checks, signoff on every configuration, then signoff/pending
 
-The library's test cells are named in designs/guarix.tcl. Two checks of our own run on the drawn layouts (`make checks`): checks/ringcheck.tcl fails unless every guard ring is one closed loop of tap, li and met1 and every transistor sits inside a ring of its kind, and checks/centroid.tcl fails unless the centroids of the matched devices coincide within one 5 nm grid step (the gates of a pair or mirror, the capm plates of each capacitor of an array). Both run in Magic and take their files from `GX_MAGS`. The sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
+The library's test cells are named in designs/guarix.tcl. Two checks of our own run on the drawn layouts (`make checks`): checks/ringcheck.tcl fails unless every guard ring is one closed loop of tap, li and met1 and every transistor sits inside a ring of its kind, and checks/centroid.tcl fails unless the centroids of the matched devices coincide within one 5 nm grid step (the gates of a pair or mirror, the capm plates of each capacitor of an array). Both run in Magic and take their files from `GX_MAGS`. The library's sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
 
 The benches of the matched cells take their bias from designs/guarix.tcl, whose drain current per finger the build turns into build/spice/bench.param (the tail of each pair, and the reference and ratio of each mirror). doc/primitives.md gives the limits of the primitives and the runs behind every figure. benches/rc_corner.tcl extracts a cell again with the wiring of a corner, because signoff extracts once with nominal values, and benches/match_cap.tcl reads the capacitance difference between the A and B nets of a pair. study/pair_wiring/ holds the study that chose the wiring of the one-row pair.
+
+## OTA and bias cell
+
+The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice.
+
+signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator loads, both loops closed at DC only, bias from the bias cell) at all 29 corners, the same deck as ota_mc on 40 mismatch samples at the yield row's corners, and benches/bias_out.sp (each reference current against IBIAS). benches/ota_judge.tcl is the post script of both OTA benches: it derives ugf_mhz, pm_deg and fom from the deck's figures, and for ota_mc prints pass from the limits in signoff/ota.limits.toml. The layouts are a later step, so the rows hold the schematics and their layout items stand in signoff/pending. doc/ota.md gives the design, the figures at every corner and the checks against hand calculations.
 
 ## System study
 
