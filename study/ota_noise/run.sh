@@ -35,7 +35,7 @@ header() {
 {
 echo "# written by study/ota_noise/run.sh"
 echo "# corner  in_1hz_8khz_uv  in_500hz_8khz_uv  density_at_1khz_nv"
-for corner in "tt 1.8 27 typ" "ss 1.62 125 high" "ss 1.62 -40 typ" "ff 1.98 -40 low" "ff 1.98 125 typ"; do
+for corner in "tt 1.8 27 typ" "ss 1.62 125 high" "ss 1.62 -40 high" "ff 1.98 -40 low" "ff 1.98 125 low"; do
     set -- $corner
     name=$1_$(echo "$2" | tr . v)_$(echo "$3" | tr - m)
     dir=build/ota_noise/$name
