@@ -52,3 +52,13 @@ The OTA's thermal and flicker noise (a line of the budget), its second pole and 
 study/pair_wiring/ is apart from the modulator. variants.tcl draws lib_diffpair (nfet, 4 fingers per side) and lib_diffpair_p (pfet, 8 fingers per side) in twelve wirings, run.sh checks them with signoff, extracts them and reads the difference of capacitance between their A and B nets with benches/match_cap.tcl, first on signoff's extraction and then on our own at the typical corner and the two cap corners (benches/rc_corner.tcl). It writes study/pair_wiring/results.txt in about two minutes. doc/primitives.md (Wiring of the matched nets) gives the table and the choice.
 
     sh study/pair_wiring/run.sh > study/pair_wiring/results.txt
+
+## OTA checks
+
+Three studies check the OTA's bench figures against a second figure, on the netlists that `make blocks` writes. Each writes its results.txt and takes under a few minutes on two cores. doc/ota.md gives their figures as runs O2 to O4.
+
+| script | result |
+|---|---|
+| study/ota_op/run.sh | operating point of every device at five corners, Table 2 margins, gain against gm and ro, ugf against gm over the load, fom and idd by hand, output swing, and the single-device probe |
+| study/ota_transient/run.sh | the settled output common mode of the switched-capacitor CMFB against the bench's DC point, and the step response of the closed integrator against the bench's phase margin |
+| study/ota_noise/run.sh | input-referred noise on the bench, flicker included, at five corners |

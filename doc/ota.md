@@ -1,0 +1,218 @@
+# OTA and bias cell
+
+The OTA of both integrators is a fully differential telescopic cascode with an NMOS input pair. The pair sits on an NMOS tail mirrored 1:4 from the OTA's IBIAS input, NMOS and PMOS cascodes raise the output resistance on both sides, and the PMOS loads take their gates from the switched-capacitor CMFB's control node CMC. The bias cell takes the IBIAS pin of dsm2, feeds each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's own devices. Both cells are hand-sized schematics of gx_ cells, and these sizes are the yield flow's starting point. The layouts are a later step.
+
+Each figure below names its run in brackets. The runs are listed at the end.
+
+## Ports
+
+| ota port | function |
+|---|---|
+| INP, INN | inputs, at the integrator's summing nodes |
+| OUTP, OUTN | outputs (INP drives OUTN) |
+| IBIAS | reference current in, from the bias cell |
+| VCASN, VCASP | cascode gate voltages |
+| VCMFB, VCM | CMFB reference of the bias cell, and the output common-mode target |
+| CMC | CMFB control node, the gates of the PMOS loads |
+| P1, P1B, P2, P2B | the integrator's clock phases and their complements, for the CMFB switches |
+| VDD, VSS | supply |
+
+| bias port | function |
+|---|---|
+| IBIAS | the dsm2 pin, sunk by the bench |
+| IOTA1, IOTA2 | reference current of each OTA, equal to IBIAS |
+| VCASN, VCASP, VCMFB | to both OTAs |
+| VCMI | input common mode, for the integrators' summing-node switches |
+| VDD, VSS | supply |
+
+## Devices
+
+Sizes are finger width and length in um and fingers per side (designs/ota_sizes.tcl). IBIAS is 6 uA and the tail ratio M:N is 1:4 (designs/ota.tcl).
+
+| instance | cell | device | sizes | current at tt [O2] |
+|---|---|---|---|---|
+| xpair | gx_diffpair, two rows | input pair | 0.8 / 2, 16 | 11.0 uA a side |
+| xtail | gx_mirror, diode | IBIAS diode 1 unit, tail 4 units | 2 / 1, 2 a unit | 6.0 and 22.1 uA |
+| xcasn_a, xcasn_b | gx_mos | NMOS cascodes | 1 / 0.5, 4 | 11.0 uA |
+| xcasp_a, xcasp_b | gx_mos | PMOS cascodes | 2.5 / 1, 4 | 11.0 uA |
+| xload | gx_diffpair, one row | PMOS loads | 2 / 1, 4 | 11.0 uA |
+| xcaps | gx_caparray 2:2:2:2 | Cc and Cs of each side, 4 um by 4 um units | 69 fF each | |
+| xs1 to xs8 | gx_tgate | CMFB switches | n 0.5 / 0.15, 2; p 1 / 0.15, 2 | |
+
+The tail carries 22.1 uA instead of 24 uA at tt, because its drain sits at 0.22 V while the diode's sits at 0.68 V. The operating point of every device at five corners is in study/ota_op/results.txt [O2].
+
+## Topology
+
+We compared two single-stage OTAs at the slow, low-supply corners, where the 1.62 V supply and the device thresholds leave the least headroom. A probe of single devices at ss and 1.62 V with Vds = 0.4 V [O2] reads these thresholds:
+
+| device | -40 degC | 125 degC |
+|---|---|---|
+| nfet_01v8, W/L 2/0.5 and 2/1 | 0.713 and 0.679 V | 0.563 and 0.539 V |
+| pfet_01v8, W/L 4/0.5 and 4/1 | 1.106 and 1.128 V | 0.830 and 0.876 V |
+| nfet gm/gds at 100 nA (weak inversion) | 115 and 108 | 95 and 97 |
+| nfet gm/gds at 10 uA | 74 and 61 | 52 and 33 |
+
+The plan's figures (nfet 0.68 to 0.72 V, pfet 1.12 to 1.14 V, gm/gds near 120 in weak inversion) hold at -40 degC, except the short pfet at 1.106 V. At 125 degC every threshold is 0.15 to 0.3 V lower. At the current densities that the bandwidth needs, gm/gds is 33 to 74, so one stage without cascodes gives 30 to 37 dB, not 40 dB.
+
+### Current-reuse stage with complementary inputs
+
+In the manner of the FUZYE paper's first example (Section IV.1, the single-stage amplifier with enhanced DC gain), each input drives an NMOS and a PMOS gate, and both devices carry the same current, so the stage has gm_n + gm_p for the current of one. With both gates on one node, the stack from VSS to VDD holds an NMOS tail, the NMOS input's Vgs, the PMOS input's Vsg and a PMOS tail:
+
+| item | ss_1v62_m40 | ss_1v62_125 |
+|---|---|---|
+| NMOS tail, Vdsat + 70 mV | 0.16 V | 0.21 V |
+| NMOS input, Vth + 50 mV | 0.73 V | 0.59 V |
+| PMOS input, Vth + 100 mV | 1.23 V | 0.98 V |
+| PMOS tail, Vdsat + 70 mV | 0.24 V | 0.30 V |
+| needed | 2.36 V | 2.08 V |
+| supply | 1.62 V | 1.62 V |
+
+These are hand figures from the probe and from the operating points of O2. The stack does not fit at either corner, and even without tails the two gates need 1.96 V at -40 degC. The stage would need the NMOS and PMOS gates at different DC levels, which in a switched-capacitor integrator means coupling capacitors and their own reset switches at every summing node. That adds capacitance at the summing node (a lower feedback factor), kT/C noise and charge injection. There is also no headroom for cascodes, so its gain is that of one stage, 30 to 37 dB at these current densities, and reaching 55 dB would take a gain-enhancement loop of its own. Its advantage is the doubled gm, which would roughly double the figure of merit.
+
+### Telescopic cascode with an NMOS input pair
+
+The same stack holds five devices between the rails, and each keeps its Vds above Vdsat at rest [O2]:
+
+| device | ss_1v62_m40 Vds / Vdsat | ss_1v62_125 Vds / Vdsat |
+|---|---|---|
+| NMOS tail | 179 / 91 mV | 271 / 145 mV |
+| NMOS input | 212 / 108 mV | 294 / 167 mV |
+| NMOS cascode | 424 / 89 mV | 251 / 152 mV |
+| PMOS cascode | 541 / 160 mV | 400 / 213 mV |
+| PMOS load | 262 / 176 mV | 403 / 232 mV |
+
+- Gain. gm1 (Rdown || Rup) with Rdown = ro1 + ro3 + (gm3 + gmb3) ro3 ro1 and Rup likewise for the PMOS side reads 72.3 dB at ss_1v62_m40 and 64.5 dB at ss_1v62_125. The cascodes are the gain enhancement: a plain stage of the same devices, gm1 / (gds1 + gds7), gives 30.0 and 31.8 dB, so the cascodes add 42 dB and 33 dB.
+- Unity-gain frequency. gm1 is 172 uS and 131 uS. On the heaviest integrating load of 0.647 pF plus 0.15 pF of the OTA's own output (mostly the CMFB capacitors) this gives 34 and 26 MHz.
+- Non-dominant poles. The PMOS cascode's source node Y1 holds the gate of the PMOS cascode and the drain of the load, about 65 fF, so its pole lies near gm5 / (2 pi 65 fF) = 300 MHz. The NMOS cascode's source node X1 holds about 20 fF against 184 uS, near 1.5 GHz. On the lightest load (0.354 pF) the unity-gain frequency reaches 62 MHz at ss_1v62_m40, which leaves 90 - atan(62/300) - atan(62/1500) = 76 deg, against 79.9 deg in the bench [O1].
+- Current. 22 uA in the tail and 6 uA in the OTA's IBIAS diode, 28 uA in all.
+
+We chose the telescopic cascode. It is the only one of the two that can be biased at 1.62 V and -40 degC with one input level, it reaches the gain with margin in one stage, and its poles leave the phase margin far above 60 deg. Its price is the output swing, treated below, and a figure of merit about half of what a current-reuse stage could give.
+
+## Input common mode
+
+The summing nodes take their common mode from the integrator's switches. With a 0.2 to 0.27 V tail the pair needs its gates at 0.92 to 0.98 V [O2], above VCM (0.81 V at 1.62 V). At ss_1v62_m40 a gate at VCM would leave the tail 0.03 V. So the bias cell makes the input common mode VCMI from a replica of one input device on a tail drop (below), and the integrators' summing-node switches connect to VCMI, not to VCM. VCMI reads 945 mV at tt, 960 mV at ss_1v62_m40, 983 mV at ss_1v62_125, 916 mV at ff_1v98_m40 and 933 mV at ff_1v98_125 [O2].
+
+## Bias cell
+
+IBIAS enters a PMOS diode (xpa), and its gx_mirror output IOTA1 feeds the first OTA. A second gx_mirror on the same gate (xpb) gives IOTA2 to the second OTA and a feed for an NMOS diode (xnd), and a third (xpc) feeds the VCMI and VCASN branches. Every branch carries IBIAS.
+
+| output | branch | what it replicates |
+|---|---|---|
+| VCMI | input-pair replica (half the fingers) over a tail drop xmb | input Vgs over the tail's Vds |
+| VCASN | NMOS-cascode replica over a drop xme | cascode Vgs over the input pair's drain voltage |
+| VCASP | PMOS-cascode replica under a drop xmf | cascode Vsg under the load's Vsd |
+| VCMFB | PMOS load replica under a PMOS cascode replica, gate on its own drain side | the load gate voltage that carries half the tail current |
+
+Each replica runs at the current density of the device it copies, so the OTA's tail sits where the replica's drop sits (TAIL 214.8 mV against SR 213.7 mV at tt) and its input pair's drains where the cascode replica's source sits (X1 443.9 against XR 442.9 mV). The drop devices (xmb, xme, xmf) are long devices biased in triode on purpose and so read below Table 2's Vds - Vdsat margin [O2]. Two other devices miss it: the VCASP sink xne, whose drain sits at 40 to 133 mV because the pfet's 1.1 V threshold pulls VCASP that low at 1.62 V (its branch then carries 3.4 uA instead of 6 uA at ss_1v62_m40), and the VCASN feed xpc at ss_1v62_125 (-4 mV). Every OTA device meets Table 2 at the five corners of O2. The tightest are the input pair and the NMOS cascode at ff_1v98_m40, each 1 mV above it.
+
+The VCMFB branch is a replica of one side of the OTA's upper half, so the CMFB relation lands the output common mode within 3.4 to 14.3 mV of VDD/2 at all 29 corners [O1] and within -7.0 to +19.3 mV over the 80 mismatch samples. Its mismatch enters vocm directly.
+
+The rows bias_iota1 and bias_iota2 hold each reference current within 3 % of IBIAS at every corner with the output held at 0.5 V and at 0.9 V, the span of the OTA's IBIAS diode. A 3 % error moves the OTA's ugf by at most 3 % and its output common mode by about 5 mV. The worst reading is -0.73 % at sf_1v62_m40 with the output at 0.9 V [O1]. The bias cell draws 6 branches of 6 uA, 36 uA, against 15 uA in the system study's current budget (doc/system.md, Current budget), which still leaves more than 140 uA of the 250 uA row.
+
+## Benches
+
+benches/ota_ac.sp runs ota and bias together. The bench sinks IBIAS, and the OTA takes IOTA1, VCASN, VCASP, VCMFB and its input common mode VCMI from the bias cell. IOTA2 is held at the voltage of the OTA's IBIAS pin.
+
+- The differential loop is closed at DC only. Each input is fed through a 1 GH inductor from VCMI minus or plus half the output difference, and the AC drive comes in through 1 mF. The plan asked for 1 F, but at tt_1v98_125 the 1 F capacitors put ngspice's AC solution into numerical noise above 1 MHz: the bench read ugf 6.7 MHz with the phase at -180 deg, against 22.4 MHz and -91.3 deg with 1 mF [O6]. At 1 Hz, 1 mF is 159 ohm against 6.3 Gohm of the inductor, so the drive still reaches the input whole.
+- The common-mode loop at DC follows the CMFB relation. CMC is driven through a 1 GH inductor to VCMFB + (vocm - VCM), where the switched capacitors of the CMFB settle, so vocm lands where dsm2 will put it (case S3).
+- The OTA runs on the load of each integrator in each clock phase, from doc/system.md (Capacitors and noise), with the CMFB switches in that phase (case S1):
+
+| load | integrator and phase | per side | CMFB phase |
+|---|---|---|---|
+| i1p1 | 1, sampled by Cs2 | 0.776 pF | P1 |
+| i1p2 | 1, integrating | 0.531 pF | P2 |
+| i2p1 | 2, driving the comparator | 0.354 pF | P1 |
+| i2p2 | 2, integrating, the heaviest integrating load | 0.647 pF | P2 |
+
+The loads come from the system study, which already counts 0.1 pF of CMFB capacitors at each output. The OTA's own CMFB capacitors come on top of them, so ugf is read on about 0.15 pF more than the loop sees.
+
+The deck prints gain_db (at 10 Hz), vocm_mv, idd_ua (the OTA's supply and IBIAS currents) and each load's ugf and phase. The post script benches/ota_judge.tcl derives ugf_mhz on i2p2, pm_deg as the least of the four margins, cload_pf and fom = ugf_mhz cload_pf / (idd_ua / 1000). ugf and pm are in may_fail, so a load whose gain never crosses 0 dB leaves its figure missing and fails the row. ota_mc runs the same deck on one mismatch sample of ota and bias together, and the judge prints pass = 1 only when gain, ugf and pm meet the limits read from signoff/ota.limits.toml and vocm lies within 50 mV of VDD/2, and pass = 0 when any figure is missing or garbled. Its tests are tests/test_ota_judge.py. benches/bias_out.sp holds IOTA1 and IOTA2 at a voltage and prints their errors against IBIAS.
+
+## Figures at every corner
+
+From `signoff run signoff/ota.toml` on the schematics [O1]. vocm and idd are from the same runs' logs, and the IOTA error is that of both outputs, which read the same.
+
+| corner | gain, dB | ugf, MHz | pm, deg | vocm - VDD/2, mV | idd, uA | fom, MHz*pF/mA | IOTA error at 0.5 V / 0.9 V, % |
+|---|---|---|---|---|---|---|---|
+| tt | 72.2 | 30.4 | 80.2 | +9.0 | 28.1 | 701 | +0.10 / -0.34 |
+| ss_1v62_125 | 64.4 | 25.3 | 81.3 | +6.4 | 28.8 | 568 | +0.04 / -0.50 |
+| ff_1v98_m40 | 72.3 | 35.2 | 78.3 | +11.9 | 27.3 | 836 | +0.19 / -0.19 |
+| ss_1v62_m40 | 72.2 | 36.8 | 79.9 | +5.4 | 27.8 | 857 | -0.17 / -0.70 |
+| ff_1v98_125 | 70.3 | 27.2 | 80.5 | +12.2 | 28.4 | 619 | +0.41 / +0.03 |
+| tt_1v62_m40 | 71.3 | 37.2 | 79.1 | +6.9 | 27.5 | 877 | -0.16 / -0.69 |
+| tt_1v62_125 | 65.4 | 26.2 | 80.9 | +7.7 | 28.5 | 594 | +0.06 / -0.49 |
+| tt_1v98_m40 | 74.1 | 34.4 | 79.2 | +10.6 | 27.6 | 806 | +0.18 / -0.20 |
+| tt_1v98_125 | 71.4 | 26.3 | 81.1 | +10.9 | 28.7 | 594 | +0.39 / +0.02 |
+| ss_1v98_m40 | 75.6 | 33.5 | 80.0 | +9.2 | 27.9 | 776 | +0.16 / -0.21 |
+| ss_1v98_125 | 72.0 | 25.4 | 81.5 | +9.6 | 28.9 | 568 | +0.37 / +0.00 |
+| ff_1v62_m40 | 69.9 | 37.1 | 78.2 | +8.3 | 27.1 | 885 | -0.15 / -0.68 |
+| ff_1v62_125 | 65.4 | 27.0 | 80.3 | +9.0 | 28.3 | 618 | +0.08 / -0.48 |
+| sf_1v62_m40 | 70.6 | 34.9 | 79.0 | +10.3 | 26.9 | 839 | -0.20 / -0.73 |
+| sf_1v62_125 | 65.7 | 25.9 | 80.9 | +11.1 | 28.2 | 595 | +0.02 / -0.53 |
+| sf_1v98_m40 | 73.8 | 33.7 | 79.1 | +14.0 | 27.1 | 806 | +0.14 / -0.24 |
+| sf_1v98_125 | 71.3 | 26.1 | 81.0 | +14.3 | 28.3 | 597 | +0.35 / -0.03 |
+| fs_1v62_m40 | 71.8 | 38.0 | 79.2 | +3.4 | 28.0 | 877 | -0.12 / -0.65 |
+| fs_1v62_125 | 64.9 | 26.4 | 80.8 | +4.3 | 28.9 | 591 | +0.11 / -0.44 |
+| fs_1v98_m40 | 74.4 | 35.0 | 79.3 | +7.1 | 28.1 | 805 | +0.22 / -0.16 |
+| fs_1v98_125 | 71.5 | 26.6 | 81.1 | +7.5 | 29.1 | 592 | +0.44 / +0.06 |
+| ss_1v62_m40_rclow | 72.2 | 37.9 | 79.4 | +5.4 | 27.8 | 882 | -0.17 / -0.70 |
+| ss_1v62_125_rclow | 64.4 | 26.6 | 80.8 | +6.4 | 28.8 | 598 | +0.04 / -0.50 |
+| ss_1v98_m40_rclow | 75.6 | 35.2 | 79.5 | +9.2 | 27.9 | 816 | +0.16 / -0.21 |
+| ss_1v98_125_rclow | 72.0 | 26.8 | 81.1 | +9.6 | 28.9 | 599 | +0.37 / +0.00 |
+| ff_1v62_m40_rchigh | 69.9 | 36.1 | 78.8 | +8.3 | 27.1 | 861 | -0.15 / -0.68 |
+| ff_1v62_125_rchigh | 65.4 | 25.6 | 80.8 | +9.0 | 28.3 | 585 | +0.08 / -0.48 |
+| ff_1v98_m40_rchigh | 72.3 | 33.4 | 78.9 | +11.9 | 27.3 | 792 | +0.19 / -0.19 |
+| ff_1v98_125_rchigh | 70.3 | 25.7 | 80.9 | +12.2 | 28.4 | 586 | +0.41 / +0.03 |
+
+| row | limit | least | corner | margin |
+|---|---|---|---|---|
+| gain | 55 dB | 64.4 dB | ss_1v62_125 | 9.4 dB |
+| ugf | 20 MHz | 25.3 MHz | ss_1v62_125 | 26 % |
+| pm | 60 deg | 78.2 deg | ff_1v62_m40 | 18 deg |
+| yield | 0.95 | 1.00 (40 of 40) | ss_1v62_m40 and ss_1v62_125 | |
+| fom (stretch) | 850 MHz*pF/mA | 568 | ss_1v98_125 | missed at 27 corners |
+
+The corner with the least margin is ss_1v62_125, on ugf (26 %) and on gain (9.4 dB), because gm/Id falls and the NMOS cascode has the least headroom there. It is one of the yield row's locked corners. Across its 40 mismatch samples ugf reads 23.9 to 26.0 MHz, gain 63.1 to 66.0 dB and pm 81.2 to 81.5 deg, and no sample fails [O1].
+
+The figure of merit misses its stretch row at 27 of 29 corners (541 to 885). In moderate inversion gm/Id is 12 to 16, and a telescopic stage spends its current on one gm. The yield flow takes FoM as an objective.
+
+## Output swing
+
+The gain row is read at rest. With the differential output moved by an offset split between the inputs [O2], the gain stays within 6 dB of its rest value over ±0.52 V at ss_1v62_m40 but only over ±0.18 V at ss_1v62_125, where the NMOS cascode leaves saturation first. There the OTA gives 51.5 dB at the 0.28 V differential swing of -6 dBFS and 45.1 dB at the 0.38 V of -1 dBFS. The loop needs 32.9 dB (doc/system.md, OTA requirements), so the modulator keeps 13 dB of margin, but the OTA does not hold 55 dB over the whole swing at the hot slow corner.
+
+## Noise
+
+The OTA's input-referred noise on its bench [O4], flicker included:
+
+| corner | 1 Hz to 8 kHz | 500 Hz to 8 kHz | at 1 kHz |
+|---|---|---|---|
+| tt | 24.2 uV | 15.9 uV | 286 nV/rtHz |
+| ss_1v62_125 | 26.7 uV | 17.6 uV | 316 nV/rtHz |
+| ss_1v62_m40 | 22.7 uV | 15.1 uV | 270 nV/rtHz |
+| ff_1v98_m40 | 21.9 uV | 14.4 uV | 259 nV/rtHz |
+| ff_1v98_125 | 25.8 uV | 16.9 uV | 303 nV/rtHz |
+
+Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L that sets its overdrive, because its flicker noise falls with gate area, and at that size its gate capacitance is about 0.15 pF, the OTA input the system study assumed. With bottom-plate sampling a slow noise voltage at the OTA's input moves the transferred charge by Cs1 times itself, so it enters at the modulator's input about one for one. Against the budget's 35 uV for the first OTA (doc/system.md, Capacitors and noise) this is a hand figure. The exact conversion and its check against the behavioural model belong to the yield flow and the sndr bench (case S2).
+
+## Checks against a second figure
+
+| figure | second figure | agreement |
+|---|---|---|
+| gain_db | gm1 (Rdown || Rup) from the operating point [O2] | hand 0.12 to 0.18 dB above the bench at five corners |
+| ugf | gm1 / (2 pi (CL + Cout)), Cout from the devices at the output [O2] | 0.6 to 2.0 % above the bench, except -10.7 and -8.9 % on the phase-2 loads at ss_1v62_m40, where the closed CMFB switch reads 467 kohm and hides Cs |
+| fom | 30.429 MHz x 0.647 pF / 0.028067 mA = 701.4 at tt [O2] | the judge prints 701.4 |
+| idd_ua | tail plus IBIAS diode, 22.072 + 5.995 uA [O2] | equal |
+| pm | step response of the closed integrator, 10 mV step, loads 0.354 pF (beta 0.896) and 0.647 pF (beta 0.671) at tt and ss_1v62_125 [O3] | no overshoot in any of the four, so an equivalent second-order loop has at least 76.3 deg against the bench's 80.2 to 86.7 deg. The closed-loop time constant is 3 to 15 % shorter than 1 / (2 pi beta ugf) |
+| vocm | settled transient of the switched-capacitor CMFB, clocked at 2.048 MHz for 200 periods with CMC started 100 mV off, at tt, ss_1v62_125 and ss_1v62_m40 [O3] | vocm at the end of each phase -6.0 to +3.8 mV from the bench's DC point, settled within 1 mV in 10 periods. At the end of phase 2 CMC sits 0.15 to 1 mV below VCMFB + vocm - VCM |
+| planted 5 mV offset (R1) | the unplanted run [O5] | gain 72.04 against 72.22 dB, vocm 8.9 mV from VDD/2 |
+
+## Runs
+
+| run | command | result |
+|---|---|---|
+| O1 | `signoff run signoff/ota.toml` | build/signoff/ota/spec/values.csv, not committed |
+| O2 | `sh study/ota_op/run.sh` | study/ota_op/results.txt |
+| O3 | `sh study/ota_transient/run.sh` | study/ota_transient/results.txt |
+| O4 | `sh study/ota_noise/run.sh` | study/ota_noise/results.txt |
+| O5 | `.venv/bin/pytest -q tests/test_ota_bench.py` | the test's assertions, figures from its run folder |
+| O6 | benches/ota_ac.sp with Cacp and Cacn set to 1 F, `signoff sim signoff/ota.toml ota_ac --corner tt_1v98_125` | printed, not committed |
