@@ -52,7 +52,7 @@ We compared two single-stage OTAs at the slow, low-supply corners, where the 1.6
 | nfet gm/gds at 100 nA (weak inversion) | 115 and 108 | 95 and 97 |
 | nfet gm/gds at 10 uA | 74 and 61 | 52 and 33 |
 
-The plan's figures (nfet 0.68 to 0.72 V, pfet 1.12 to 1.14 V, gm/gds near 120 in weak inversion) hold at -40 degC, except the short pfet at 1.106 V. At 125 degC every threshold is 0.15 to 0.3 V lower. At the current densities that the bandwidth needs, gm/gds is 33 to 74, so one stage without cascodes gives 30 to 37 dB, not 40 dB.
+The plan's figures (nfet 0.68 to 0.72 V, pfet 1.12 to 1.14 V, gm/gds near 120 in weak inversion) hold at -40 degC, except the short pfet at 1.106 V. At 125 degC every threshold is 0.15 to 0.3 V lower. At the current densities that the bandwidth needs, gm/gds is 33 to 74, so a stage without cascodes gives about 30 dB when its load halves the output resistance, and at best 37 dB when both devices also lend their gm, not 40 dB.
 
 ### Current-reuse stage with complementary inputs
 
@@ -67,7 +67,7 @@ In the manner of the FUZYE paper's first example (Section IV.1, the single-stage
 | needed | 2.36 V | 2.08 V |
 | supply | 1.62 V | 1.62 V |
 
-These are hand figures from the probe and from the operating points of O2. The stack does not fit at either corner, and even without tails the two gates need 1.96 V at -40 degC. The stage would need the NMOS and PMOS gates at different DC levels, which in a switched-capacitor integrator means coupling capacitors and their own reset switches at every summing node. That adds capacitance at the summing node (a lower feedback factor), kT/C noise and charge injection. There is also no headroom for cascodes, so its gain is that of one stage, 30 to 37 dB at these current densities, and reaching 55 dB would take a gain-enhancement loop of its own. Its advantage is the doubled gm, which would roughly double the figure of merit.
+These are hand figures from the probe and from the operating points of O2. The stack does not fit at either corner, and even without tails the two gates need 1.96 V at -40 degC. The stage would need the NMOS and PMOS gates at different DC levels, which in a switched-capacitor integrator means coupling capacitors and their own reset switches at every summing node. That adds capacitance at the summing node (a lower feedback factor), kT/C noise and charge injection. There is also no headroom for cascodes, so its gain is (gm_n + gm_p) / (gds_n + gds_p), at most 37 dB at these current densities, and reaching 55 dB would take a gain-enhancement loop of its own. Its advantage is the doubled gm, which would roughly double the figure of merit.
 
 ### Telescopic cascode with an NMOS input pair
 
@@ -107,13 +107,13 @@ Each replica runs at the current density of the device it copies, so the OTA's t
 
 The VCMFB branch is a replica of one side of the OTA's upper half, so the CMFB relation lands the output common mode within 3.4 to 14.3 mV of VDD/2 at all 29 corners [O1] and within -7.0 to +19.3 mV over the 80 mismatch samples. Its mismatch enters vocm directly.
 
-The rows bias_iota1 and bias_iota2 hold each reference current within 3 % of IBIAS at every corner with the output held at 0.5 V and at 0.9 V, the span of the OTA's IBIAS diode. A 3 % error moves the OTA's ugf by at most 3 % and its output common mode by about 5 mV. The worst reading is -0.73 % at sf_1v62_m40 with the output at 0.9 V [O1]. The bias cell draws 6 branches of 6 uA, 36 uA, against 15 uA in the system study's current budget (doc/system.md, Current budget), which still leaves more than 140 uA of the 250 uA row.
+The rows bias_iota1 and bias_iota2 hold each reference current within 3 % of IBIAS at every corner with the output held at 0.5 V and at 0.9 V, the span of the OTA's IBIAS diode. A 3 % error moves the OTA's ugf by at most 3 % and its output common mode by about 3 mV (0.33 uA against the 100 uS of a load). The worst reading is -0.73 % at sf_1v62_m40 with the output at 0.9 V [O1]. The bias cell draws 6 branches of 6 uA, 36 uA, against 15 uA in the system study's current budget (doc/system.md, Current budget), which still leaves more than 140 uA of the 250 uA row.
 
 ## Benches
 
 benches/ota_ac.sp runs ota and bias together. The bench sinks IBIAS, and the OTA takes IOTA1, VCASN, VCASP, VCMFB and its input common mode VCMI from the bias cell. IOTA2 is held at the voltage of the OTA's IBIAS pin.
 
-- The differential loop is closed at DC only. Each input is fed through a 1 GH inductor from VCMI minus or plus half the output difference, and the AC drive comes in through 1 mF. The plan asked for 1 F, but at tt_1v98_125 the 1 F capacitors put ngspice's AC solution into numerical noise above 1 MHz: the bench read ugf 6.7 MHz with the phase at -180 deg, against 22.4 MHz and -91.3 deg with 1 mF [O6]. At 1 Hz, 1 mF is 159 ohm against 6.3 Gohm of the inductor, so the drive still reaches the input whole.
+- The differential loop is closed at DC only. Each input is fed through a 1 GH inductor from VCMI minus or plus half the output difference, and the AC drive comes in through 1 mF. The plan asked for 1 F, but at tt_1v98_125 the 1 F capacitors put ngspice's AC solution into numerical noise above 1 MHz: the bench read ugf 16.6 MHz with the phase at -71.8 deg on the 0.647 pF load, against 26.3 MHz and -94.4 deg with 1 mF [O6]. At 1 Hz, 1 mF is 159 ohm against 6.3 Gohm of the inductor, so the drive still reaches the input whole.
 - The common-mode loop at DC follows the CMFB relation. CMC is driven through a 1 GH inductor to VCMFB + (vocm - VCM), where the switched capacitors of the CMFB settle, so vocm lands where dsm2 will put it (case S3).
 - The OTA runs on the load of each integrator in each clock phase, from doc/system.md (Capacitors and noise), with the CMFB switches in that phase (case S1):
 
@@ -123,6 +123,8 @@ benches/ota_ac.sp runs ota and bias together. The bench sinks IBIAS, and the OTA
 | i1p2 | 1, integrating | 0.531 pF | P2 |
 | i2p1 | 2, driving the comparator | 0.354 pF | P1 |
 | i2p2 | 2, integrating, the heaviest integrating load | 0.647 pF | P2 |
+
+The CMFB switches are small, and at ss_1v62_m40 a switch at the output's 0.81 V has both devices near threshold (the nfet at 0.81 V of gate drive, the pfet under its 1.1 V threshold), so it reads 467 kohm there against 2 to 14 kohm at the other corners of O2. With 69 fF that is 32 ns, and the clocked CMFB still settles within 1 mV in 10 periods at that corner [O3].
 
 The loads come from the system study, which already counts 0.1 pF of CMFB capacitors at each output. The OTA's own CMFB capacitors come on top of them, so ugf is read on about 0.15 pF more than the loop sees.
 
@@ -174,11 +176,11 @@ From `signoff run signoff/ota.toml` on the schematics [O1]. vocm and idd are fro
 
 The corner with the least margin is ss_1v62_125, on ugf (26 %) and on gain (9.4 dB), because gm/Id falls and the NMOS cascode has the least headroom there. It is one of the yield row's locked corners. Across its 40 mismatch samples ugf reads 23.9 to 26.0 MHz, gain 63.1 to 66.0 dB and pm 81.2 to 81.5 deg, and no sample fails [O1].
 
-The figure of merit misses its stretch row at 27 of 29 corners (541 to 885). In moderate inversion gm/Id is 12 to 16, and a telescopic stage spends its current on one gm. The yield flow takes FoM as an objective.
+The figure of merit misses its stretch row at 27 of 29 corners (568 to 885). In moderate inversion gm/Id is 12 to 16, and a telescopic stage spends its current on one gm. The yield flow takes FoM as an objective.
 
 ## Output swing
 
-The gain row is read at rest. With the differential output moved by an offset split between the inputs [O2], the gain stays within 6 dB of its rest value over ±0.52 V at ss_1v62_m40 but only over ±0.18 V at ss_1v62_125, where the NMOS cascode leaves saturation first. There the OTA gives 51.5 dB at the 0.28 V differential swing of -6 dBFS and 45.1 dB at the 0.38 V of -1 dBFS. The loop needs 32.9 dB (doc/system.md, OTA requirements), so the modulator keeps 13 dB of margin, but the OTA does not hold 55 dB over the whole swing at the hot slow corner.
+The gain row is read at rest. With the differential output moved by an offset split between the inputs [O2], the gain stays within 6 dB of its rest value over ±0.52 V at ss_1v62_m40 but only over ±0.18 V at ss_1v62_125, where the NMOS cascode leaves saturation first. There the OTA gives 51.5 dB at the 0.28 V differential swing of -6 dBFS and 45.1 dB at the 0.38 V of -1 dBFS. The loop needs 32.9 dB (doc/system.md, OTA requirements), so the modulator keeps 12 dB of margin at -1 dBFS, but the OTA does not hold 55 dB over the whole swing at the hot slow corner.
 
 ## Noise
 
@@ -192,13 +194,13 @@ The OTA's input-referred noise on its bench [O4], flicker included:
 | ff_1v98_m40 | 21.9 uV | 14.4 uV | 259 nV/rtHz |
 | ff_1v98_125 | 25.8 uV | 16.9 uV | 303 nV/rtHz |
 
-Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L that sets its overdrive, because its flicker noise falls with gate area, and at that size its gate capacitance is about 0.15 pF, the OTA input the system study assumed. With bottom-plate sampling a slow noise voltage at the OTA's input moves the transferred charge by Cs1 times itself, so it enters at the modulator's input about one for one. Against the budget's 35 uV for the first OTA (doc/system.md, Capacitors and noise) this is a hand figure. The exact conversion and its check against the behavioural model belong to the yield flow and the sndr bench (case S2).
+Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L that sets its overdrive, because its flicker noise falls with gate area, and at that size its gate capacitance is about 0.15 pF, the OTA input the system study assumed. With bottom-plate sampling a slow noise voltage at the OTA's input moves the transferred charge by Cs1 times itself, so it enters at the modulator's input about one for one. Taken so, 26.7 uV at ss_1v62_125 sits under the budget's 35 uV for the first OTA (doc/system.md, Capacitors and noise). That conversion is a hand figure, and the exact one with its check against the behavioural model belongs to the yield flow and the sndr bench (case S2).
 
 ## Checks against a second figure
 
 | figure | second figure | agreement |
 |---|---|---|
-| gain_db | gm1 (Rdown || Rup) from the operating point [O2] | hand 0.12 to 0.18 dB above the bench at five corners |
+| gain_db | gm1 times Rdown in parallel with Rup, from the operating point [O2] | hand 0.12 to 0.18 dB above the bench at five corners |
 | ugf | gm1 / (2 pi (CL + Cout)), Cout from the devices at the output [O2] | 0.6 to 2.0 % above the bench, except -10.7 and -8.9 % on the phase-2 loads at ss_1v62_m40, where the closed CMFB switch reads 467 kohm and hides Cs |
 | fom | 30.429 MHz x 0.647 pF / 0.028067 mA = 701.4 at tt [O2] | the judge prints 701.4 |
 | idd_ua | tail plus IBIAS diode, 22.072 + 5.995 uA [O2] | equal |
