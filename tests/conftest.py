@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,6 +11,24 @@ CASES = ROOT / "tests" / "cases"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def spice_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
 
 
 def run_magic(script, env):

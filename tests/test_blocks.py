@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import spice_lines, tool
+
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
 SPICE = ROOT / "build" / "spice"
@@ -14,23 +16,6 @@ TIMEOUT = 120
 
 sys.path.insert(0, str(XSCHEM))
 import gx_caparray_symbols  # noqa: E402
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def spice_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 def subckts(text):

@@ -9,7 +9,7 @@ from conftest import CASES, ROOT
 
 SCRIPT = ROOT / "benches" / "ota_judge.tcl"
 LIMITS = ROOT / "signoff" / "ota.limits.toml"
-BASE = CASES / "ota_judge_pass.log"
+BASE = CASES / "ota_judge_pass.txt"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 LOADS = ("i1p1", "i1p2", "i2p1", "i2p2")
 PRINTED = {f"ugf_{load}_mhz" for load in LOADS} | {f"pm_{load}_deg" for load in LOADS} \
@@ -92,10 +92,10 @@ def test_vocm_window_follows_supply(tmp_path, vdd, passed):
 
 
 @pytest.mark.parametrize("case, load, least", [
-    ("ota_judge_pass.log", "i1p2", 180 - 113.6),
-    ("ota_judge_pm_i1p1.log", "i1p1", 180 - 115.1),
-    ("ota_judge_pm_i2p1.log", "i2p1", 180 - 115.1),
-    ("ota_judge_pm_i2p2.log", "i2p2", 180 - 115.1),
+    ("ota_judge_pass.txt", "i1p2", 180 - 113.6),
+    ("ota_judge_pm_i1p1.txt", "i1p1", 180 - 115.1),
+    ("ota_judge_pm_i2p1.txt", "i2p1", 180 - 115.1),
+    ("ota_judge_pm_i2p2.txt", "i2p2", 180 - 115.1),
 ])
 def test_pm_is_least_of_loads(tmp_path, case, load, least):
     code, figures, text = figures_only(tmp_path, CASES / case)
@@ -106,13 +106,13 @@ def test_pm_is_least_of_loads(tmp_path, case, load, least):
 
 
 @pytest.mark.parametrize("case, absent", [
-    ("ota_judge_no_ugf_i2p2.log", {"ugf_i2p2_mhz", "ugf_mhz", "fom"}),
-    ("ota_judge_no_ugf_i1p1.log", {"ugf_i1p1_mhz"}),
-    ("ota_judge_no_phase_i1p2.log", {"pm_i1p2_deg", "pm_deg"}),
-    ("ota_judge_no_gain.log", set()),
-    ("ota_judge_no_vocm.log", set()),
-    ("ota_judge_no_idd.log", {"fom"}),
-    ("ota_judge_no_cload.log", {"cload_pf", "fom"}),
+    ("ota_judge_no_ugf_i2p2.txt", {"ugf_i2p2_mhz", "ugf_mhz", "fom"}),
+    ("ota_judge_no_ugf_i1p1.txt", {"ugf_i1p1_mhz"}),
+    ("ota_judge_no_phase_i1p2.txt", {"pm_i1p2_deg", "pm_deg"}),
+    ("ota_judge_no_gain.txt", set()),
+    ("ota_judge_no_vocm.txt", set()),
+    ("ota_judge_no_idd.txt", {"fom"}),
+    ("ota_judge_no_cload.txt", {"cload_pf", "fom"}),
 ])
 def test_missing_figure_fails(tmp_path, case, absent):
     code, figures, text = judge(tmp_path, CASES / case)
@@ -126,10 +126,10 @@ def test_missing_figure_fails(tmp_path, case, absent):
 
 
 @pytest.mark.parametrize("case, phrase", [
-    ("ota_judge_not_number.log", "gain_db is not a number"),
-    ("ota_judge_nan.log", "phase_i2p1_deg is not a number"),
-    ("ota_judge_inf.log", "ugf_i2p2_hz is not a number"),
-    ("ota_judge_twice.log", "gain_db printed with different values"),
+    ("ota_judge_not_number.txt", "gain_db is not a number"),
+    ("ota_judge_nan.txt", "phase_i2p1_deg is not a number"),
+    ("ota_judge_inf.txt", "ugf_i2p2_hz is not a number"),
+    ("ota_judge_twice.txt", "gain_db printed with different values"),
 ])
 def test_garbled_figure_fails(tmp_path, case, phrase):
     code, figures, text = judge(tmp_path, CASES / case)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import spice_lines, tool
+
 ROOT = Path(__file__).resolve().parent.parent
 XSCHEM = ROOT / "xschem"
 CASES = ROOT / "tests" / "cases"
@@ -41,23 +43,6 @@ dict set design test_caparray3 {gx_caparray {ratio {2 2 4} w 5 l 5}}
 MULTIPLIER = re.compile(r"(?i)(?<![\w@])(m|mult)\s*=|@m\b")
 PIN = re.compile(r"B 5 (\S+) (\S+) (\S+) (\S+) \{([^{}]*)\}")
 STDERR_FAULT = re.compile(r"(?i)\berror\b|\bwarning\b|not found|skipping|unable")
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def spice_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 # GENERATED SUBCIRCUITS

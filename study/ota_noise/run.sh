@@ -3,47 +3,21 @@
 # 8 kHz, at five corners. Run from the project's root after make blocks.
 set -e
 root=$(pwd)
-combined=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 out=study/ota_noise/results.txt
 test -f build/spice/ota.spice || { echo "build/spice/ota.spice is missing: run make blocks" >&2; exit 1; }
-
-header() {
-    process=$1 vdd=$2 temp=$3 res=$4
-    param=$res; rescap=$res
-    [ "$res" = typ ] && param=nom && rescap=typical
-    echo "* ota noise at $process, $vdd V, $temp C, res and cap $res"
-    for line in "MC_MM_SWITCH=0" "MC_PR_SWITCH=0" "corner_factor=1" "process_mc_factor=1" "mismatch_factor=1"; do
-        echo ".param $line"
-    done
-    echo ".include $combined/continuous/parameters_fet_$process.spice"
-    echo ".include $combined/continuous/parameters_res_$param.spice"
-    echo ".include $combined/continuous/parameters_cap_$param.spice"
-    for part in global fet bjt diodes resistors capacitors; do
-        echo ".include $combined/continuous/models_$part.spice"
-    done
-    echo ".include $combined/corners/$process.spice"
-    echo ".include $combined/corners/$process/specialized_cells.spice"
-    echo ".include $combined/rescap/res_${rescap}__cap_${rescap}.spice"
-    echo ".include $combined/rescap/res_${rescap}__cap_${rescap}__lin.spice"
-    echo ".option seed=1"
-    echo ".temp $temp"
-    echo ".param vdd=$vdd"
-}
 
 # The bench's two AC sources become one differential source into INP, so
 # that .noise refers the output noise to the differential input.
 {
 echo "# written by study/ota_noise/run.sh"
 echo "# corner  in_1hz_8khz_uv  in_500hz_8khz_uv  density_at_1khz_nv"
-for corner in "tt 1.8 27 typ" "ss 1.62 125 high" "ss 1.62 -40 high" "ff 1.98 -40 low" "ff 1.98 125 low"; do
-    set -- $corner
-    name=$1_$(echo "$2" | tr . v)_$(echo "$3" | tr - m)
+for name in tt ss_1v62_125 ss_1v62_m40 ff_1v98_m40 ff_1v98_125; do
     dir=build/ota_noise/$name
     rm -rf "$dir"
     mkdir -p "$dir"
     printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' >"$dir/.spiceinit"
     {
-        header "$@"
+        sh study/corner_header.sh "$name" || exit 1
         echo ".include $root/build/spice/ota.param"
         echo ".include $root/build/spice/bias.spice"
         echo ".include $root/build/spice/ota.spice"

@@ -5,7 +5,6 @@ set -e
 root=$(pwd)
 here=study/ota_transient
 work=build/ota_transient
-combined=${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined
 out=$here/results.txt
 for file in build/spice/ota.spice build/spice/bias.spice build/spice/ota.param; do
     test -f "$file" || { echo "$file is missing: run make blocks" >&2; exit 1; }
@@ -15,30 +14,9 @@ command -v ngspice >/dev/null || { echo "ngspice is not on the PATH" >&2; exit 1
 tclsh $here/waveform.tcl test
 
 # CORNER HEADER
-# Arguments: corner name. Prints the header that signoff writes for it.
+# Arguments: corner name. The sign-off corner's models, then the cells.
 header() {
-    case $1 in
-        tt)          process=tt vdd=1.8 temp=27 res=nom rescap=typical ;;
-        ss_1v62_125) process=ss vdd=1.62 temp=125 res=high rescap=high ;;
-        ss_1v62_m40) process=ss vdd=1.62 temp=-40 res=high rescap=high ;;
-        *) echo "no corner $1" >&2; exit 1 ;;
-    esac
-    for line in "MC_MM_SWITCH=0" "MC_PR_SWITCH=0" "corner_factor=1" "process_mc_factor=1" "mismatch_factor=1"; do
-        echo ".param $line"
-    done
-    echo ".include $combined/continuous/parameters_fet_$process.spice"
-    echo ".include $combined/continuous/parameters_res_$res.spice"
-    echo ".include $combined/continuous/parameters_cap_$res.spice"
-    for part in global fet bjt diodes resistors capacitors; do
-        echo ".include $combined/continuous/models_$part.spice"
-    done
-    echo ".include $combined/corners/$process.spice"
-    echo ".include $combined/corners/$process/specialized_cells.spice"
-    echo ".include $combined/rescap/res_${rescap}__cap_${rescap}.spice"
-    echo ".include $combined/rescap/res_${rescap}__cap_${rescap}__lin.spice"
-    echo ".option seed=1"
-    echo ".temp $temp"
-    echo ".param vdd=$vdd"
+    sh study/corner_header.sh "$1" || exit 1
     echo ".include $root/build/spice/ota.param"
     echo ".include $root/build/spice/ota.spice"
     echo ".include $root/build/spice/bias.spice"

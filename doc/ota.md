@@ -113,7 +113,7 @@ The rows bias_iota1 and bias_iota2 hold each reference current within 3 % of IBI
 
 benches/ota_ac.sp runs ota and bias together. The bench sinks IBIAS, and the OTA takes IOTA1, VCASN, VCASP, VCMFB and its input common mode VCMI from the bias cell. IOTA2 is held at the voltage of the OTA's IBIAS pin.
 
-- The differential loop is closed at DC only. Each input is fed through a 1 GH inductor from VCMI minus or plus half the output difference, and the AC drive comes in through 1 mF. The plan asked for 1 F, but at tt_1v98_125 the 1 F capacitors put ngspice's AC solution into numerical noise above 1 MHz: the bench read ugf 16.6 MHz with the phase at -71.8 deg on the 0.647 pF load, against 26.3 MHz and -94.4 deg with 1 mF [O6]. At 1 Hz, 1 mF is 159 ohm against 6.3 Gohm of the inductor, so the drive still reaches the input whole.
+- The differential loop is closed at DC only. Each input is fed through a 1 GH inductor from VCMI minus or plus half the output difference, and the AC drive comes in through 1 mF. The plan asked for 1 F, but at tt_1v98_125 the 1 F capacitors put ngspice's AC solution into numerical noise above 1 MHz: the bench read ugf 16.6 MHz with the phase at -71.8 deg on the 0.647 pF load, against 26.3 MHz and -94.4 deg with 1 mF [O6]. At 1 Hz, 1 mF is 159 ohm against 6.3 Gohm of the inductor, so the drive still reaches the input whole. With 1 uF the bench reads every load's ugf and pm within 0.05 % of the 1 mF figures at tt_1v98_125, ff_1v98_125, ss_1v62_125 and ff_1v62_m40 [O6], so 1 mF leaves no numerical error that matters.
 - The common-mode loop at DC follows the CMFB relation. CMC is driven through a 1 GH inductor to VCMFB + (vocm - VCM), where the switched capacitors of the CMFB settle, so vocm lands where dsm2 will put it (case S3).
 - The OTA runs on the load of each integrator in each clock phase, from doc/system.md (Capacitors and noise), with the CMFB switches in that phase (case S1):
 
@@ -217,4 +217,4 @@ Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L
 | O3 | `sh study/ota_transient/run.sh` | study/ota_transient/results.txt |
 | O4 | `sh study/ota_noise/run.sh` | study/ota_noise/results.txt |
 | O5 | `.venv/bin/pytest -q tests/test_ota_bench.py` | the test's assertions, figures from its run folder |
-| O6 | benches/ota_ac.sp with Cacp and Cacn set to 1 F, `signoff sim signoff/ota.toml ota_ac --corner tt_1v98_125` | printed, not committed |
+| O6 | benches/ota_ac.sp with Cacp and Cacn set to 1 F, then to 1 uF, `signoff sim signoff/ota.toml ota_ac --corner C` at the corners named | printed, not committed |
