@@ -19,12 +19,12 @@ First review
      - The OTA benches have no DC operating point. The switched-capacitor CMFB node sees only capacitors at DC, and a 1.5 mV offset at 55 dB drives the open-loop outputs to a rail.
      - high
      - Close the differential loop through 1 GH inductors (AC drive through 1 F) and the common-mode loop through a bench servo on the CMFB control port. The benches print vocm_mv, ugf and pm may fail, and ota_mc prints pass = 0 on a missing figure or a vocm more than 50 mV off. The DC point is compared once with the settled transient of the real CMFB.
-     - benches/ota_ac.sp closes both loops at DC only, with the AC drive through 1 mF because 1 F put ngspice's AC solution into numerical noise at tt_1v98_125 (doc/ota.md, Benches). tests/test_ota_bench.py plants a 5 mV input offset at tt and the run keeps vocm 8.9 mV from VDD/2 and gain within 0.18 dB of the unplanted run. tests/test_ota_judge.py gives pass = 0 on a missing, garbled or doubled figure and on vocm 51 mV off. The clocked switched-capacitor CMFB settles within 1 mV in 10 periods to a vocm -6.0 to +3.8 mV from the bench's DC point at tt, ss_1v62_125 and ss_1v62_m40 (doc/ota.md, run O3).
+     - benches/ota_ac.sp closes both loops at DC only, with the AC drive through 1 mF because 1 F put ngspice's AC solution into numerical noise at tt_1v98_125 (OTA and bias cell note, section Benches). tests/test_ota_bench.py plants a 5 mV input offset at tt and the run keeps vocm 8.9 mV from VDD/2 and gain within 0.18 dB of the unplanted run. tests/test_ota_judge.py gives pass = 0 on a missing, garbled or doubled figure and on vocm 51 mV off. The clocked switched-capacitor CMFB settles within 1 mV in 10 periods to a vocm -6.0 to +3.8 mV from the bench's DC point at tt, ss_1v62_125 and ss_1v62_m40 (OTA and bias cell note, run O3).
    * - R2
      - Both OTAs' IBIAS inputs on one pin split the current, so each tail runs at half the signed-off current.
      - high
      - A bias cell with one IBIAS diode and a gx_mirror output per OTA at the current that ota_ac feeds. Both integrators use the same ota, signed off on the first integrator's load.
-     - The bias cell has one IBIAS diode and a gx_mirror output for each OTA (xschem/bias.sch), and ota_ac and ota_mc take the OTA's reference from IOTA1. Rows bias_iota1 and bias_iota2 hold each output within 3 % of IBIAS at all 29 corners on the schematic, worst -0.73 % (doc/ota.md, run O1). The system study (doc/system.md, run Y2) found the second integrator's integrating load the heavier, 0.647 pF against 0.531 pF, so the OTA is signed off on that load. The comparison of dsm2's operating point with ota_ac waits for dsm2.
+     - The bias cell has one IBIAS diode and a gx_mirror output for each OTA (xschem/bias.sch), and ota_ac and ota_mc take the OTA's reference from IOTA1. Rows bias_iota1 and bias_iota2 hold each output within 3 % of IBIAS at all 29 corners on the schematic, worst -0.73 % (OTA and bias cell note, run O1). The system study (doc/system.md, run Y2) found the second integrator's integrating load the heavier, 0.647 pF against 0.531 pF, so the OTA is signed off on that load. The comparison of dsm2's operating point with ota_ac waits for dsm2.
    * - R3
      - CI cannot finish in 60 minutes if sndr runs at 21 corners.
      - high
@@ -84,7 +84,7 @@ These cases come from reading the plan. S1 and S3 are covered by the OTA benches
      - Phase margin is read only on the first integrator's load. The second integrator's load is lighter, so its unity-gain frequency rises toward the non-dominant pole. A margin of exactly 60 degrees at 20 MHz puts that pole at 34.6 MHz, and half the load leaves about 46 degrees.
      - high
      - ota_ac and ota_mc run the OTA on the load of each integrator in each clock phase. The pm row reads the least margin and the ugf row the frequency on the heaviest integrating load.
-     - ota_ac and ota_mc run the OTA on all four loads, each with the CMFB switches in its phase, and the judge takes pm as the least of the four (tests/test_ota_judge.py, the least on each load in turn). On the schematic the least margin is 78.2 deg at ff_1v62_m40 on the lightest load (doc/ota.md, run O1).
+     - ota_ac and ota_mc run the OTA on all four loads, each with the CMFB switches in its phase, and the judge takes pm as the least of the four (tests/test_ota_judge.py, the least on each load in turn). On the schematic the least margin is 78.2 deg at ff_1v62_m40 on the lightest load (OTA and bias cell note, run O1).
    * - S2
      - The sndr bench injects only the sampling branch's kT/C noise. The OTA's thermal and flicker noise and the integrating-phase switch noise are missing, and flicker noise falls inside 8 kHz. An OTA with 100 uVrms of in-band input noise turns a reading of 74.5 dB into 71.8 dB.
      - high
@@ -94,7 +94,7 @@ These cases come from reading the plan. S1 and S3 are covered by the OTA benches
      - The OTA benches take their bias from ideal sources and a servo that always finds the CMFB control voltage, so vocm can never be off in the benches. In dsm2 the output common mode moves by the difference between the control voltage the OTA needs and the CMFB reference the bias cell gives.
      - high
      - The OTA benches bias the OTA from the extracted bias cell with mismatch, set the servo's target to the common mode that the real CMFB relation gives with that cell's reference, and judge that vocm.
-     - ota_ac and ota_mc take IOTA1, VCASN, VCASP, VCMFB and the input common mode VCMI from the bias cell, with the cell's mismatch in ota_mc, and drive CMC through 1 GH to VCMFB + (vocm - VCM). vocm lands 3.4 to 14.3 mV above VDD/2 at all 29 corners and -7.0 to +19.3 mV off over 80 mismatch samples, and the judge fails a sample more than 50 mV off (doc/ota.md, run O1). At the end of the integrating phase the clocked CMFB leaves CMC 0.15 to 1 mV below the relation the bench imposes (run O3).
+     - ota_ac and ota_mc take IOTA1, VCASN, VCASP, VCMFB and the input common mode VCMI from the bias cell, with the cell's mismatch in ota_mc, and drive CMC through 1 GH to VCMFB + (vocm - VCM). vocm lands 3.4 to 14.3 mV above VDD/2 at all 29 corners and -7.0 to +19.3 mV off over 80 mismatch samples, and the judge fails a sample more than 50 mV off (OTA and bias cell note, run O1). At the end of the integrating phase the clocked CMFB leaves CMC 0.15 to 1 mV below the relation the bench imposes (run O3).
    * - S4
      - The supply-current row sums the mean current out of every bench source. IBIAS is sunk by the bench, so its term is negative and lowers the sum (257 uA from VDD with 10 uA through IBIAS reads 247 uA).
      - medium

@@ -107,7 +107,7 @@ Each replica runs at the current density of the device it copies, so the OTA's t
 
 The VCMFB branch is a replica of one side of the OTA's upper half, so the CMFB relation lands the output common mode within 3.4 to 14.3 mV of VDD/2 at all 29 corners [O1] and within -7.0 to +19.3 mV over the 80 mismatch samples. Its mismatch enters vocm directly.
 
-The rows bias_iota1 and bias_iota2 hold each reference current within 3 % of IBIAS at every corner with the output held at 0.5 V and at 0.9 V, the span of the OTA's IBIAS diode. A 3 % error moves the OTA's ugf by at most 3 % and its output common mode by about 3 mV (0.33 uA against the 100 uS of a load). The worst reading is -0.73 % at sf_1v62_m40 with the output at 0.9 V [O1]. The bias cell draws 6 branches of 6 uA, 36 uA, against 15 uA in the system study's current budget (doc/system.md, Current budget), which still leaves more than 140 uA of the 250 uA row.
+The rows bias_iota1 and bias_iota2 hold each reference current within 3 % of IBIAS at every corner with the output held at 0.5 V and at 0.9 V, the span of the OTA's IBIAS diode. A 3 % error moves the OTA's ugf by at most 3 % and its output common mode by about 3 mV (0.33 uA against the 100 uS of a load). The worst reading is -0.73 % at sf_1v62_m40 with the output at 0.9 V [O1]. The bias cell draws 6 branches of 6 uA, 36 uA, against 15 uA in the current budget of the dsm2 system study (section Current budget), which still leaves more than 140 uA of the 250 uA row.
 
 ## Benches
 
@@ -115,7 +115,7 @@ benches/ota_ac.sp runs ota and bias together. The bench sinks IBIAS, and the OTA
 
 - The differential loop is closed at DC only. Each input is fed through a 1 GH inductor from VCMI minus or plus half the output difference, and the AC drive comes in through 1 mF. The plan asked for 1 F, but at tt_1v98_125 the 1 F capacitors put ngspice's AC solution into numerical noise above 1 MHz: the bench read ugf 16.6 MHz with the phase at -71.8 deg on the 0.647 pF load, against 26.3 MHz and -94.4 deg with 1 mF [O6]. At 1 Hz, 1 mF is 159 ohm against 6.3 Gohm of the inductor, so the drive still reaches the input whole. With 1 uF the bench reads every load's ugf and pm within 0.05 % of the 1 mF figures at tt_1v98_125, ff_1v98_125, ss_1v62_125 and ff_1v62_m40 [O6], so 1 mF leaves no numerical error that matters.
 - The common-mode loop at DC follows the CMFB relation. CMC is driven through a 1 GH inductor to VCMFB + (vocm - VCM), where the switched capacitors of the CMFB settle, so vocm lands where dsm2 will put it (case S3).
-- The OTA runs on the load of each integrator in each clock phase, from doc/system.md (Capacitors and noise), with the CMFB switches in that phase (case S1):
+- The OTA runs on the load of each integrator in each clock phase, from the dsm2 system study (section Capacitors and noise), with the CMFB switches in that phase (case S1):
 
 | load | integrator and phase | per side | CMFB phase |
 |---|---|---|---|
@@ -180,7 +180,7 @@ The figure of merit misses its stretch row at 27 of 29 corners (568 to 885). In 
 
 ## Output swing
 
-The gain row is read at rest. With the differential output moved by an offset split between the inputs [O2], the gain stays within 6 dB of its rest value over ±0.52 V at ss_1v62_m40 but only over ±0.18 V at ss_1v62_125, where the NMOS cascode leaves saturation first. There the OTA gives 51.5 dB at the 0.28 V differential swing of -6 dBFS and 45.1 dB at the 0.38 V of -1 dBFS. The loop needs 32.9 dB (doc/system.md, OTA requirements), so the modulator keeps 12 dB of margin at -1 dBFS, but the OTA does not hold 55 dB over the whole swing at the hot slow corner.
+The gain row is read at rest. With the differential output moved by an offset split between the inputs [O2], the gain stays within 6 dB of its rest value over ±0.52 V at ss_1v62_m40 but only over ±0.18 V at ss_1v62_125, where the NMOS cascode leaves saturation first. There the OTA gives 51.5 dB at the 0.28 V differential swing of -6 dBFS and 45.1 dB at the 0.38 V of -1 dBFS. The loop needs 32.9 dB (dsm2 system study, section OTA requirements), so the modulator keeps 12 dB of margin at -1 dBFS, but the OTA does not hold 55 dB over the whole swing at the hot slow corner.
 
 ## Noise
 
@@ -194,7 +194,7 @@ The OTA's input-referred noise on its bench [O4], flicker included:
 | ff_1v98_m40 | 21.9 uV | 14.4 uV | 259 nV/rtHz |
 | ff_1v98_125 | 25.8 uV | 16.9 uV | 303 nV/rtHz |
 
-Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L that sets its overdrive, because its flicker noise falls with gate area, and at that size its gate capacitance is about 0.15 pF, the OTA input the system study assumed. With bottom-plate sampling a slow noise voltage at the OTA's input moves the transferred charge by Cs1 times itself, so it enters at the modulator's input about one for one. Taken so, 26.7 uV at ss_1v62_125 sits under the budget's 35 uV for the first OTA (doc/system.md, Capacitors and noise). That conversion is a hand figure, and the exact one with its check against the behavioural model belongs to the yield flow and the sndr bench (case S2).
+Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L that sets its overdrive, because its flicker noise falls with gate area, and at that size its gate capacitance is about 0.15 pF, the OTA input the system study assumed. With bottom-plate sampling a slow noise voltage at the OTA's input moves the transferred charge by Cs1 times itself, so it enters at the modulator's input about one for one. Taken so, 26.7 uV at ss_1v62_125 sits under the budget's 35 uV for the first OTA (dsm2 system study, section Capacitors and noise). That conversion is a hand figure, and the exact one with its check against the behavioural model belongs to the yield flow and the sndr bench (case S2).
 
 ## Checks against a second figure
 
