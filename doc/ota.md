@@ -39,7 +39,7 @@ Sizes are finger width and length in um and fingers per side (designs/ota_sizes.
 | xcaps | gx_caparray 2:2:2:2 | Cc and Cs of each side, 4 um by 4 um units | 69 fF each | |
 | xs1 to xs8 | gx_tgate | CMFB switches | n 0.5 / 0.15, 2; p 1 / 0.15, 2 | |
 
-The tail carries 22.1 uA instead of 24 uA at tt, because its drain sits at 0.22 V while the diode's sits at 0.68 V. The operating point of every device at five corners is in study/ota_op/results.txt [O2].
+The tail carries 22.1 uA instead of 24 uA at tt, because its drain sits at 0.22 V while the diode's sits at 0.68 V [O2]. The operating point of every device at five corners is in study/ota_op/results.txt [O2].
 
 ## Topology
 
@@ -81,10 +81,10 @@ The same stack holds five devices between the rails, and each keeps its Vds abov
 | PMOS cascode | 541 / 160 mV | 400 / 213 mV |
 | PMOS load | 262 / 176 mV | 403 / 232 mV |
 
-- Gain. gm1 (Rdown || Rup) with Rdown = ro1 + ro3 + (gm3 + gmb3) ro3 ro1 and Rup likewise for the PMOS side reads 72.3 dB at ss_1v62_m40 and 64.5 dB at ss_1v62_125. The cascodes are the gain enhancement: a plain stage of the same devices, gm1 / (gds1 + gds7), gives 30.0 and 31.8 dB, so the cascodes add 42 dB and 33 dB.
-- Unity-gain frequency. gm1 is 172 uS and 131 uS. On the heaviest integrating load of 0.647 pF plus 0.15 pF of the OTA's own output (mostly the CMFB capacitors) this gives 34 and 26 MHz.
+- Gain. gm1 (Rdown || Rup) with Rdown = ro1 + ro3 + (gm3 + gmb3) ro3 ro1 and Rup likewise for the PMOS side reads 72.3 dB at ss_1v62_m40 and 64.5 dB at ss_1v62_125. The cascodes are the gain enhancement: a plain stage of the same devices, gm1 / (gds1 + gds7), gives 30.0 and 31.8 dB, so the cascodes add 42 dB and 33 dB [O2].
+- Unity-gain frequency. gm1 is 172 uS and 131 uS. On the heaviest integrating load of 0.647 pF plus 0.15 pF of the OTA's own output (mostly the CMFB capacitors) this gives 34 and 26 MHz [O2].
 - Non-dominant poles. The PMOS cascode's source node Y1 holds the gate of the PMOS cascode and the drain of the load, about 65 fF, so its pole lies near gm5 / (2 pi 65 fF) = 300 MHz. The NMOS cascode's source node X1 holds about 20 fF against 184 uS, near 1.5 GHz. On the lightest load (0.354 pF) the unity-gain frequency reaches 62 MHz at ss_1v62_m40, which leaves 90 - atan(62/300) - atan(62/1500) = 76 deg, against 79.9 deg in the bench [O1].
-- Current. 22 uA in the tail and 6 uA in the OTA's IBIAS diode, 28 uA in all.
+- Current. 22 uA in the tail and 6 uA in the OTA's IBIAS diode, 28 uA in all [O2].
 
 We chose the telescopic cascode. It is the only one of the two that can be biased at 1.62 V and -40 degC with one input level, it reaches the gain with margin in one stage, and its poles leave the phase margin far above 60 deg. Its price is the output swing, treated below, and a figure of merit about half of what a current-reuse stage could give.
 
@@ -103,7 +103,7 @@ IBIAS enters a PMOS diode (xpa), and its gx_mirror output IOTA1 feeds the first 
 | VCASP | PMOS-cascode replica under a drop xmf | cascode Vsg under the load's Vsd |
 | VCMFB | PMOS load replica under a PMOS cascode replica, gate on its own drain side | the load gate voltage that carries half the tail current |
 
-Each replica runs at the current density of the device it copies, so the OTA's tail sits where the replica's drop sits (TAIL 214.8 mV against SR 213.7 mV at tt) and its input pair's drains where the cascode replica's source sits (X1 443.9 against XR 442.9 mV). The drop devices (xmb, xme, xmf) are long devices biased in triode on purpose and so read below Table 2's Vds - Vdsat margin [O2]. Two other devices miss it: the VCASP sink xne, whose drain sits at 40 to 133 mV because the pfet's 1.1 V threshold pulls VCASP that low at 1.62 V (its branch then carries 3.4 uA instead of 6 uA at ss_1v62_m40), and the VCASN feed xpc at ss_1v62_125 (-4 mV). Every OTA device meets Table 2 at the five corners of O2. The tightest are the input pair and the NMOS cascode at ff_1v98_m40, each 1 mV above it.
+Each replica runs at the current density of the device it copies, so the OTA's tail sits where the replica's drop sits (TAIL 214.8 mV against SR 213.7 mV at tt) and its input pair's drains where the cascode replica's source sits (X1 443.9 against XR 442.9 mV) [O2]. The drop devices (xmb, xme, xmf) are long devices biased in triode on purpose and so read below Table 2's Vds - Vdsat margin [O2]. Two other devices miss it: the VCASP sink xne, whose drain sits at 40 to 133 mV because the pfet's 1.1 V threshold pulls VCASP that low at 1.62 V (its branch then carries 3.4 uA instead of 6 uA at ss_1v62_m40), and the VCASN feed xpc at ss_1v62_125 (-4 mV). Every OTA device meets Table 2 at the five corners of O2. The tightest are the input pair and the NMOS cascode at ff_1v98_m40, each 1 mV above it.
 
 The VCMFB branch is a replica of one side of the OTA's upper half, so the CMFB relation lands the output common mode within 3.4 to 14.3 mV of VDD/2 at all 29 corners [O1] and within -7.0 to +19.3 mV over the 80 mismatch samples. Its mismatch enters vocm directly.
 
