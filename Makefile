@@ -7,7 +7,7 @@ LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
 
 export PDK_ROOT
 
-.PHONY: all lib blocks test pytest checks ringcheck centroid signoff pending study clean
+.PHONY: all lib blocks test pytest sizing-test yield-synthetic checks ringcheck centroid signoff pending study clean
 
 all: lib blocks
 
@@ -52,6 +52,10 @@ test: lib blocks
 pytest:
 	$(PYTEST) -q tests
 
+# Yield flow tests alone, for the faults planted in sizing/
+sizing-test:
+	$(PYTEST) -q tests/test_fcm.py tests/test_select.py tests/test_estimate.py
+
 # OWN LAYOUT CHECKS
 CENTROID_CELLS := lib_diffpair lib_diffpair2 lib_diffpair_p lib_mirror lib_mirror_p lib_mirror_diode lib_caparray
 
@@ -72,6 +76,11 @@ signoff: lib blocks
 
 pending:
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(empty)"
+
+# YIELD FLOW ON A SYNTHETIC POPULATION, NOT RUN IN CI
+yield-synthetic:
+	tclsh study/yield_synthetic/synthetic.tcl >study/yield_synthetic/results.txt
+	tclsh study/yield_synthetic/fuzziness.tcl >study/yield_synthetic/fuzziness.txt
 
 # SYSTEM STUDY, NOT RUN IN CI
 STUDY := loop capacitors references ota settling spread amplitude current

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
+The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. The yield flow's first measurement found L5. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - Fuzzy c-means fails on ordinary inputs: 0/0 at a zero distance after k-means++, overflow at m near 1, an empty cluster range for N < 4, integer division on nf.
      - high
      - Double arithmetic, normalisation by declared ranges, an equal share among coinciding centres, log-domain memberships, counts from 1 to floor(sqrt(N)), empty clusters dropped, ties to the lowest index.
-     - Yield core issue (numpy cross-checks). Not covered yet.
+     - sizing/fcm.tcl and sizing/select.tcl (yield flow note, section Steps). tests/test_fcm.py checks memberships against a direct numpy computation, a point on a centre and on two equal centres, m = 1.01 and m = 1.0001 going crisp without overflow, one cluster for N = 1, 2 and 3, finger counts normalised in double, and ties in allocation. tests/test_select.py chooses representatives on the nominal objectives only, and tests/test_estimate.py checks the estimator, variance, weighted yield, RMS error and reduction rate against hand calculations. The failing-deck rule belongs to the flow on ngspice and is not covered yet.
    * - R7
      - The tail fault is neither planted nor caught: no rebuild of the layout, a rewritten sizing file, an odd ratio, and SNDR that may hold at half current.
      - high
@@ -138,3 +138,8 @@ Later findings
      - high
      - Our own extraction at each corner with the kit's factors for every layer and contact, and Magic's capacitance variant of the cap corner.
      - Pending row ``rc:wiring`` (a fault of signoff), and rows dp_offset_rc, dp2_offset_rc, mirror_ratio_rc and the three match rows. dp_offset reaches -429.02 uV at ss_1v62_125 against 500 uV.
+   * - L5
+     - With m = 2 and the OTA's fifteen variables, fuzzy c-means runs every centre into one point on a population without strong structure (within 1e-9 on 64 uniform points). Allocation then splits the population on rounding noise, and a drop of J_m read against the previous cost raises the count to the cap, because c coinciding centres divide J_m by c.
+     - high
+     - The drop of J_m is taken against J_1, and a count whose centres lie within 1e-6 of each other adds no cluster. The flow on ngspice reports how many clusters each generation holds, with m kept at 2 unless its own measurement argues otherwise.
+     - tests/test_fcm.py (the collapse in numpy and in Tcl, one cluster at m = 2, distinct clusters at m = 1.2). On the synthetic population FUZYE at m = 2 finds one cluster in nine generations of ten (yield flow note, runs F1 and F2).

@@ -29,6 +29,10 @@ The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS
 
 signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator loads, both loops closed at DC only, bias from the bias cell) at all 29 corners, the same deck as ota_mc on 40 mismatch samples at the yield row's corners, and benches/bias_out.sp (each reference current against IBIAS). benches/ota_judge.tcl is the post script of both OTA benches: it derives ugf_mhz, pm_deg and fom from the deck's figures, and for ota_mc prints pass from the limits in signoff/ota.limits.toml. The layouts are a later step, so the rows hold the schematics and their layout items stand in signoff/pending. doc/ota.md gives the design, the figures at every corner and the checks against hand calculations.
 
+## Yield flow
+
+sizing/ holds the arithmetic of the yield flow that will size the OTA, in Tcl with tcllib. fcm.tcl normalises the design variables by the ranges that sizing/variables.tcl declares, seeds centres by k-means++, clusters by fuzzy c-means (or k-means, for comparison) and allocates every candidate to a cluster. select.tcl picks each cluster's representative on the nominal objectives, and estimate.tcl gives the Monte Carlo yield and its variance, the membership-weighted yield of the other candidates, and the RMS error and reduction rate against full Monte Carlo. `tclsh sizing/fcm.tcl memberships|seed|cluster|allocate|select|estimate` reads a JSON object on standard input and prints one, and `make sizing-test` runs the flow's tests alone. It drives no simulator yet. doc/yield.md gives the rules, the checks against numpy and hand figures, and a first measurement on a synthetic population (`make yield-synthetic`, about 30 s, not in CI).
+
 ## System study
 
 doc/system.md fixes the modulator's loop, coefficients, capacitors, amplitude, OTA requirements and current budget, and measures what one run of the sndr bench costs. The behavioural model and its scripts are in study/ (`make study` rewrites study/results in about a minute, not in CI), and the transistor-level cost proxy is in study/proxy/. benches/fft.py is the sndr bench's reader: it takes bitstream.txt and run.log from a run folder and prints sndr_db and idd_ua.

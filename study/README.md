@@ -62,3 +62,7 @@ Three studies check the OTA's bench figures against a second figure, on the netl
 | study/ota_op/run.sh | operating point of every device at five corners, Table 2 margins, gain against gm and ro, ugf against gm over the load, fom and idd by hand, output swing, and the single-device probe |
 | study/ota_transient/run.sh | the settled output common mode of the switched-capacitor CMFB against the bench's DC point, and the step response of the closed integrator against the bench's phase margin |
 | study/ota_noise/run.sh | input-referred noise on the bench, flicker included, at five corners |
+
+## Yield flow on a synthetic population
+
+study/yield_synthetic/ runs the yield flow's arithmetic of sizing/ without a simulator. synthetic.tcl draws 64 candidates of the OTA's declared variables over 10 generations of a drifting population, with a known yield and 40 Bernoulli samples per candidate, and prints the Monte Carlo runs and RMS yield error of FUZYE at m = 2 and 1.2, of k-means, and of FUZYE on the four yield variables alone. fuzziness.tcl shows where fuzzy c-means runs its centres together on 64 uniform points in fifteen variables. `make yield-synthetic` rewrites both results in about 30 s. doc/yield.md gives their figures as runs F1 and F2.
