@@ -324,8 +324,16 @@ proc fcm::allocate {u} {
 # against the previous cost never stops before the cap. A count whose centres
 # run together adds no cluster and stops the rise too, because allocation
 # among coinciding centres would follow rounding noise.
-proc fcm::cluster {points m seed {method fuzzy}} {
+proc fcm::rising {costs} {
     variable epsilon
+    set first [lindex $costs 0]
+    if {$first == 0.0} {
+        return 0
+    }
+    return [expr {([lindex $costs end-1] - [lindex $costs end]) / $first >= $epsilon}]
+}
+
+proc fcm::cluster {points m seed {method fuzzy}} {
     set size [llength $points]
     if {$size == 0} {
         error "no points to cluster"
@@ -350,15 +358,8 @@ proc fcm::cluster {points m seed {method fuzzy}} {
         if {[distinct [dict get $run centres]] < $count} {
             break
         }
-        if {$count > 1} {
-            set first [lindex $costs 0]
-            if {$first == 0.0} {
-                break
-            }
-            set drop [expr {([lindex $costs end-1] - [lindex $costs end]) / $first}]
-            if {$drop < $epsilon} {
-                break
-            }
+        if {$count > 1 && ![rising $costs]} {
+            break
         }
         set chosen $run
     }

@@ -166,8 +166,8 @@ def test_fewer_than_four_points_make_one_cluster(points):
 
 
 def test_count_stops_at_floor_sqrt_n():
-    # Eight far-apart points: every added cluster lowers the cost a lot, so
-    # only the cap stops the count (floor(sqrt(8)) = 2).
+    # The four corners of the square, each twice: every added cluster lowers
+    # the cost a lot, so only the cap stops the count (floor(sqrt(8)) = 2).
     data = [[x, y] for x in (0.0, 1.0) for y in (0.0, 1.0)] * 2
     result = ok("cluster", {"data": data, "ranges": [[0, 1], [0, 1]]})
     assert len(result["costs"]) == 2 and result["count"] == 2
@@ -182,6 +182,33 @@ def test_identical_points_make_one_cluster():
 def test_finger_counts_are_normalised_in_double():
     result = ok("cluster", {"data": [[16, 2]], "ranges": [[8, 32], [0.5, 4]]})
     assert result["centres"] == [[pytest.approx(1 / 3, rel=1e-15), pytest.approx(1.5 / 3.5, rel=1e-15)]]
+
+
+def tcl(script):
+    result = subprocess.run([tool("tclsh")], input=f"source {FCM}\n{script}", capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+@pytest.mark.parametrize("costs,rises", [
+    ("1.0 0.5 0.451", "0"),
+    ("1.0 0.5 0.449", "1"),
+    ("1.0 0.8", "1"),
+    ("0.0 0.0", "0"),
+])
+def test_count_rises_while_the_drop_is_at_least_five_percent_of_j1(costs, rises):
+    assert tcl(f"puts [fcm::rising {{{costs}}}]") == rises
+
+
+@pytest.mark.parametrize("gap,count", [(0.9e-6, 1), (1.1e-6, 2)])
+def test_centres_closer_than_a_micro_unit_are_one(gap, count):
+    assert tcl(f"puts [fcm::distinct {{{{0.5 0.5}} {{0.5 {0.5 + gap!r}}}}}]") == str(count)
+
+
+def test_values_on_the_range_ends_are_inside():
+    result = ok("cluster", {"data": [[8, 0.5], [32, 4]], "ranges": [[8, 32], [0.5, 4]]})
+    assert result["count"] == 1
 
 
 # ALLOCATION
@@ -218,6 +245,7 @@ BAD = [
     ("memberships", "memberships_empty.json", "no input"),
     ("cluster", "cluster_no_ranges.json", "ranges"),
     ("cluster", "cluster_outside_range.json", "outside"),
+    ("cluster", "cluster_just_outside_range.json", "outside"),
     ("cluster", "cluster_empty_range.json", "empty"),
     ("cluster", "cluster_short_ranges.json", "variables"),
     ("cluster", "cluster_bad_method.json", "method"),
