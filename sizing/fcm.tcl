@@ -522,32 +522,27 @@ proc fcm::cli::real {x} {
     return [format %.17g $x]
 }
 
-proc fcm::cli::reals {values} {
-    set parts {}
-    foreach x $values {
-        lappend parts [real $x]
+proc fcm::cli::sequence {items {element {}}} {
+    if {$element ne ""} {
+        set items [lmap item $items {$element $item}]
     }
-    return "\[[join $parts ,]\]"
+    return "\[[join $items ,]\]"
+}
+
+proc fcm::cli::reals {values} {
+    return [sequence $values real]
 }
 
 proc fcm::cli::rows {rows} {
-    set parts {}
-    foreach row $rows {
-        lappend parts [reals $row]
-    }
-    return "\[[join $parts ,]\]"
+    return [sequence $rows reals]
 }
 
 proc fcm::cli::ints {values} {
-    return "\[[join $values ,]\]"
+    return [sequence $values]
 }
 
 proc fcm::cli::lists {lists} {
-    set parts {}
-    foreach list $lists {
-        lappend parts [ints $list]
-    }
-    return "\[[join $parts ,]\]"
+    return [sequence $lists ints]
 }
 
 proc fcm::cli::object {pairs} {
