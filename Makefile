@@ -7,7 +7,7 @@ LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
 
 export PDK_ROOT
 
-.PHONY: all lib blocks test pytest sizing-test yield-synthetic checks ringcheck centroid signoff pending study clean
+.PHONY: all lib blocks test pytest sizing-test sizing-smoke sizing noise-budget yield-synthetic checks ringcheck centroid signoff pending study clean
 
 all: lib blocks
 
@@ -44,17 +44,26 @@ build/spice/%.spice: xschem/%.sch build/blocks.stamp $(wildcard xschem/*.sym)
 test: lib blocks
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory sizing-smoke || status=1; \
 	$(MAKE) --no-print-directory checks || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
 pytest:
-	$(PYTEST) -q tests
+	@start=$$(date +%s); $(PYTEST) -q tests; status=$$?; \
+	echo "pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # Yield flow tests alone, for the faults planted in sizing/
 sizing-test:
-	$(PYTEST) -q tests/test_fcm.py tests/test_select.py tests/test_estimate.py
+	$(PYTEST) -q tests/test_fcm.py tests/test_select.py tests/test_estimate.py tests/test_nsga.py
+
+# One generation of 8 candidates with 8 mismatch samples at one locked corner
+sizing-smoke: blocks
+	rm -rf build/sizing/smoke
+	@start=$$(date +%s); \
+	tclsh sizing/flow.tcl run build/sizing/smoke -population 8 -generations 1 -samples 8 -corners ss_1v62_125; \
+	status=$$?; echo "sizing-smoke took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # OWN LAYOUT CHECKS
 CENTROID_CELLS := lib_diffpair lib_diffpair2 lib_diffpair_p lib_mirror lib_mirror_p lib_mirror_diode lib_caparray
@@ -76,6 +85,29 @@ signoff: lib blocks
 
 pending:
 	@echo "signoff/pending:"; grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' || echo "(empty)"
+
+# YIELD FLOW ON NGSPICE, NOT RUN IN CI
+# The search, the full Monte Carlo of its last generation and the choice,
+# which rewrites designs/ota_sizes.tcl when the search beats it. A stopped
+# run resumes from its last finished generation.
+SIZING_RUN ?= Y1
+SIZING_GENERATIONS ?= 30
+SIZING_OUT := study/yield_ota
+
+sizing: blocks
+	tclsh sizing/flow.tcl run build/sizing/$(SIZING_RUN) -generations $(SIZING_GENERATIONS)
+	tclsh sizing/flow.tcl full build/sizing/$(SIZING_RUN) $(SIZING_GENERATIONS)
+	tclsh sizing/flow.tcl choose build/sizing/$(SIZING_RUN)
+	@mkdir -p $(SIZING_OUT)
+	for file in progress.txt full$(SIZING_GENERATIONS).txt choice.txt; do \
+		cp build/sizing/$(SIZING_RUN)/$$file $(SIZING_OUT)/$(SIZING_RUN)_$$file; \
+	done
+	tclsh sizing/history.tcl build/sizing/$(SIZING_RUN) >$(SIZING_OUT)/$(SIZING_RUN)_cost.txt
+
+# The design's noise at the five noise corners, and its check on the behavioural model
+noise-budget: blocks
+	tclsh sizing/flow.tcl noise build/sizing/noise tt ss_1v62_125 ss_1v62_m40 ff_1v98_m40 ff_1v98_125 >study/ota_noise/referred.txt
+	$(PYTHON) study/ota_noise/budget.py
 
 # YIELD FLOW ON A SYNTHETIC POPULATION, NOT RUN IN CI
 yield-synthetic:

@@ -176,67 +176,87 @@ proc ota::read_limits {path} {
     return $limits
 }
 
-# MAIN
-lassign $argv mode limits_path
-if {$mode ni {figures judge} || ($mode eq "judge" && [llength $argv] != 2)
-        || ($mode eq "figures" && [llength $argv] != 1)} {
-    ota::fail "usage: ota_judge.tcl figures | judge LIMITS"
-}
-if {![info exists env(SIGNOFF_DIR)]} {
-    ota::fail "SIGNOFF_DIR is not set"
-}
-if {$mode eq "judge"} {
-    set limits [ota::read_limits $limits_path]
-    if {![info exists env(SIGNOFF_VDD)] || [ota::number $env(SIGNOFF_VDD)] eq ""
-            || $env(SIGNOFF_VDD) <= 0} {
-        ota::fail "SIGNOFF_VDD is not a supply voltage"
-    }
-}
-
-set names {gain_db vocm_mv idd_ua}
-foreach load $ota::loads {
-    lappend names ugf_${load}_hz phase_${load}_deg
-}
-lappend names cload_${ota::heaviest}_pf
-lassign [ota::log_figures [file join $env(SIGNOFF_DIR) run.log] $names] figures problems
-set derived [ota::derive $figures]
-foreach name [concat [lmap load $ota::loads {list ugf_${load}_mhz pm_${load}_deg}] {ugf_mhz pm_deg cload_pf fom}] {
-    foreach key $name {
-        if {[dict exists $derived $key]} {
-            puts "$key = [format %.6g [dict get $derived $key]]"
+# PASS OF ONE SAMPLE
+# Returns 1 or 0 and the problems found: gain, ugf and pm against their
+# limits, and vocm within the window around VDD/2.
+proc ota::pass {derived limits vdd} {
+    variable vocm_window
+    set problems {}
+    foreach {name figure} {gain gain_db ugf ugf_mhz pm pm_deg} {
+        if {![dict exists $derived $figure]} {
+            lappend problems "$figure missing"
+        } elseif {[dict get $derived $figure] < [dict get $limits $name]} {
+            lappend problems "$figure [dict get $derived $figure] under [dict get $limits $name]"
         }
     }
+    if {![dict exists $derived vocm_mv]} {
+        lappend problems "vocm_mv missing"
+    } else {
+        set error_mv [expr {[dict get $derived vocm_mv] - 500.0 * $vdd}]
+        if {abs($error_mv) > $vocm_window} {
+            lappend problems "vocm [format %.1f $error_mv] mV off VDD/2"
+        }
+    }
+    return [list [expr {[llength $problems] == 0}] $problems]
 }
-if {$mode eq "figures"} {
+
+proc ota::names {} {
+    variable loads
+    variable heaviest
+    set names {gain_db vocm_mv idd_ua}
+    foreach load $loads {
+        lappend names ugf_${load}_hz phase_${load}_deg
+    }
+    lappend names cload_${heaviest}_pf
+    return $names
+}
+
+# MAIN
+proc ota::main {argv} {
+    global env
+    lassign $argv mode limits_path
+    if {$mode ni {figures judge} || ($mode eq "judge" && [llength $argv] != 2)
+            || ($mode eq "figures" && [llength $argv] != 1)} {
+        ota::fail "usage: ota_judge.tcl figures | judge LIMITS"
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        ota::fail "SIGNOFF_DIR is not set"
+    }
+    if {$mode eq "judge"} {
+        set limits [ota::read_limits $limits_path]
+        if {![info exists env(SIGNOFF_VDD)] || [ota::number $env(SIGNOFF_VDD)] eq ""
+                || $env(SIGNOFF_VDD) <= 0} {
+            ota::fail "SIGNOFF_VDD is not a supply voltage"
+        }
+    }
+
+    lassign [ota::log_figures [file join $env(SIGNOFF_DIR) run.log] [ota::names]] figures problems
+    set derived [ota::derive $figures]
+    foreach name [concat [lmap load $ota::loads {list ugf_${load}_mhz pm_${load}_deg}] {ugf_mhz pm_deg cload_pf fom}] {
+        foreach key $name {
+            if {[dict exists $derived $key]} {
+                puts "$key = [format %.6g [dict get $derived $key]]"
+            }
+        }
+    }
+    if {$mode eq "figures"} {
+        foreach problem $problems {
+            puts stderr "ota_judge: $problem"
+        }
+        exit 0
+    }
+
+    lassign [ota::pass $derived $limits $env(SIGNOFF_VDD)] pass found
+    set problems [concat $problems $found]
+    if {[llength $problems]} {
+        set pass 0
+    }
     foreach problem $problems {
         puts stderr "ota_judge: $problem"
     }
-    exit 0
+    puts "pass = $pass"
 }
 
-set pass 1
-foreach {name figure} {gain gain_db ugf ugf_mhz pm pm_deg} {
-    if {![dict exists $derived $figure]} {
-        lappend problems "$figure missing"
-        set pass 0
-    } elseif {[dict get $derived $figure] < [dict get $limits $name]} {
-        lappend problems "$figure [dict get $derived $figure] under [dict get $limits $name]"
-        set pass 0
-    }
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ota::main $::argv
 }
-if {![dict exists $derived vocm_mv]} {
-    set pass 0
-} else {
-    set error_mv [expr {[dict get $derived vocm_mv] - 500.0 * $env(SIGNOFF_VDD)}]
-    if {abs($error_mv) > $ota::vocm_window} {
-        lappend problems "vocm [format %.1f $error_mv] mV off VDD/2"
-        set pass 0
-    }
-}
-if {[llength $problems]} {
-    set pass 0
-}
-foreach problem $problems {
-    puts stderr "ota_judge: $problem"
-}
-puts "pass = $pass"

@@ -81,83 +81,20 @@ proc instance {block path type} {
 # CORNERS
 # The corner table is read from the sign-off configuration, so a corner here
 # is exactly the corner the ota_ac figures are signed off at.
-proc corner_table {} {
-    set table {}
-    foreach path {signoff/corners.limits.toml signoff/crossings.limits.toml} {
-        if {[catch {open $path} fd]} {
-            fail "cannot read $path"
-        }
-        set current {}
-        foreach line [split [read $fd] \n] {
-            set line [string trim $line]
-            if {[string match {\[*} $line]} {
-                if {[dict exists $current name]} {
-                    dict set table [dict get $current name] $current
-                }
-                set current {}
-                if {$line eq {[[corner]]}} {
-                    set current {kind corner}
-                }
-                continue
-            }
-            if {![dict exists $current kind]} continue
-            if {[regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-                dict set current $key $value
-            }
-        }
-        if {[dict exists $current name]} {
-            dict set table [dict get $current name] $current
-        }
-        close $fd
-    }
-    return $table
-}
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] sizing corners.tcl]
 
 proc corner {name} {
-    set table [corner_table]
-    if {![dict exists $table $name]} {
-        fail "corner $name is not in the sign-off corner tables"
-    }
-    set row [dict get $table $name]
-    foreach key {process vdd temp} {
-        if {![dict exists $row $key]} {
-            fail "corner $name has no $key"
-        }
-    }
-    foreach key {res cap} {
-        if {![dict exists $row $key]} {
-            dict set row $key nom
-        }
+    if {[catch {corners::corner $name} row]} {
+        fail [string map {"corners: " ""} $row]
     }
     return $row
 }
 
 proc header {name} {
-    global pdk
-    set row [corner $name]
-    dict with row {}
-    set lib $pdk/sky130A/libs.tech/combined
-    set rescap [string map {nom typical} "res_${res}__cap_${cap}"]
-    set text "* written by study/ota_op/ota_op.tcl for corner $name: $process, $vdd V, $temp C, res $res, cap $cap\n"
-    foreach line {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
-        ".param process_mc_factor=1" ".param mismatch_factor=1"
-    } {
-        append text $line\n
+    if {[catch {corners::header $name 1 0} text]} {
+        fail [string map {"corners: " ""} $text]
     }
-    foreach file [list continuous/parameters_fet_$process.spice continuous/parameters_res_$res.spice \
-            continuous/parameters_cap_$cap.spice continuous/models_global.spice \
-            continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice \
-            continuous/models_resistors.spice continuous/models_capacitors.spice \
-            corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
-        if {![file exists $lib/$file]} {
-            fail "missing model file $lib/$file"
-        }
-        append text ".include $lib/$file\n"
-    }
-    append text ".option seed=1\n.temp $temp\n.param vdd=$vdd\n"
-    return $text
+    return "* written by study/ota_op/ota_op.tcl\n$text"
 }
 
 proc read_text {path} {

@@ -17,7 +17,7 @@ Every transistor primitive carries its own guard ring unless `ring 0` is given. 
 ## Use
 
     make          # builds every library test cell into build/mag and build/spice, and the OTA and bias netlists
-    make test     # pytest, the ring and centroid checks, signoff on every configuration, then signoff/pending
+    make test     # pytest, the yield flow's smoke run, the ring and centroid checks, signoff on every configuration, then signoff/pending
 
 The library's test cells are named in designs/guarix.tcl. Two checks of our own run on the drawn layouts (`make checks`): checks/ringcheck.tcl fails unless every guard ring is one closed loop of tap, li and met1 and every transistor sits inside a ring of its kind, and checks/centroid.tcl fails unless the centroids of the matched devices coincide within one 5 nm grid step (the gates of a pair or mirror, the capm plates of each capacitor of an array). Both run in Magic and take their files from `GX_MAGS`. The library's sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
 
@@ -31,7 +31,14 @@ signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator l
 
 ## Yield flow
 
-sizing/ holds the arithmetic of the yield flow that will size the OTA, in Tcl with tcllib. fcm.tcl normalises the design variables by the ranges that sizing/variables.tcl declares, seeds centres by k-means++, clusters by fuzzy c-means (or k-means, for comparison) and allocates every candidate to a cluster. select.tcl picks each cluster's representative on the nominal objectives, and estimate.tcl gives the Monte Carlo yield and its variance, the membership-weighted yield of the other candidates, and the RMS error and reduction rate against full Monte Carlo. `tclsh sizing/fcm.tcl memberships|seed|cluster|allocate|select|estimate` reads a JSON object on standard input and prints one, and `make sizing-test` runs the flow's tests alone. It drives no simulator yet. doc/yield.md gives the rules, the checks against numpy and hand figures, and a first measurement on a synthetic population (`make yield-synthetic`, about 30 s, not in CI).
+sizing/ sizes the OTA with a multi-objective genetic search on ngspice, with yield as one objective and Monte Carlo spent only on a few representatives of each generation, in Tcl with tcllib. deck.tcl turns benches/ota_ac.sp into one fixture per candidate (the OTA and its bias cell, both DC loops closed), gives each candidate's subcircuits a prefix of their own and reads the figures back. workers.tcl runs one single-threaded ngspice per worker, each in its own folder, and reruns a failing deck in halves until the failing candidate stands alone. nsga.tcl is the search, fcm.tcl, select.tcl and estimate.tcl cluster the feasible candidates, pick representatives and weight their yields, and flow.tcl runs the generations:
+
+    tclsh sizing/flow.tcl run DIR [-population 64 -generations 30 -samples 40 -corners LIST -seed 1 -j CORES -batch 8]
+    tclsh sizing/flow.tcl full DIR GENERATION     # full Monte Carlo of one generation, FUZYE against k-means
+    tclsh sizing/flow.tcl choose DIR              # the chosen design, written to designs/ota_sizes.tcl if it beats it
+    tclsh sizing/flow.tcl noise DIR CORNER...     # the design's noise at the modulator input
+
+`make sizing` runs all three on run Y1 outside CI and copies the reports to study/yield_ota/. A stopped run resumes from its last finished generation. `make test` runs a smoke run (8 candidates, one generation, 8 samples at ss_1v62_125), and `make sizing-test` the tests of the flow's arithmetic alone. `tclsh sizing/independence.tcl` compares 40 mismatch samples in one deck with 40 separately seeded runs. doc/yield.md gives the rules, the search and its result, the comparison with full Monte Carlo and the cost, with the synthetic population of the first measurement (`make yield-synthetic`).
 
 ## System study
 
@@ -49,4 +56,5 @@ The machine must provide Magic, Netgen, ngspice, KLayout, xschem, `signoff` and 
 |---|---|---|
 | tcl, tcllib | Debian | tclsh and tcllib for the library and its checks outside Magic |
 | python3-venv | Debian | the virtual environment that holds the test packages |
+| time | Debian | /usr/bin/time, which records the core time and peak memory of each ngspice run of the yield flow |
 | pytest, numpy | PyPI, pinned in requirements.txt | the test runner, the numeric cross-checks, fft.py and the behavioural model |
