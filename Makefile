@@ -100,9 +100,12 @@ sizing: blocks
 	tclsh sizing/flow.tcl choose build/sizing/$(SIZING_RUN)
 	@mkdir -p $(SIZING_OUT)
 	for file in progress.txt full$(SIZING_GENERATIONS).txt choice.txt; do \
-		cp build/sizing/$(SIZING_RUN)/$$file $(SIZING_OUT)/$(SIZING_RUN)_$$file; \
+		{ echo "# written by sizing/flow.tcl in build/sizing/$(SIZING_RUN), copied by make sizing"; \
+		  cat build/sizing/$(SIZING_RUN)/$$file; } >$(SIZING_OUT)/$(SIZING_RUN)_$$file; \
 	done
 	tclsh sizing/history.tcl build/sizing/$(SIZING_RUN) >$(SIZING_OUT)/$(SIZING_RUN)_cost.txt
+	tclsh study/yield_ota/full_table.tcl build/sizing/$(SIZING_RUN) $(SIZING_GENERATIONS) \
+		>$(SIZING_OUT)/$(SIZING_RUN)_full$(SIZING_GENERATIONS)_candidates.txt
 
 # The design's noise at the five noise corners, and its check on the behavioural model
 noise-budget: blocks

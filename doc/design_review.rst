@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. The yield flow's first measurement found L5. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
+The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. The yield flow's first measurement found L5, and its runs on ngspice found L6. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
 
 First review
 ------------
@@ -39,12 +39,12 @@ First review
      - Batched yield decks reuse subcircuit names, so ngspice simulates the first candidate for all.
      - high
      - A unique prefix per candidate in its own run folder, and a log with a redefined subcircuit fails the run.
-     - Yield flow issue (two candidates differing only in w give different gain in one deck). Not covered yet.
+     - sizing/deck.tcl prefixes every subcircuit of a candidate (g07c12_ota and so on) and checks every log for a redefinition before anything else. tests/test_flow.py runs two candidates that differ only in the pair's width in one deck and reads different gains, and a deck whose candidates share their names stops the run without being rerun in halves.
    * - R6
      - Fuzzy c-means fails on ordinary inputs: 0/0 at a zero distance after k-means++, overflow at m near 1, an empty cluster range for N < 4, integer division on nf.
      - high
      - Double arithmetic, normalisation by declared ranges, an equal share among coinciding centres, log-domain memberships, counts from 1 to floor(sqrt(N)), empty clusters dropped, ties to the lowest index.
-     - sizing/fcm.tcl and sizing/select.tcl (yield flow note, section Steps). tests/test_fcm.py checks memberships against a direct numpy computation, a point on a centre and on two equal centres, m = 1.01 and m = 1.0001 going crisp without overflow, one cluster for N = 1, 2 and 3, finger counts normalised in double, and ties in allocation. tests/test_select.py chooses representatives on the nominal objectives only, and tests/test_estimate.py checks the estimator, variance, weighted yield, RMS error and reduction rate against hand calculations. The failing-deck rule belongs to the flow on ngspice and is not covered yet.
+     - sizing/fcm.tcl and sizing/select.tcl (yield flow note, section Steps). tests/test_fcm.py checks memberships against a direct numpy computation, a point on a centre and on two equal centres, m = 1.01 and m = 1.0001 going crisp without overflow, one cluster for N = 1, 2 and 3, finger counts normalised in double, and ties in allocation. tests/test_select.py chooses representatives on the nominal objectives only, and tests/test_estimate.py checks the estimator, variance, weighted yield, RMS error and reduction rate against hand calculations. tests/test_flow.py covers the failing-deck rule: a deck of four candidates, one with a cascode length under the kit's least, is rerun in halves and quarters, that candidate is marked infeasible with ngspice's message, and the other three keep their figures.
    * - R7
      - The tail fault is neither planted nor caught: no rebuild of the layout, a rewritten sizing file, an odd ratio, and SNDR that may hold at half current.
      - high
@@ -89,7 +89,7 @@ These cases come from reading the plan. S1 and S3 are covered by the OTA benches
      - The sndr bench injects only the sampling branch's kT/C noise. The OTA's thermal and flicker noise and the integrating-phase switch noise are missing, and flicker noise falls inside 8 kHz. An OTA with 100 uVrms of in-band input noise turns a reading of 74.5 dB into 71.8 dB.
      - high
      - The injected source also carries the first OTA's input-referred noise, flicker included, and the integrating-phase switch noise, sized from .noise at each corner. The yield flow gets an input-noise constraint.
-     - Pending row ``dsm2:ota_noise``. Not covered yet.
+     - The yield flow's part is covered. Every candidate's in-band input noise (1 Hz to 8 kHz) and white floor come from .noise, are converted to the modulator's input with the white floor folded by the sampling (yield flow note, section Noise constraint), and are held to the budget's 35 uV. The conversion agrees with the behavioural model within 1.08 in power at ss_1v62_125 (run N2). The sndr bench's part waits for that bench, pending row ``dsm2:ota_noise``.
    * - S3
      - The OTA benches take their bias from ideal sources and a servo that always finds the CMFB control voltage, so vocm can never be off in the benches. In dsm2 the output common mode moves by the difference between the control voltage the OTA needs and the CMFB reference the bias cell gives.
      - high
@@ -143,3 +143,8 @@ Later findings
      - high
      - The drop of J_m is taken against J_1, and a count whose centres lie within 1e-6 of each other adds no cluster. The flow on ngspice reports how many clusters each generation holds, with m kept at 2 unless its own measurement argues otherwise.
      - tests/test_fcm.py (the collapse in numpy and in Tcl, one cluster at m = 2, distinct clusters at m = 1.2). On the synthetic population FUZYE at m = 2 finds one cluster in nine generations of ten (yield flow note, runs F1 and F2).
+   * - L6
+     - The plan batches a whole generation into one deck because one start of ngspice was taken to load the kit's models for 5 to 15 s. Here a start with the models and one resistor costs 0.14 core-seconds, while a deck of 64 OTA fixtures takes 108 s and 3 GB without .noise against 0.6 s a fixture alone, and its 64 noise analyses each solve the whole deck.
+     - medium
+     - A generation runs in decks of a fixed count of candidates (8 by default), one deck per worker, each with its own prefixes, log check and halving. A representative's 40 samples stay one deck, after the independence test.
+     - Yield flow note, section Cost (run Y1 and the batch measurements B1). The flow records starts, core time, peak memory and the model-loading share of every generation.

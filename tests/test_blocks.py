@@ -140,7 +140,7 @@ def test_design_builds_with_bench_parameters(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text, sizes: (text, sizes.replace("casn        {w 1 l 0.5 nf 4}", "casn        {w 1 l 0.5 nf 3}")),
+    (lambda text, sizes: (text, re.sub(r"(casn +\{[^}]*nf )4\}", r"\g<1>3}", sizes)),
      "casn needs an even finger count"),
     (lambda text, sizes: (text.replace("set tail_ratio {1 4}", "set tail_ratio {1 0}"), sizes),
      "tail ratio must be two positive counts"),

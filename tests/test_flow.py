@@ -141,7 +141,7 @@ puts "second = $y"
 def log_case(tmp_path, name):
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "run.log").write_text((FLOW_CASES / f"{name}.log").read_text())
+    (folder / "run.log").write_text((FLOW_CASES / f"{name}.txt").read_text())
     (folder / "run.err").write_text("")
     return folder
 

@@ -4,6 +4,44 @@ The OTA of both integrators is a fully differential telescopic cascode with an N
 
 Each figure below names its run in brackets. The runs are listed at the end.
 
+## Sizes from the yield flow
+
+designs/ota_sizes.tcl holds the sizes that the yield flow's run Y1 chose, with the same topology, tail ratio and bias cell (yield flow note, section Result of run Y1). The pair is 1.97 / 2.21 um with 16 fingers a side against 0.8 / 2, the tail 2.31 / 0.93 um a unit, the NMOS cascodes 1.82 / 0.65 um, the PMOS cascodes 2.68 / 1.02 um and the loads 2.31 / 1.04 um, all with the finger counts of the hand design. FoM at tt rose from 701 to 935 and the least over the corners from 568 to 739, ugf at tt from 30.4 to 41.0 MHz, and the least phase margin fell from 78.2 to 60.4 deg, at ff_1v62_m40 for both. From `signoff run signoff/ota.toml` on the new schematics [O7]:
+
+| corner | gain, dB | ugf, MHz | pm, deg | fom, MHz*pF/mA |
+|---|---|---|---|---|
+| tt | 79.1 | 41.0 | 65.4 | 935 |
+| ss_1v62_125 | 69.2 | 33.3 | 68.6 | 741 |
+| ff_1v98_m40 | 80.1 | 47.5 | 60.6 | 1114 |
+| ss_1v62_m40 | 78.5 | 50.5 | 64.9 | 1162 |
+| ff_1v98_125 | 77.2 | 34.9 | 66.0 | 787 |
+| tt_1v62_m40 | 78.1 | 50.8 | 62.9 | 1183 |
+| tt_1v62_125 | 70.9 | 34.0 | 67.4 | 763 |
+| tt_1v98_m40 | 81.4 | 46.7 | 63.1 | 1082 |
+| tt_1v98_125 | 77.8 | 34.1 | 67.5 | 763 |
+| ss_1v98_m40 | 82.4 | 46.1 | 65.1 | 1058 |
+| ss_1v98_125 | 77.9 | 33.3 | 68.7 | 739 |
+| ff_1v62_m40 | 77.2 | 50.6 | 60.4 | 1191 |
+| ff_1v62_125 | 71.5 | 34.7 | 65.8 | 786 |
+| sf_1v62_m40 | 77.3 | 48.1 | 62.6 | 1141 |
+| sf_1v62_125 | 71.3 | 33.6 | 67.4 | 763 |
+| sf_1v98_m40 | 81.1 | 45.8 | 62.8 | 1081 |
+| sf_1v98_125 | 77.8 | 33.7 | 67.5 | 763 |
+| fs_1v62_m40 | 78.6 | 51.8 | 63.1 | 1184 |
+| fs_1v62_125 | 70.3 | 34.4 | 67.3 | 762 |
+| fs_1v98_m40 | 81.6 | 47.6 | 63.3 | 1083 |
+| fs_1v98_125 | 77.7 | 34.6 | 67.5 | 763 |
+| ss_1v62_m40_rclow | 78.5 | 52.1 | 63.6 | 1199 |
+| ss_1v62_125_rclow | 69.2 | 35.0 | 67.4 | 780 |
+| ss_1v98_m40_rclow | 82.4 | 48.4 | 63.7 | 1110 |
+| ss_1v98_125_rclow | 77.9 | 35.2 | 67.6 | 780 |
+| ff_1v62_m40_rchigh | 77.2 | 49.2 | 61.9 | 1158 |
+| ff_1v62_125_rchigh | 71.5 | 32.9 | 67.1 | 744 |
+| ff_1v98_m40_rchigh | 80.1 | 45.0 | 62.1 | 1054 |
+| ff_1v98_125_rchigh | 77.2 | 33.0 | 67.3 | 744 |
+
+The yield row reads 40 of 40 at ss_1v62_m40 and at ss_1v62_125, and bias_iota1 and bias_iota2 are unchanged (worst -0.73 % at sf_1v62_m40), because the bias cell's mirrors keep their sizes [O7]. The sections below, from Devices to Checks against a second figure, describe the hand-sized design and its runs O1 to O6, made before run Y1 replaced the sizes. They were not run again on the flow's sizes.
+
 ## Ports
 
 | ota port | function |
@@ -27,7 +65,7 @@ Each figure below names its run in brackets. The runs are listed at the end.
 
 ## Devices
 
-Sizes are finger width and length in um and fingers per side (designs/ota_sizes.tcl). IBIAS is 6 uA and the tail ratio M:N is 1:4 (designs/ota.tcl).
+Sizes of the hand design are finger width and length in um and fingers per side, as designs/ota_sizes.tcl held them before run Y1. IBIAS is 6 uA and the tail ratio M:N is 1:4 (designs/ota.tcl).
 
 | instance | cell | device | sizes | current at tt [O2] |
 |---|---|---|---|---|
@@ -218,3 +256,4 @@ Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L
 | O4 | `sh study/ota_noise/run.sh` | study/ota_noise/results.txt |
 | O5 | `.venv/bin/pytest -q tests/test_ota_bench.py` | the test's assertions, figures from its run folder |
 | O6 | benches/ota_ac.sp with Cacp and Cacn set to 1 F, then to 1 uF, `signoff sim signoff/ota.toml ota_ac --corner C` at the corners named | printed, not committed |
+| O7 | `signoff run signoff/ota.toml` after run Y1 wrote designs/ota_sizes.tcl | build/signoff/ota/spec/values.csv, not committed |

@@ -1,6 +1,6 @@
 # Yield flow
 
-The OTA is to be sized by a genetic search that counts yield as an objective, with Monte Carlo spent only on a few representatives of each generation, after the FUZYE paper (fuzzy c-means based yield estimation, Section III). This note covers the flow's arithmetic in sizing/, which drives no simulator yet. It clusters a generation's feasible candidates, picks a representative in each cluster, turns the representatives' Monte Carlo samples into a yield for every candidate, and gives the figures that the paper uses to judge the method. Connecting it to ngspice and the search is the next step.
+The OTA is sized by a genetic search that counts yield as an objective, with Monte Carlo spent only on a few representatives of each generation, after the FUZYE paper (fuzzy c-means based yield estimation, Sections III and IV). The flow runs on ngspice with the ota_ac bench as its fixture. Each generation is checked at the nominal corner, its feasible candidates are clustered by fuzzy c-means, one representative per cluster gets 40 mismatch samples at each of the yield row's corners, and every other candidate takes the membership-weighted yield of the representatives. A non-dominated sort with crowding (after NSGA-II) keeps the best 64 of parents and children on FoM, DC gain and yield.
 
 Each figure below names its run in brackets. The runs are listed at the end.
 
@@ -23,11 +23,179 @@ The k-means comparison uses the same seeding, count rule, allocation and represe
 
 The cluster count departs from a literal reading of "relative drop". Taken against the previous cost, the drop never stops the count before the cap at m = 2, because c coinciding centres divide J_m by c. Adding a centre then lowers the cost by 1/c whether or not the data hold another cluster, which is at least 0.05 up to c = 20. Taken against J_1, the drop stops the count once the clusters left are small against the population's own scatter, so three separate blobs give three clusters (tests/test_fcm.py).
 
+## Flow on ngspice
+
+The fixture of a candidate is benches/ota_ac.sp itself, wrapped as a subcircuit: the OTA and its bias cell, the bias taken from the cell, both DC loops closed through 1 GH, and the four integrator loads run in turn by alterparam (cases R1, S1 and S3). Its two AC drives become one differential source, which .noise needs as its input, and the gain it reads is the same. sizing/deck.tcl writes each candidate's instance cells with guarix from its sizes, in its own folder, and takes the block subcircuits from xschem's netlists, which sizes never change. Every subcircuit of the candidate takes its prefix (g07c12_ota, g07c12_ota_pair and so on), because ngspice keeps the first of two equal names and simulates that candidate for both (finding R5).
+
+A deck prints, for each fixture, vocm_mv and idd_ua from the operating point, Vds - Vdsat and Vgs - Vth of the OTA's ten devices, gain_db and ugf and phase on each load, and the in-band input noise. Its log is read under these rules.
+
+- A log that names a redefined subcircuit stops the run, because that is a fault of the flow and not of a candidate.
+- A line that names an error, an aborted run, a singular matrix or a too small time step fails the deck, and so does a non-zero exit of ngspice.
+- A figure line that does not read as a finite number, and a figure printed twice with different values, fail the deck.
+- A fixture that prints no figure under one of its names is infeasible, with the missing names as its reason. It is never read as a pass or a zero.
+
+A failed deck is rerun in halves until the failing candidate stands alone, and that candidate is marked infeasible with ngspice's message. Workers run one ngspice each, with one thread (`set num_threads=1`) and one folder, as many at once as `-j` says (default: the core count). /usr/bin/time records every run's core time and peak memory.
+
+A generation runs in decks of 8 candidates (`-batch`), not in one deck. The plan put a whole generation in one deck because one start of ngspice was to cost 5 to 15 s of model loading. Here a start with the models and one resistor costs 0.14 core-seconds [Y1], while a deck's cost per fixture grows with the fixtures it holds, and each .noise analysis solves the whole deck [B1] (finding L6):
+
+| fixtures in one deck | .noise | core-seconds | per fixture | peak memory |
+|---|---|---|---|---|
+| 1 | no | 0.6 | 0.63 | 68 MB |
+| 8 | no | 5.2 | 0.65 | 393 MB |
+| 16 | no | 12.0 | 0.75 | 765 MB |
+| 64 | no | 107.6 | 1.68 | 3.0 GB |
+| 1 | yes | 0.6 | 0.63 | 68 MB |
+| 8 | yes | 8.5 | 1.06 | 393 MB |
+| 16 | yes | 43.2 | 2.70 | 765 MB |
+| 40 samples of one candidate, mismatch at ss_1v62_125 | no | 32.3 | 0.81 | 1.9 GB |
+
+A whole generation in one deck would take well over 108 core-seconds and 3 GB on one core, with noise growing as the square of the count, against about 70 core-seconds for eight decks of 8 spread over the workers. Decks of 8 keep the prefixes, the log rules and the halving in use. A single-fixture deck would cost less still, so the batch size is a choice of count that the measurement could move.
+
+A representative's samples run as one deck of 40 instances of its fixture under the kit's mismatch models (MC_MM_SWITCH = 1), each instance drawing its own mismatch from the deck's fixed seed. A deck of samples is seeded with the number of its first sample, so a half rerun after a failure draws afresh, and sample k alone draws as signoff's sample k. sizing/independence.tcl compares the gain of the design at ss_1v62_125 over 40 instances in one deck with 40 decks of one instance seeded 1 to 40. The ratio of the two sample variances must lie inside the two-sided 99 % interval of F(39, 39), 0.44 to 2.27, and the 40 values in the deck must all differ. Read as a bound on the ratio of the standard deviations, the same interval would admit a variance ratio from 0.19 to 5.2, so it is applied to the variances, where it belongs. On the sizes of run Y1 the deck gave a standard deviation of 0.563 dB against 0.616 dB over the separate runs, a variance ratio of 0.84, with 40 distinct values [I1]. On the hand sizes the same test gave 0.487 dB against 0.586 dB, a ratio of 0.69, before run Y1 replaced them. The first instance of the deck and the run seeded 1 read the same gain, as they draw the same numbers.
+
+ngspice's last fallback for an operating point, a transient from zero, is turned off in every run folder (`optran 1 1 1 0 1u 0` in .spiceinit). With it on, a 40-sample deck at ss_1v62_m40 whose gmin and source stepping had failed ran past 7 CPU-minutes in generation 9 of run Y1. Without it such a deck fails after stepping, which iteration counts bound, and is rerun in halves.
+
+## Constraints and objectives
+
+A candidate is judged at the nominal corner (tt, 1.8 V, 27 C) on these constraints, with the limits read from signoff/ota.limits.toml.
+
+| constraint | limit | figure |
+|---|---|---|
+| gain | 55 dB | gain_db at 10 Hz on the heaviest integrating load |
+| ugf | 20 MHz | on the heaviest integrating load |
+| pm | 60 deg | the least of the four loads |
+| vocm | within 50 mV of VDD/2 | operating point, as ota_mc judges it |
+| saturation (Table 2 of the paper) | Vds - Vdsat >= 70 mV | each of the OTA's ten devices |
+| overdrive (Table 2) | Vgs - Vth >= 50 mV (nfet), 100 mV (pfet) | each of the OTA's ten devices |
+| in-band noise | 35 uV at the modulator input | see below |
+
+The ten devices are the input pair, the tail and its IBIAS diode, both cascodes and both loads. The bias cell's drop devices work in triode by design, so they are held to no margin. A candidate's violation is the sum of its shortfalls, each divided by its limit, and an infeasible candidate takes minus its violation as its yield. A candidate with a missing figure takes a violation of 100. The objectives are FoM (ugf on the heaviest load times that load over the OTA's supply and reference current, as the fom row reads it), DC gain and yield, all maximised.
+
+## Noise constraint
+
+The system study's budget allows 35 uV rms of the first OTA's noise at the modulator's input in 500 Hz to 8 kHz at 1.62 V and 125 C (dsm2 system study, section Capacitors and noise). We convert it to the OTA's input by charge at the first integrator's summing node. With bottom-plate sampling, Cs1 holds -Cs1 vin after phase 1. In phase 2 it is switched between the DAC level and the summing node, which sits at the OTA's input noise voltage vn, so the charge moved onto Ci1 is Cs1 (vin - vdac + vn(t2)), where t2 is the end of phase 2. The OTA's noise enters the loop exactly as an input signal, sampled once per period, and the output's own copy of vn is shaped by the loop and negligible.
+
+- A slow part (flicker) is sampled without aliasing, so the in-band input noise from .noise counts one for one.
+- The white floor w is band-limited by the closed loop of the integrating phase, one pole at beta ugf with beta = Ci1 / (Ci1 + Cs1) = 0.941, a noise bandwidth B = (pi/2) beta ugf on the i1p2 load. Sampling folds all of it into 0 to fs/2, so the band holds w^2 B / OSR of it, with OSR = 128.
+
+The constraint is then n^2 = N_band^2 - w^2 (8 kHz) + w^2 B / 128 <= (35 uV)^2, where N_band is .noise's input-referred noise from 1 Hz to 8 kHz (flicker included) and w the mean density from 1 to 2 MHz. The band starts at 1 Hz because a logarithmic sweep cannot start at 0, and 1 Hz to 500 Hz adds flicker power that the modulator's band does not hold, so the figure errs on the safe side. Reading w at 1 to 2 MHz includes some flicker, which also errs on the safe side. Omitting B or the folding would pass an OTA with several times the allowed thermal noise, since B is about 5000 times the band.
+
+For the design in designs/ota_sizes.tcl, the one run Y1 chose [N1]:
+
+| corner | N_band (uV) | w (nV/rtHz) | ugf on i1p2 (MHz) | B (MHz) | n (uV) |
+|---|---|---|---|---|---|
+| tt | 15.18 | 23.58 | 48.33 | 71.45 | 23.16 |
+| ss_1v62_125 | 16.94 | 30.11 | 39.07 | 57.76 | 26.24 |
+| ss_1v62_m40 | 13.88 | 19.22 | 60.33 | 89.20 | 21.15 |
+| ff_1v98_m40 | 13.96 | 19.20 | 56.30 | 83.23 | 20.77 |
+| ff_1v98_125 | 16.94 | 29.96 | 41.26 | 60.99 | 26.60 |
+
+At ss_1v62_125 a hand calculation gives w^2 B / 128 = (30.11 nV)^2 x 57.76 MHz / 128 = 409.1 uV^2 and w^2 (8 kHz) = 7.3 uV^2, so n^2 = 16.94^2 - 7.3 + 409.1 = 688.8 uV^2 and n = 26.25 uV, as the flow reads it (26.24 uV). The folded floor (20.2 uV) now outweighs the flicker part (16.7 uV). The hand-sized design read 34.67 uV there, just inside the budget [Y1].
+
+We checked the conversion once against the behavioural model (case S2) [N2]. The design's noise at ss_1v62_125 was injected at the first integrator's input as a sampled sequence, white with variance w^2 B per period plus a 1/f sequence of the fitted density, at ten times its amplitude so that 48 seeds resolve it, and read back per unit through fft.py. The model added 22.3 uV against 21.5 uV predicted for what fft.py reads, a power ratio of 1.08. The same script on the hand sizes, before run Y1 replaced them, gave 26.1 uV against 25.2 uV, also 1.08; that output was not kept. fft.py reads only 7.3 uV of the 16.7 uV of flicker, because it estimates bins 1 to 4 from bins 5 to 16 (miss:fft_flicker), so the constraint's 1 Hz to 8 kHz figure is the stricter of the two. At its own size the OTA's noise lowers the model's pooled SNDR from 81.5 to 80.1 dB at -6 dBFS.
+
+## Search
+
+| setting | value |
+|---|---|
+| population | 64 |
+| generations | 30, a count |
+| seed | 1, for the search's own Park-Miller generator, and 1 + generation for the clustering |
+| first generation | the design that designs/ota_sizes.tcl holds (for run Y1, the hand design) and 63 candidates drawn uniformly over the variables' ranges, each put on its grid |
+| selection | binary tournament on rank, then crowding distance |
+| crossover | simulated binary, spread 15, on 90 % of pairs, half of the variables of a crossed pair |
+| mutation | polynomial, spread 20, each variable with chance 1/15 |
+| survivors | of parents and children together, whole non-dominated fronts, then the least crowded of the next front |
+| dominance | a feasible candidate beats an infeasible one, two infeasible ones are ranked by violation |
+
+Operators act on the variables normalised to [0, 1], and every child is put back on its variable's grid, so finger counts stay integers in the primitives' steps, widths and lengths stay on 10 nm steps, and each matched pair keeps one size. The tail ratio M:N and the topology stay in designs/ota.tcl, which the flow never rewrites. The flow prints one line per generation with the feasible count, the clusters, the Monte Carlo runs spent and the best FoM at a yield of at least 0.95, and saves its state after each generation. A stopped run resumes after its last finished generation and refuses to resume under a changed population, seed, sample count, corner list or batch.
+
+## Result of run Y1
+
+Run Y1 searched 30 generations of 64 from seed 1 [Y1]. The first generation held only the hand design as feasible, and the second none, while the constrained dominance pulled the population inside the margins. From generation 6 on, 51 to 63 of the 64 children were feasible. The best FoM at a yield of at least 0.95 rose from 701 (the hand design) to 742 by generation 6, 924 by generation 14 and 992 by generation 29. Fuzzy c-means at m = 2 found 2 clusters in 26 generations, 3 in generation 6, 1 in generations 1 and 3, and none in generation 2, which held no feasible candidate. So finding L5's collapse to one centre did not hold these populations to one cluster once the search had concentrated them. study/yield_ota/Y1_progress.txt holds the line of every generation.
+
+The last front held 19 feasible members. The flow tried them by falling FoM, ran each one's own 40 samples at both locked corners, and checked the binding rows and vocm at all 29 corners without mismatch and the noise at ss_1v62_125 [Y1]:
+
+| member | FoM at tt | gain at tt (dB) | pm at tt (deg) | yield | least pm over 29 corners | verdict |
+|---|---|---|---|---|---|---|
+| g30c38 | 992.4 | 78.0 | 62.8 | 40/40 at both | 56.98 deg at ff_1v62_m40 | pm under 60 deg at seven cold corners |
+| g29c49 | 988.6 | 78.5 | 65.0 | 40/40 at both | 59.95 deg at ff_1v62_m40 | pm under 60 deg at ff_1v62_m40 |
+| g28c26 | 975.8 | 77.6 | 65.3 | 40/40 at both | 59.84 deg at ff_1v62_m40 | pm under 60 deg at ff_1v62_m40 |
+| g30c53 | 934.8 | 79.1 | 65.4 | 40/40 at both | 60.41 deg at ff_1v62_m40 | meets every row, chosen |
+| hand design | 701.6 | 72.2 | 80.2 | 40/40 at both | 78.17 deg at ff_1v62_m40 | meets every row |
+
+The search holds pm only at the nominal corner, where it reads 62.8 to 65.4 deg for these members, and the second pole moves down at -40 C, so the three members with the best FoM miss pm at cold corners. g30c53 beats the hand design's FoM at tt by 33 %, so the flow wrote it to designs/ota_sizes.tcl with the line that names run Y1.
+
+| device | hand design (w / l, fingers) | run Y1 (w / l, fingers) |
+|---|---|---|
+| pair | 0.8 / 2, 16 | 1.97 / 2.21, 16 |
+| tail | 2 / 1, 2 a unit | 2.31 / 0.93, 2 a unit |
+| casn | 1 / 0.5, 4 | 1.82 / 0.65, 4 |
+| casp | 2.5 / 1, 4 | 2.68 / 1.02, 4 |
+| load | 2 / 1, 4 | 2.31 / 1.04, 4 |
+
+The wider pair raises gm/Id at the same current, which lifts ugf from 30.4 to 41.0 MHz at tt and FoM with it, and its larger area and lower white floor bring the noise at the modulator's input at ss_1v62_125 from 34.67 to 26.24 uV. The price is phase margin. `signoff run signoff/ota.toml` on the new schematics then passed every schematic item at all 29 corners and the yield row on 40 of 40 samples at both corners [O7]:
+
+| row | limit | least | corner | margin |
+|---|---|---|---|---|
+| gain | 55 dB | 69.2 dB | ss_1v62_125 | 14.2 dB |
+| ugf | 20 MHz | 32.9 MHz | ff_1v62_125_rchigh | 64 % |
+| pm | 60 deg | 60.41 deg | ff_1v62_m40 | 0.41 deg |
+| yield | 0.95 | 1.00 (40 of 40) | ss_1v62_m40 and ss_1v62_125 | |
+| fom (stretch) | 850 MHz*pF/mA | 738.8 | ss_1v98_125 | missed at 14 corners |
+
+signoff's figures equal the flow's own corner check to the last digit printed, as both run the same bench. The margin on pm is thin. The layout adds capacitance at the outputs, which lowers ugf and helps pm, and at the cascode nodes, which lowers the second pole and costs pm, so the layout step must read pm after extraction at ff_1v62_m40 first. The hand design keeps 18 deg there.
+
+## FUZYE, k-means and full Monte Carlo
+
+Every one of the 58 feasible candidates of generation 30 also got its own 40 samples at both locked corners [Y1]. Their yields average 0.919, and 9 lie under 0.95. All nine fail at ss_1v62_m40 and pass at ss_1v62_125, and four of them pass only 6 to 9 of 40 samples there. They sit in the high-gain corner of the front (gain 80.3 to 81.8 dB, FoM 659 to 776).
+
+| method | clusters | Monte Carlo runs | reduction (eq. 12) | RMS yield error (eq. 8) | representatives, Y (eq. 3) and var (eq. 4) |
+|---|---|---|---|---|---|
+| FUZYE, m = 2 | 2 | 2 of 58 | 96.6 % | 0.232 | g30c55: 1.000, 0; g30c33: 1.000, 0 |
+| k-means | 2 | 2 of 58 | 96.6 % | 0.232 | g30c55: 1.000, 0; g30c33: 1.000, 0 |
+| the mean full yield given to every candidate | | 58 | | 0.218 | |
+
+Fuzzy c-means and k-means split this generation into the same two clusters, and the ideal-point rule picks the same representatives, so the two methods give the same figures. Both representatives pass all 80 samples, so every candidate is estimated at 1.0, and the nine weak ones are missed by up to 0.85. The estimate errs more than giving every candidate the mean yield. The paper reports an 89 % reduction at 3.05e-2 RMS error for its amplifier. Here the reduction is higher and the error almost eight times larger, because the yield of this population changes within a cluster, along the trade between gain and phase margin at -40 C, and one representative per cluster cannot see that. study/yield_ota/Y1_full30_candidates.txt lists every candidate's yields.
+
+The search was not misled where it mattered, because the chosen design is held to its own 40 samples at both corners before it is written. It was misled along the way: candidates such as g30c16 (0.150) carried an estimated yield of 1.0 into the selection of the next generation. A representative per cluster that is chosen on nominal objectives alone samples the part of the cluster that the search favours, which is not where its yield falls. These figures are reported and gate nothing.
+
+## Hand checks on the run
+
+Representative g04c19 of generation 4 passed 24 of its 40 samples at ss_1v62_m40 and all 40 at ss_1v62_125 [Y1]. Its yield is the least of the corners, Y = 24/40 = 0.600 (eq. 3), and its variance Y (1 - Y) / (N - 1) = 0.6 x 0.4 / 39 = 6.15e-3 (eq. 4), as the flow recorded (0.6 and 0.006154). Candidate g04c15 of the same generation has memberships 0.98719 and 0.01281 with the representatives g04c23 (Y = 1) and g04c19, so eq. 7 gives 0.98719 x 1 + 0.01281 x 0.6 = 0.99488, and the flow recorded 0.994878.
+
+## Cost
+
+The flow records ngspice starts, core time (user and system, from /usr/bin/time) and peak resident memory of every run, per generation and in total [Y1]:
+
+| | starts | core-minutes | wall time | peak memory |
+|---|---|---|---|---|
+| one generation with two representatives (generation 20) | 12 | 4.30 | 72 s | 1.9 GB |
+| generation 9, with one deck rerun in halves | 14 | 7.58 | 241 s | 1.9 GB |
+| the whole search, 30 generations | 362 | 134.0 | 44 min | 1.9 GB |
+| the choice, four members and the hand design | not counted | 9.4 | 5.4 min | |
+| full Monte Carlo of generation 30, 58 candidates | 122 | 95.4 | 24 min | 1.9 GB |
+
+Over the search the nominal decks took 43.5 core-minutes in 246 starts and the representatives' 40-sample decks 90.4 core-minutes in 116 starts, 0.78 core-minutes a deck with seven decks running at once, so Monte Carlo takes two thirds of the cost even on two representatives a generation. Loading the models costs 0.14 core-seconds a start, 0.6 % of the search's core time. The peak is a 40-sample deck. Generations 1 to 8 ran on 6 workers and 9 to 30 on 7 of the 8 cores. Generation 9 was stopped once and run again, because a 40-sample deck at ss_1v62_m40 had fallen back to ngspice's transient operating point and ran past 7 CPU-minutes; the flow now turns that fallback off, so such a deck fails after gmin and source stepping and is rerun in halves. The stopped attempt is not in the table, and no deck of generations 1 to 8 had used the fallback, so rerunning Y1 from the start gives the same generations. A full Monte Carlo of every feasible candidate of every generation would have taken about 1500 feasible candidates x 2 decks x 0.78 = 2300 core-minutes against the 90 that the representatives took.
+
+CI runs a smoke run of the flow (`make sizing-smoke`): 8 candidates, one generation, 8 samples at ss_1v62_125, on the cores it is given. It took @@SMOKE s of .ci/run on two cores [C1].
+
 ## Fuzziness in fifteen variables
 
 With m = 2 and fifteen variables, fuzzy c-means does not find clusters in a population without strong structure. On 64 uniform points all centres converge to one point, within 1e-9 for m = 2, 1.8 and 1.5 [F2]. The memberships are then equal to rounding, and allocation would split the population 31 to 33 on rounding noise alone, so a count whose centres lie within 1e-6 of each other in normalised units is taken as no new cluster. At m = 1.3, 1.2 and 1.1 the centres stay 0.12 to 0.76 apart and the count rises to 3 or 4 [F2]. These runs stop at the 300-iteration limit for m = 1.3 and 1.2, with the centres still moving by more than 1e-10. tests/test_fcm.py shows the same collapse in its numpy reference, from the same seeds, on another uniform population.
 
 ## Command line
+
+`tclsh sizing/flow.tcl MODE DIR` runs the flow on ngspice. Every mode ends with a message on standard error and status 1 on a missing ngspice, a failed probe, a redefined subcircuit, a bad option or a missing file.
+
+| mode | does | writes in DIR |
+|---|---|---|
+| run DIR [-population -generations -samples -corners -seed -j -batch] | the search, resumed after the last finished generation | progress.txt, state.tcl, genNN/evaluated.tcl and the decks |
+| full DIR GENERATION | Monte Carlo of every feasible candidate of one generation, FUZYE and k-means judged against it | fullNN.txt |
+| choose DIR [-write 0] | the chosen design, checked at every corner and written to designs/ota_sizes.tcl when it beats the file | choice.txt |
+| noise DIR CORNER... | the in-band noise of designs/ota_sizes.tcl at the modulator's input | printed |
+
+`tclsh sizing/history.tcl DIR` prints a run's cost per generation, and `tclsh sizing/independence.tcl DIR CORNER COUNT FIGURE JOBS` the mismatch independence test.
 
 `tclsh sizing/fcm.tcl MODE` reads one JSON object on standard input and prints one on standard output. Bad input (a missing key, a NaN or infinite value, a ragged row, m <= 1, a value outside its range, an index out of range) ends with a message on standard error and status 1.
 
@@ -58,6 +226,9 @@ sizing/variables.tcl declares the ranges over which the search may size the OTA'
 - A point on a centre, a point on two equal centres, and the converged centres and J_m against a numpy fuzzy c-means started from the same k-means++ seeds (within 1e-9).
 - Hand calculations in tests/test_estimate.py: 38 of 40 samples give Y = 0.95 and a variance of 0.95 x 0.05 / 39, a candidate at 0.25 between representatives at 0 and 1 has u = 0.9 and 0.1 and so a yield of 0.9 Y_1 + 0.1 Y_2, and 7 representatives of 64 give a reduction rate of 1 - 7/64. The RMS error is checked on a four-candidate case.
 - Representatives with unequal values in both orders, for one objective and for two, with a minimised objective, flat objectives and ties.
+- tests/test_flow.py holds the judge to every limit just inside and just past it (gain, ugf, pm on two loads, vocm on both sides, a saturation and two overdrive margins, the noise budget), checks the noise figure against the formula above in Python, and gives a candidate without figures a violation of 100 and its reason. The least yield over the corners, the order of the front by FoM, the best line and the least figure over the corners are checked with unequal values in both orders.
+- tests/test_flow.py also runs ngspice: two candidates that differ only in the pair's width read different gains in one deck (R5), a deck whose candidates share their names stops the run, a deck with a cascode length under the kit's least isolates that candidate and keeps the other three, 40 instances in one deck pass the independence test, and a run resumes after its last generation and refuses changed settings. Logs in tests/cases/flow/ with a missing figure, a garbled figure, a NaN, an error line, a redefinition and a figure printed twice fail with their message, and so do a missing ngspice and bad options.
+- tests/test_nsga.py checks dominance in both orders (feasible against infeasible, two infeasible ones), the fronts of a known set, crowding distances against a hand figure, survivors in both orders of the input, and children that stay in [0, 1] and repeat under a seed.
 
 ## Faults
 
@@ -105,3 +276,10 @@ The paper reports an 89 % reduction at 3.05e-2 RMS error for its amplifier. Here
 |---|---|---|
 | F1 | `tclsh study/yield_synthetic/synthetic.tcl` (about 20 s) | study/yield_synthetic/results.txt |
 | F2 | `tclsh study/yield_synthetic/fuzziness.tcl` (about 9 s) | study/yield_synthetic/fuzziness.txt |
+| Y1 | what `make sizing` runs in one go: `tclsh sizing/flow.tcl run build/sizing/Y1 -j 6`, stopped in generation 9 and resumed with `-j 7`, then `choose build/sizing/Y1 -j 8 -write 0` with its chosen sizes written by the same flow::write_sizes, and `full build/sizing/Y1 30 -j 7` (about 70 min on 8 cores) | study/yield_ota/Y1_progress.txt, Y1_cost.txt, Y1_full30.txt, Y1_choice.txt, and designs/ota_sizes.tcl |
+| B1 | `tclsh study/yield_ota/batch_cost.tcl` (about 4 min on one core) | study/yield_ota/batch_cost.txt |
+| I1 | `tclsh sizing/independence.tcl build/independence ss_1v62_125 40 gain_db 8`, also a case of tests/test_flow.py | printed |
+| N1 | `make noise-budget`, its first line, on the sizes of run Y1 | study/ota_noise/referred.txt |
+| N2 | `make noise-budget`, study/ota_noise/budget.py | study/ota_noise/budget.txt |
+| O7 | `signoff run signoff/ota.toml` on the sizes of run Y1 (OTA and bias cell note) | build/signoff/ota/spec/values.csv, not committed |
+| C1 | `.ci/run` on a clean clone, held to two cores with an empty HOME | its log, not committed |

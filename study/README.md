@@ -65,4 +65,6 @@ Three studies check the OTA's bench figures against a second figure, on the netl
 
 ## Yield flow on a synthetic population
 
+study/yield_ota/ holds the yield flow's reports on the OTA, copied from its run folders by `make sizing`: the progress of run Y1 (one line per generation), its cost per generation (sizing/history.tcl), the full Monte Carlo of its last generation with FUZYE and k-means, and the choice of the design. batch_cost.tcl measures the cost of one deck against the count of OTA fixtures it holds (batch_cost.txt). study/ota_noise/referred.txt is the design's noise at the modulator's input at the five noise corners (`make noise-budget`), and budget.py injects it into the behavioural model at ss_1v62_125 and compares what fft.py reads with the hand figure (budget.txt).
+
 study/yield_synthetic/ runs the yield flow's arithmetic of sizing/ without a simulator. synthetic.tcl draws 64 candidates of the OTA's declared variables over 10 generations of a drifting population, with a known yield and 40 Bernoulli samples per candidate, and prints the Monte Carlo runs and RMS yield error of FUZYE at m = 2 and 1.2, of k-means, and of FUZYE on the four yield variables alone. fuzziness.tcl shows where fuzzy c-means runs its centres together on 64 uniform points in fifteen variables. `make yield-synthetic` rewrites both results in about 30 s. doc/yield.md gives their figures as runs F1 and F2.
