@@ -69,7 +69,7 @@ First review
 Second review
 -------------
 
-These cases come from reading the plan. S1 and S3 are covered by the OTA benches, S4 and S5 by fft.py and its tests. S2 waits for the sndr bench and is listed in ``signoff/pending``.
+These cases come from reading the plan. S1 and S3 are covered by the OTA benches, S4 and S5 by fft.py and its tests. The yield flow covers S2's noise constraint, and its sndr part waits for the sndr bench and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -235,12 +235,14 @@ workers::batches [list [dict create dir {{{tmp_path}/shared}} units {{c00 c01}} 
 
 def test_unsimulatable_candidate_is_isolated(tmp_path):
     out = ok(tmp_path, DECK_SETUP + f"""
+dict set sizes casn l 0.5
 foreach id {{c00 c01 c02 c03}} {{
     lappend candidates [candidate $id [dict set sizes casn w [expr {{1.0 + [string range $id 1 end] / 10.0}}]]]
     flow::cells $id $sizes {{{tmp_path}/cells}}
 }}
 # a casn length under the kit's least, which guarix would refuse
 dict set flow::cells c02 [string map {{L=0.500 L=0.100}} [dict get $flow::cells c02]]
+if {{[string first L=0.100 [dict get $flow::cells c02]] < 0}} {{ error "no length was shortened" }}
 set found [flow::nominal {{{tmp_path}}} $candidates tt]
 foreach id {{c00 c01 c02 c03}} {{
     if {{[dict exists $found $id reason]}} {{

@@ -25,7 +25,7 @@ The benches of the matched cells take their bias from designs/guarix.tcl, whose 
 
 ## OTA and bias cell
 
-The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice.
+The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes, which the yield flow's run Y1 chose. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice.
 
 signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator loads, both loops closed at DC only, bias from the bias cell) at all 29 corners, the same deck as ota_mc on 40 mismatch samples at the yield row's corners, and benches/bias_out.sp (each reference current against IBIAS). benches/ota_judge.tcl is the post script of both OTA benches: it derives ugf_mhz, pm_deg and fom from the deck's figures, and for ota_mc prints pass from the limits in signoff/ota.limits.toml. The layouts are a later step, so the rows hold the schematics and their layout items stand in signoff/pending. doc/ota.md gives the design, the figures at every corner and the checks against hand calculations.
 

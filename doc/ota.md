@@ -232,7 +232,7 @@ The OTA's input-referred noise on its bench [O4], flicker included:
 | ff_1v98_m40 | 21.9 uV | 14.4 uV | 259 nV/rtHz |
 | ff_1v98_125 | 25.8 uV | 16.9 uV | 303 nV/rtHz |
 
-Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L that sets its overdrive, because its flicker noise falls with gate area, and at that size its gate capacitance is about 0.15 pF, the OTA input the system study assumed. With bottom-plate sampling a slow noise voltage at the OTA's input moves the transferred charge by Cs1 times itself, so it enters at the modulator's input about one for one. Taken so, 26.7 uV at ss_1v62_125 sits under the budget's 35 uV for the first OTA (dsm2 system study, section Capacitors and noise). That conversion is a hand figure, and the exact one with its check against the behavioural model belongs to the yield flow and the sndr bench (case S2).
+Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L that sets its overdrive, because its flicker noise falls with gate area, and at that size its gate capacitance is about 0.15 pF, the OTA input the system study assumed. With bottom-plate sampling a slow noise voltage at the OTA's input moves the transferred charge by Cs1 times itself, so it enters at the modulator's input about one for one. Taken so, 26.7 uV at ss_1v62_125 sits under the budget's 35 uV for the first OTA (dsm2 system study, section Capacitors and noise). That conversion leaves out the white floor, which sampling folds into the band. The yield flow's conversion counts it, reads 34.67 uV for this design at ss_1v62_125 and is checked against the behavioural model (yield flow note, section Noise constraint). The sndr bench's part of case S2 is still to come.
 
 ## Checks against a second figure
 
