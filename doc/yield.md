@@ -78,7 +78,7 @@ The system study's budget allows 35 uV rms of the first OTA's noise at the modul
 - A slow part (flicker) is sampled without aliasing, so the in-band input noise from .noise counts one for one.
 - The white floor w is band-limited by the closed loop of the integrating phase, one pole at beta ugf with beta = Ci1 / (Ci1 + Cs1) = 0.941, a noise bandwidth B = (pi/2) beta ugf on the i1p2 load. Sampling folds all of it into 0 to fs/2, so the band holds w^2 B / OSR of it, with OSR = 128.
 
-The constraint is then n^2 = N_band^2 - w^2 (8 kHz) + w^2 B / 128 <= (35 uV)^2, where N_band is .noise's input-referred noise from 1 Hz to 8 kHz (flicker included) and w the mean density from 1 to 2 MHz. The band starts at 1 Hz because a logarithmic sweep cannot start at 0, and 1 Hz to 500 Hz adds flicker power that the modulator's band does not hold, so the figure errs on the safe side. Reading w at 1 to 2 MHz includes some flicker, which also errs on the safe side. Omitting B or the folding would pass an OTA with several times the allowed thermal noise, since B is about 5000 times the band.
+The constraint is then n^2 = N_band^2 - w^2 (8 kHz) + w^2 B / 128 <= (35 uV)^2, where N_band is .noise's input-referred noise from 1 Hz to 8 kHz (flicker included) and w the mean density from 1 to 2 MHz. The band starts at 1 Hz because a logarithmic sweep cannot start at 0, and 1 Hz to 500 Hz adds flicker power that the modulator's band does not hold, so the figure errs on the safe side. Reading w at 1 to 2 MHz includes some flicker, which also errs on the safe side. Leaving out the folding would pass an OTA with far too much thermal noise, since w^2 B / 128 is about 56 times w^2 (8 kHz) for the design below.
 
 For the design in designs/ota_sizes.tcl, the one run Y1 chose [N1]:
 
@@ -124,7 +124,7 @@ The last front held 19 feasible members. The flow tried them by falling FoM, ran
 | g30c53 | 934.8 | 79.1 | 65.4 | 40/40 at both | 60.41 deg at ff_1v62_m40 | meets every row, chosen |
 | hand design | 701.6 | 72.2 | 80.2 | 40/40 at both | 78.17 deg at ff_1v62_m40 | meets every row |
 
-The search holds pm only at the nominal corner, where it reads 62.8 to 65.4 deg for these members, and the second pole moves down at -40 C, so the three members with the best FoM miss pm at cold corners. g30c53 beats the hand design's FoM at tt by 33 %, so the flow wrote it to designs/ota_sizes.tcl with the line that names run Y1.
+The search holds pm only at the nominal corner, where it reads 62.8 to 65.4 deg for these members, and at -40 C ugf rises towards the non-dominant pole, so the three members with the best FoM miss pm at cold corners. g30c53 beats the hand design's FoM at tt by 33 %, so the flow wrote it to designs/ota_sizes.tcl with the line that names run Y1.
 
 | device | hand design (w / l, fingers) | run Y1 (w / l, fingers) |
 |---|---|---|
@@ -178,7 +178,7 @@ The flow records ngspice starts, core time (user and system, from /usr/bin/time)
 
 Over the search the nominal decks took 43.5 core-minutes in 246 starts and the representatives' 40-sample decks 90.4 core-minutes in 116 starts, 0.78 core-minutes a deck with seven decks running at once, so Monte Carlo takes two thirds of the cost even on two representatives a generation. Loading the models costs 0.14 core-seconds a start, 0.6 % of the search's core time. The peak is a 40-sample deck. Generations 1 to 8 ran on 6 workers and 9 to 30 on 7 of the 8 cores. Generation 9 was stopped once and run again, because a 40-sample deck at ss_1v62_m40 had fallen back to ngspice's transient operating point and ran past 7 CPU-minutes; the flow now turns that fallback off, so such a deck fails after gmin and source stepping and is rerun in halves. The stopped attempt is not in the table, and no deck of generations 1 to 8 had used the fallback, so rerunning Y1 from the start gives the same generations. A full Monte Carlo of every feasible candidate of every generation would have taken about 1500 feasible candidates x 2 decks x 0.78 = 2300 core-minutes against the 90 that the representatives took.
 
-CI runs a smoke run of the flow (`make sizing-smoke`): 8 candidates, one generation, 8 samples at ss_1v62_125, on the cores it is given. It took @@SMOKE s of .ci/run on two cores [C1].
+CI runs a smoke run of the flow (`make sizing-smoke`): 8 candidates, one generation, 8 samples at ss_1v62_125, on the cores it is given. On a clean clone held to two cores it took 14 s and pytest 87 s, 101 s together against the 5 minutes the budget allows, within a .ci/run of 312 s [C1].
 
 ## Fuzziness in fifteen variables
 
