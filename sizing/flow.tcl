@@ -119,6 +119,16 @@ proc flow::values {point} {
     return $values
 }
 
+# The judge's figures of one fixture, with the heaviest load the bench names
+proc flow::derived {figures bench} {
+    foreach {load cload phase} [dict get $bench loads] {
+        if {$load eq $ota::heaviest} {
+            dict set figures cload_${load}_pf [expr {[string map {p {}} $cload]}]
+        }
+    }
+    return [ota::derive $figures]
+}
+
 # JUDGEMENT AT THE NOMINAL CORNER
 # Returns the OTA's figures, its objectives and its violation, the sum of
 # every shortfall divided by its limit. The in-band noise at the modulator
@@ -136,12 +146,7 @@ proc flow::judge {figures bench limits vdd} {
     if {[dict exists $figures reason]} {
         return [dict create violation $failed problems [list [dict get $figures reason]] fom 0.0 gain_db 0.0]
     }
-    foreach {load cload phase} [dict get $bench loads] {
-        if {$load eq $ota::heaviest} {
-            dict set figures cload_${load}_pf [expr {[string map {p {}} $cload]}]
-        }
-    }
-    set derived [ota::derive $figures]
+    set derived [flow::derived $figures $bench]
     set violation 0.0
     set problems {}
     foreach {name figure} {gain gain_db ugf ugf_mhz pm pm_deg} {
@@ -193,12 +198,7 @@ proc flow::sample_pass {figures bench limits vdd} {
     if {[dict exists $figures reason]} {
         return 0
     }
-    foreach {load cload phase} [dict get $bench loads] {
-        if {$load eq $ota::heaviest} {
-            dict set figures cload_${load}_pf [expr {[string map {p {}} $cload]}]
-        }
-    }
-    return [lindex [ota::pass [ota::derive $figures] $limits $vdd] 0]
+    return [lindex [ota::pass [flow::derived $figures $bench] $limits $vdd] 0]
 }
 
 # DECKS
@@ -235,10 +235,6 @@ proc flow::build_samples {corner id sizes dir units} {
     deck::folder $dir [deck::text "yield flow: [llength $units] mismatch samples of $id at $corner" \
         $corner $seed 1 [deck::bench] $fixtures 0 0] \
         [flow::cells $id $sizes [file join [file dirname [file dirname $dir]] cells]]
-}
-
-proc flow::build_corner {corner ids sizes_of dir units} {
-    flow::build_nominal $corner $sizes_of $dir $units
 }
 
 # Nominal figures of candidates, a dict id -> figures or reason
@@ -551,13 +547,8 @@ proc flow::corner_check {dir candidate} {
             dict set out $corner [list 0 [list [dict get $figures reason]] {}]
             continue
         }
-        foreach {load cload phase} [dict get $bench loads] {
-            if {$load eq $ota::heaviest} {
-                dict set figures cload_${load}_pf [expr {[string map {p {}} $cload]}]
-            }
-        }
         set vdd [dict get [corners::corner $corner] vdd]
-        set derived [ota::derive $figures]
+        set derived [flow::derived $figures $bench]
         lassign [ota::pass $derived $limits $vdd] pass problems
         if {$corner eq $noise_corner} {
             set noise [dict get [flow::judge $figures $bench $limits $vdd] noise_uv]
