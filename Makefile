@@ -25,6 +25,7 @@ build/guarix.stamp: $(LIBRARY)
 # design dict, ahead of the block subcircuit that xschem writes.
 BLOCKS := ota bias
 BLOCK_DESIGN := designs/ota.tcl designs/ota_sizes.tcl
+HAND_SIZES := study/yield_ota/hand_sizes.tcl   # the hand design, a start of the yield flow
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl "set top_is_subckt 1"
 
 blocks: $(BLOCKS:%=build/spice/%.spice)
@@ -62,7 +63,8 @@ sizing-test:
 sizing-smoke: blocks
 	rm -rf build/sizing/smoke
 	@start=$$(date +%s); \
-	tclsh sizing/flow.tcl run build/sizing/smoke -population 8 -generations 1 -samples 8 -corners ss_1v62_125; \
+	tclsh sizing/flow.tcl run build/sizing/smoke -population 8 -generations 1 -samples 8 -corners ss_1v62_125 \
+		-start "designs/ota_sizes.tcl $(HAND_SIZES)"; \
 	status=$$?; echo "sizing-smoke took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # OWN LAYOUT CHECKS
@@ -90,12 +92,13 @@ pending:
 # The search, the full Monte Carlo of its last generation and the choice,
 # which rewrites designs/ota_sizes.tcl when the search beats it. A stopped
 # run resumes from its last finished generation.
-SIZING_RUN ?= Y1
+SIZING_RUN ?= Y2
 SIZING_GENERATIONS ?= 30
 SIZING_OUT := study/yield_ota
 
 sizing: blocks
-	tclsh sizing/flow.tcl run build/sizing/$(SIZING_RUN) -generations $(SIZING_GENERATIONS)
+	tclsh sizing/flow.tcl run build/sizing/$(SIZING_RUN) -generations $(SIZING_GENERATIONS) \
+		-start "designs/ota_sizes.tcl $(HAND_SIZES)"
 	tclsh sizing/flow.tcl full build/sizing/$(SIZING_RUN) $(SIZING_GENERATIONS)
 	tclsh sizing/flow.tcl choose build/sizing/$(SIZING_RUN)
 	@mkdir -p $(SIZING_OUT)

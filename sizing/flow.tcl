@@ -13,7 +13,6 @@ namespace eval flow {
     variable m 2.0
     variable objectives {fom gain}
     variable failed 100.0         ;# violation of a candidate with no figures
-    variable tries 8              ;# front members tried for the chosen design
 
     # Table 2 of the FUZYE paper, in V
     variable headroom 0.070
@@ -27,8 +26,13 @@ namespace eval flow {
     variable fs 2.048e6
     variable band 8e3
 
+    # The nominal check runs at tt and where the corner sweep puts each
+    # binding row's least figure: ff_1v62_m40 for pm, ss_1v62_125 for gain,
+    # ugf and noise. margin is the phase margin in deg kept over the pm row
+    # for the capacitance that the layout adds at the cascode nodes.
     variable settings {
         population 64 generations 30 samples 40 corners {} seed 1 j 0 batch 8
+        check {tt ff_1v62_m40 ss_1v62_125} margin 4.0 start designs/ota_sizes.tcl
     }
     variable cells {}
 }
@@ -86,10 +90,13 @@ proc flow::limits {} {
 }
 
 # SIZES
-proc flow::hand_values {} {
+proc flow::hand_values {{path designs/ota_sizes.tcl}} {
     variable root
-    set sizes [namespace eval :: [list apply {{path} {source $path; return $sizes}} \
-        [file join $root designs ota_sizes.tcl]]]
+    set path [file join $root $path]
+    if {![file exists $path]} {
+        error "flow: no sizes file $path"
+    }
+    set sizes [namespace eval :: [list apply {{path} {source $path; return $sizes}} $path]]
     set values {}
     foreach variable $::variables {
         lassign $variable device size
@@ -136,6 +143,7 @@ proc flow::derived {figures bench} {
 # the white floor sampled at the end of the integrating phase, folded into
 # the band: n^2 = N_band^2 - w^2 B + w^2 (pi/2) beta ugf / OSR.
 proc flow::judge {figures bench limits vdd} {
+    variable settings
     variable failed
     variable headroom
     variable overdrive
@@ -149,6 +157,7 @@ proc flow::judge {figures bench limits vdd} {
     set derived [flow::derived $figures $bench]
     set violation 0.0
     set problems {}
+    dict set limits pm [expr {[dict get $limits pm] + [dict get $settings margin]}]
     foreach {name figure} {gain gain_db ugf ugf_mhz pm pm_deg} {
         set limit [dict get $limits $name]
         set value [dict get $derived $figure]
@@ -237,8 +246,10 @@ proc flow::build_samples {corner id sizes dir units} {
         [flow::cells $id $sizes [file join [file dirname [file dirname $dir]] cells]]
 }
 
-# Nominal figures of candidates, a dict id -> figures or reason
-proc flow::nominal {dir candidates corner} {
+# Figures of candidates without mismatch at each corner named, a dict
+# corner -> id -> figures or reason. Every corner's decks go to the workers
+# together.
+proc flow::checked {dir candidates corners} {
     variable settings
     set batch [dict get $settings batch]
     set sizes_of {}
@@ -248,21 +259,69 @@ proc flow::nominal {dir candidates corner} {
         lappend ids [dict get $candidate id]
     }
     set batches {}
-    for {set at 0} {$at < [llength $ids]} {incr at $batch} {
-        set units [lrange $ids $at [expr {$at + $batch - 1}]]
-        lappend batches [dict create dir [file join $dir $corner [lindex $units 0]] units $units \
-            names [deck::names [deck::bench] 1 1] \
-            build [list flow::build_nominal $corner $sizes_of]]
+    set keys {}
+    foreach corner $corners {
+        for {set at 0} {$at < [llength $ids]} {incr at $batch} {
+            set units [lrange $ids $at [expr {$at + $batch - 1}]]
+            lappend batches [dict create dir [file join $dir $corner [lindex $units 0]] units $units \
+                names [deck::names [deck::bench] 1 1] \
+                build [list flow::build_nominal $corner $sizes_of]]
+            lappend keys $corner
+        }
     }
-    set merged {}
-    foreach found [workers::batches $batches [dict get $settings j]] {
-        set merged [dict merge $merged $found]
+    set merged [dict create]
+    foreach corner $corners {
+        dict set merged $corner {}
+    }
+    foreach corner $keys found [workers::batches $batches [dict get $settings j]] {
+        dict set merged $corner [dict merge [dict get $merged $corner] $found]
     }
     return $merged
 }
 
-# Monte Carlo of candidates at the yield row's corners: a dict id -> corner
-# -> list of passes
+proc flow::nominal {dir candidates corner} {
+    return [dict get [flow::checked $dir $candidates [list $corner]] $corner]
+}
+
+# JUDGEMENT AT THE CHECK CORNERS
+# The objectives are read at the nominal corner. The violation is summed
+# over the corners, and each problem names its corner.
+proc flow::judge_corners {found id bench limits} {
+    variable nominal
+    if {![dict exists $found $nominal]} {
+        error "flow: the check corners must hold the nominal corner $nominal"
+    }
+    set violation 0.0
+    set problems {}
+    set least {}
+    dict for {corner figures_of} $found {
+        if {![dict exists $figures_of $id]} {
+            set figures [dict create reason "no figures at $corner"]
+        } else {
+            set figures [dict get $figures_of $id]
+        }
+        set vdd [dict get [corners::corner $corner] vdd]
+        set judged [flow::judge $figures $bench $limits $vdd]
+        set violation [expr {$violation + [dict get $judged violation]}]
+        foreach problem [dict get $judged problems] {
+            lappend problems "$corner: $problem"
+        }
+        if {$corner eq $nominal} {
+            set out $judged
+        }
+        if {[dict exists $judged pm_deg]} {
+            dict set least pm_deg $corner [dict get $judged pm_deg]
+        }
+    }
+    dict set out violation $violation
+    dict set out problems $problems
+    dict set out checked $least
+    return $out
+}
+
+# Monte Carlo of candidates at the yield row's corners. Returns a dict
+# id -> corner -> list of passes, and a dict id -> corner -> reason for each
+# corner where a sample printed no figure. Such a sample counts as a fail.
 proc flow::montecarlo {dir candidates} {
     variable settings
     set samples [dict get $settings samples]
@@ -284,29 +343,58 @@ proc flow::montecarlo {dir candidates} {
         }
     }
     set passes {}
+    set reasons {}
     foreach {id corner} $keys found [workers::batches $batches [dict get $settings j]] {
         set vdd [dict get [corners::corner $corner] vdd]
         set list {}
+        set missing {}
         foreach unit $units {
-            lappend list [flow::sample_pass [dict get $found $unit] $bench $limits $vdd]
+            if {![dict exists $found $unit]} {
+                dict set found $unit reason "no deck ran"
+            }
+            set figures [dict get $found $unit]
+            if {[dict exists $figures reason]} {
+                lappend missing "$unit [dict get $figures reason]"
+            }
+            lappend list [flow::sample_pass $figures $bench $limits $vdd]
         }
         dict set passes $id $corner $list
+        if {[llength $missing]} {
+            dict set reasons $id $corner "[llength $missing] of [llength $units] samples printed no figures, first [lindex $missing 0]"
+        }
     }
-    return $passes
+    return [list $passes $reasons]
 }
 
 # Yield of a candidate with its own samples: the least over the corners,
-# with the variance of that corner
-proc flow::own_yield {passes} {
+# with the variance, the corner and any reason of that corner. A corner
+# without samples has yield 0.
+proc flow::own_yield {passes {reasons {}}} {
+    if {![dict size $passes]} {
+        error "flow: no corner to take a yield at"
+    }
     set least Inf
     dict for {corner list} $passes {
-        set y [estimate::yield $list]
-        if {$y < $least} {
-            set least $y
+        set reason ""
+        if {[dict exists $reasons $corner]} {
+            set reason [dict get $reasons $corner]
+        }
+        if {![llength $list]} {
+            set y 0.0
+            set variance 0.0
+            if {$reason eq ""} {
+                set reason "no samples"
+            }
+        } else {
+            set y [estimate::yield $list]
             set variance [estimate::variance $list]
         }
+        if {$y < $least} {
+            set least $y
+            set found [list $y $variance $corner $reason]
+        }
     }
-    return [list $least $variance]
+    return $found
 }
 
 # ONE GENERATION
@@ -318,13 +406,12 @@ proc flow::evaluate {dir candidates generation} {
     variable settings
     set bench [deck::bench]
     set limits [flow::limits]
-    set vdd [dict get [corners::corner $nominal] vdd]
 
-    set found [flow::nominal $dir $candidates $nominal]
+    set found [flow::checked $dir $candidates [dict get $settings check]]
     set feasible {}
     set index 0
     foreach candidate $candidates {
-        set judged [flow::judge [dict get $found [dict get $candidate id]] $bench $limits $vdd]
+        set judged [flow::judge_corners $found [dict get $candidate id] $bench $limits]
         dict set candidate judged $judged
         dict set candidate violation [dict get $judged violation]
         if {[dict get $judged violation] > 0} {
@@ -350,14 +437,17 @@ proc flow::evaluate {dir candidates generation} {
         set clusters [dict get $clustered clusters]
         set chosen [select::representatives $clusters $objectives {max max}]
         set picked [lmap k $chosen {lindex $candidates [lindex $feasible $k]}]
-        set passes [flow::montecarlo $dir $picked]
+        lassign [flow::montecarlo $dir $picked] passes reasons
         set yields {}
         foreach k $chosen {
             set i [lindex $feasible $k]
             set candidate [lindex $candidates $i]
-            set own [dict get $passes [dict get $candidate id]]
-            lassign [flow::own_yield $own] y variance
+            set id [dict get $candidate id]
+            set own [dict get $passes $id]
+            set why [expr {[dict exists $reasons $id] ? [dict get $reasons $id] : {}}]
+            lassign [flow::own_yield $own $why] y variance
             dict set candidate passes $own
+            dict set candidate reasons $why
             dict set candidate variance $variance
             lset candidates $i $candidate
             lappend yields $y
@@ -407,6 +497,7 @@ proc flow::best_line {population bar} {
 proc flow::run {dir options} {
     variable settings
     variable root
+    variable nominal
     set row [flow::yield_row]
     dict set settings samples [dict get $row samples]
     dict set settings corners [dict get $row corners]
@@ -418,19 +509,30 @@ proc flow::run {dir options} {
             error "flow: -$key must be a positive count, not $value"
         }
     }
-    foreach corner [dict get $settings corners] {
+    if {![string is double -strict [dict get $settings margin]] || [dict get $settings margin] < 0} {
+        error "flow: -margin must be a phase margin in deg, not [dict get $settings margin]"
+    }
+    foreach corner [concat [dict get $settings corners] [dict get $settings check]] {
         corners::corner $corner
     }
+    if {$nominal ni [dict get $settings check]} {
+        error "flow: the check corners must hold the nominal corner $nominal"
+    }
+    if {![llength [dict get $settings start]]} {
+        error "flow: -start must name at least one sizes file"
+    }
+    set starts [lmap path [dict get $settings start] {lindex [flow::hand_values $path] 1}]
     file mkdir $dir
     workers::ngspice
 
     set state_path [file join $dir state.tcl]
-    lassign [flow::hand_values] base hand
+    lassign [flow::hand_values] base
     if {[file exists $state_path]} {
         set state [flow::load $state_path]
-        foreach key {population seed samples corners batch} {
-            if {[dict get $state settings $key] ne [dict get $settings $key]} {
-                error "flow: $dir was run with -$key [dict get $state settings $key], not [dict get $settings $key]"
+        foreach key {population seed samples corners batch check margin start} {
+            set was [expr {[dict exists $state settings $key] ? [dict get $state settings $key] : "(none)"}]
+            if {$was ne [dict get $settings $key]} {
+                error "flow: $dir was run with -$key $was, not [dict get $settings $key]"
             }
         }
         dict set state settings j [dict get $settings j]
@@ -459,7 +561,7 @@ proc flow::run {dir options} {
         set started [clock milliseconds]
 
         if {$generation == 1} {
-            set points [list [flow::point $hand]]
+            set points [lmap values $starts {flow::point $values}]
             while {[llength $points] < $size} {
                 set point {}
                 foreach variable $::variables {
@@ -524,14 +626,15 @@ proc flow::load_probe {dir} {
 
 # CHOICE
 # Binding rows and vocm of one candidate at every sign-off corner, without
-# mismatch, and its noise at the corner the budget is written for: a dict
-# corner -> {pass problems derived}
+# mismatch, pm with the layout's margin, and its noise at the corner the
+# budget is written for: a dict corner -> {pass problems derived}
 proc flow::corner_check {dir candidate} {
     variable settings
     variable noise_corner
     variable noise_budget
     set bench [deck::bench]
     set limits [flow::limits]
+    dict set limits pm [expr {[dict get $limits pm] + [dict get $settings margin]}]
     set id [dict get $candidate id]
     set sizes_of [dict create $id [dict get $candidate sizes]]
     set batches {}
@@ -582,7 +685,7 @@ proc flow::corner_summary {checks} {
     return [list $failing $least]
 }
 
-proc flow::describe {label candidate own checks} {
+proc flow::describe {label candidate own reasons checks} {
     set lines {}
     set judged [dict get $candidate judged]
     lappend lines [format "%s %s at the nominal corner: FoM %.1f MHz*pF/mA, gain %.2f dB, ugf %.2f MHz, pm %.1f deg, idd %.2f uA, noise %.1f uV" \
@@ -595,6 +698,9 @@ proc flow::describe {label candidate own checks} {
         set ok [expr [join $list +]]
         lappend lines [format "  Monte Carlo at %s: %d of %d pass, Y = %.3f, var = %.2e" $corner $ok \
             [llength $list] [estimate::yield $list] [estimate::variance $list]]
+        if {[dict exists $reasons $corner]} {
+            lappend lines "    [dict get $reasons $corner]"
+        }
     }
     if {[llength $checks]} {
         lassign [flow::corner_summary $checks] failing least
@@ -609,7 +715,7 @@ proc flow::describe {label candidate own checks} {
         if {[llength $failing]} {
             lappend lines "  fails at: [join $failing {; }]"
         } else {
-            lappend lines "  meets gain, ugf, pm and vocm at all [dict size $checks] corners"
+            lappend lines "  meets gain, ugf, pm with its margin and vocm at all [dict size $checks] corners"
         }
     }
     return $lines
@@ -626,7 +732,6 @@ proc flow::by_fom {candidates} {
 
 proc flow::choose {dir options} {
     variable settings
-    variable tries
     variable nominal
     variable root
     set state_path [file join $dir state.tcl]
@@ -649,54 +754,64 @@ proc flow::choose {dir options} {
     }
     set front [flow::by_fom $front]
 
-    set lines [list "Choice of run $run after generation [dict get $state generation], [llength $front] feasible members on the first front"]
-    set chosen ""
-    set tried 0
-    foreach candidate $front {
-        if {$tried >= $tries} break
-        incr tried
-        set own [dict get [flow::montecarlo $cdir [list $candidate]] [dict get $candidate id]]
-        set least [lindex [flow::own_yield $own] 0]
-        if {$least < $bar} {
-            lappend lines {*}[flow::describe "rejected on yield:" $candidate $own {}]
-            continue
-        }
-        set checks [flow::corner_check $cdir $candidate]
-        lappend lines {*}[flow::describe "tried:" $candidate $own $checks]
-        if {[llength [lindex [flow::corner_summary $checks] 0]] == 0} {
-            set chosen $candidate
-            set chosen_own $own
-            set chosen_checks $checks
-            break
-        }
-    }
-
     lassign [flow::hand_values] hand_base hand_values
     set hand [dict create id hand values $hand_values sizes $hand_base]
     set vdd [dict get [corners::corner $nominal] vdd]
     set found [flow::nominal $cdir [list $hand] $nominal]
     dict set hand judged [flow::judge [dict get $found hand] [deck::bench] [flow::limits] $vdd]
-    set hand_own [dict get [flow::montecarlo $cdir [list $hand]] hand]
-    set hand_checks [flow::corner_check $cdir $hand]
-    lappend lines {*}[flow::describe "designs/ota_sizes.tcl as it stood:" $hand $hand_own $hand_checks]
 
-    set write 0
-    if {$chosen eq ""} {
-        lappend lines "No front member meets the yield bar and every corner within $tries tries, so designs/ota_sizes.tcl is kept."
-    } elseif {[dict get $chosen judged fom] <= [dict get $hand judged fom]} {
-        lappend lines [format "The chosen member %s reads FoM %.1f against %.1f of designs/ota_sizes.tcl at the nominal corner, so the file is kept." \
-            [dict get $chosen id] [dict get $chosen judged fom] [dict get $hand judged fom]]
-    } else {
-        lappend lines [format "The chosen member %s reads FoM %.1f against %.1f of designs/ota_sizes.tcl at the nominal corner, so it is written there." \
-            [dict get $chosen id] [dict get $chosen judged fom] [dict get $hand judged fom]]
-        set write 1
+    # Every front member and the file's design get their own samples at
+    # the yield row's corners and a check at every sign-off corner.
+    lassign [flow::montecarlo $cdir [concat $front [list $hand]]] passes reasons
+    set lines [list "Choice of run $run after generation [dict get $state generation], [llength $front] feasible members on the first front, pm margin [dict get $settings margin] deg"]
+    set chosen ""
+    foreach candidate [concat $front [list $hand]] {
+        set id [dict get $candidate id]
+        set own [dict get $passes $id]
+        set why [expr {[dict exists $reasons $id] ? [dict get $reasons $id] : {}}]
+        set checks [flow::corner_check $cdir $candidate]
+        set meets [expr {[lindex [flow::own_yield $own $why] 0] >= $bar
+            && [llength [lindex [flow::corner_summary $checks] 0]] == 0}]
+        if {$id eq "hand"} {
+            set hand_meets $meets
+            lappend lines {*}[flow::describe "designs/ota_sizes.tcl as it stood:" $candidate $own $why $checks]
+            continue
+        }
+        if {$meets && $chosen eq ""} {
+            set chosen $candidate
+            lappend lines {*}[flow::describe "chosen:" $candidate $own $why $checks]
+        } else {
+            lappend lines {*}[flow::describe [expr {$meets ? "meets all:" : "misses:"}] $candidate $own $why $checks]
+        }
     }
-    if {$write && [dict get $settings write]} {
+
+    lassign [flow::decide $chosen $hand $hand_meets] write line
+    lappend lines $line
+    if {$write && ![dict get $settings write]} {
+        lappend lines "It is not written, because -write is 0."
+    } elseif {$write} {
         flow::write_sizes [dict get $chosen sizes] \
             "# Written by run $run of sizing/flow.tcl (choose), candidate [dict get $chosen id]"
     }
     flow::save [file join $dir choice.txt] [join $lines \n]\n
     puts [join $lines \n]
+}
+
+# Whether the chosen member replaces the file's design, and why. It does
+# when the file's design misses a check, or when it reads a lower FoM.
+proc flow::decide {chosen hand hand_meets} {
+    if {$chosen eq ""} {
+        return [list 0 "No front member meets the yield bar and every corner, so designs/ota_sizes.tcl is kept."]
+    }
+    set text [format "The chosen member %s reads FoM %.1f against %.1f of designs/ota_sizes.tcl at the nominal corner" \
+        [dict get $chosen id] [dict get $chosen judged fom] [dict get $hand judged fom]]
+    if {!$hand_meets} {
+        return [list 1 "$text, and the file's design misses a check, so the chosen member is written there."]
+    }
+    if {[dict get $chosen judged fom] > [dict get $hand judged fom]} {
+        return [list 1 "$text, so the chosen member is written there."]
+    }
+    return [list 0 "$text, and the file's design meets every check, so the file is kept."]
 }
 
 proc flow::write_sizes {sizes note} {
@@ -731,30 +846,44 @@ proc flow::full {dir generation options} {
     if {$size == 0} {
         error "flow: generation $generation has no feasible candidate"
     }
-    set passes [flow::montecarlo [file join $dir [format full%02d $generation]] $feasible]
+    lassign [flow::montecarlo [file join $dir [format full%02d $generation]] $feasible] passes reasons
     set truth {}
     set points {}
     set objectives {}
     foreach candidate $feasible {
-        lappend truth [lindex [flow::own_yield [dict get $passes [dict get $candidate id]]] 0]
+        set id [dict get $candidate id]
+        set why [expr {[dict exists $reasons $id] ? [dict get $reasons $id] : {}}]
+        lappend truth [lindex [flow::own_yield [dict get $passes $id] $why] 0]
         lappend points [flow::point [dict get $candidate values]]
         lappend objectives [list [dict get $candidate judged fom] [dict get $candidate judged gain_db]]
     }
+    set mean [expr {[tcl::mathop::+ {*}$truth] / $size}]
 
-    set lines [list "Full Monte Carlo of generation $generation of run [file tail [file normalize $dir]]: $size feasible candidates, [dict get $settings samples] samples at [join [dict get $settings corners] { and }]"]
+    set lines [list "Full Monte Carlo of generation $generation of run [file tail [file normalize $dir]]: $size feasible candidates, [dict get $settings samples] samples at [join [dict get $settings corners] {, }]"]
     lappend lines [format "mean yield %.3f, least %.3f, greatest %.3f" \
-        [expr {[tcl::mathop::+ {*}$truth] / $size}] [tcl::mathfunc::min {*}$truth] [tcl::mathfunc::max {*}$truth]]
+        $mean [tcl::mathfunc::min {*}$truth] [tcl::mathfunc::max {*}$truth]]
+    dict for {id corners} $reasons {
+        dict for {corner reason} $corners {
+            lappend lines "  $id at $corner: $reason"
+        }
+    }
 
-    # FUZYE as the generation ran it
+    # FUZYE as the generation ran it, then at three fuzziness exponents on the same data
+    set seed [expr {[dict get $settings seed] + $generation}]
     set estimates [lmap candidate $feasible {dict get $candidate yield}]
     set fuzzy_reps [dict get $record representatives]
-    lappend lines [flow::method_line FUZYE $fuzzy_reps $size $estimates $truth]
-    foreach id $fuzzy_reps {
-        lappend lines [flow::rep_line $id [dict get $passes $id]]
+    lappend lines [flow::method_line "FUZYE as run, m = $m" $fuzzy_reps $size $estimates $truth]
+    foreach exponent {2.0 1.5 1.2} {
+        lassign [flow::fuzye $points $objectives $truth $exponent $seed] chosen estimates
+        set reps [lmap k $chosen {dict get [lindex $feasible $k] id}]
+        lappend lines [flow::method_line "FUZYE, m = $exponent" $reps $size $estimates $truth]
+        foreach id $reps {
+            lappend lines [flow::rep_line $id [dict get $passes $id]]
+        }
     }
 
     # k-means with the same seed, count rule and representative rule
-    set clustered [fcm::cluster $points $m [expr {[dict get $settings seed] + $generation}] kmeans]
+    set clustered [fcm::cluster $points $m $seed kmeans]
     set chosen [select::representatives [dict get $clustered clusters] $objectives {max max}]
     set yields [lmap k $chosen {lindex $truth $k}]
     set estimates {}
@@ -769,12 +898,26 @@ proc flow::full {dir generation options} {
     foreach id $kmeans_reps {
         lappend lines [flow::rep_line $id [dict get $passes $id]]
     }
+
+    # the mean full yield given to every candidate
+    lappend lines [format "%-22s Monte Carlo runs %d of %d, RMS yield error %.4f" "mean to every one" \
+        $size $size [estimate::rms [lrepeat $size $mean] $truth]]
     flow::save [file join $dir [format full%02d.txt $generation]] [join $lines \n]\n
     puts [join $lines \n]
 }
 
+# FUZYE from known yields: clusters, representatives on the nominal
+# objectives, and the membership-weighted yield of the others. Returns the
+# representatives' indices and every candidate's estimate.
+proc flow::fuzye {points objectives truth m seed} {
+    set clustered [fcm::cluster $points $m $seed]
+    set chosen [select::representatives [dict get $clustered clusters] $objectives {max max}]
+    set u [estimate::memberships $points $chosen $m]
+    return [list $chosen [estimate::weighted $u [lmap k $chosen {lindex $truth $k}]]]
+}
+
 proc flow::method_line {name reps size estimates truth} {
-    return [format "%-8s clusters %d, Monte Carlo runs %d of %d, reduction %.1f %%, RMS yield error %.4f" \
+    return [format "%-22s clusters %d, Monte Carlo runs %d of %d, reduction %.1f %%, RMS yield error %.4f" \
         $name [llength $reps] [llength $reps] $size \
         [expr {100 * [estimate::reduction [llength $reps] $size]}] [estimate::rms $estimates $truth]]
 }
@@ -827,7 +970,7 @@ proc flow::options {arguments allowed} {
 }
 
 proc flow::main {arguments} {
-    set usage "usage: tclsh sizing/flow.tcl run DIR \[-population N -generations N -samples N -corners LIST -seed N -j N -batch N\]
+    set usage "usage: tclsh sizing/flow.tcl run DIR \[-population N -generations N -samples N -corners LIST -seed N -j N -batch N -check LIST -margin DEG -start FILES\]
        tclsh sizing/flow.tcl choose DIR \[-j N -write 0|1\]
        tclsh sizing/flow.tcl full DIR GENERATION \[-j N\]
        tclsh sizing/flow.tcl noise DIR CORNER..."
@@ -839,7 +982,7 @@ proc flow::main {arguments} {
     if {[catch {
         switch $mode {
             run {
-                flow::run $dir [flow::options $rest {population generations samples corners seed j batch}]
+                flow::run $dir [flow::options $rest {population generations samples corners seed j batch check margin start}]
             }
             choose {
                 flow::choose $dir [dict merge {write 1} [flow::options $rest {j write}]]

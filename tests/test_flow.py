@@ -40,9 +40,11 @@ for k in range(1, 11):
     HAND[f"ov{k}"] = 0.15
 
 
-def judge(tmp_path, figures, vdd=1.8):
+def judge(tmp_path, figures, vdd=1.8, margin=None):
     pairs = " ".join(f"{name} {{{value}}}" for name, value in figures.items())
+    setting = "" if margin is None else f"dict set flow::settings margin {margin}"
     out = ok(tmp_path, f"""
+{setting}
 set judged [flow::judge [dict create {pairs}] [deck::bench] [flow::limits] {vdd}]
 foreach key {{violation fom gain_db ugf_mhz pm_deg noise_uv}} {{
     if {{[dict exists $judged $key]}} {{ puts "$key = [dict get $judged $key]" }}
@@ -70,11 +72,30 @@ def test_noise_at_modulator_input_matches_hand_calculation(tmp_path):
     assert 30.5 < figures["noise_uv"] < 31.5
 
 
+@pytest.fixture(scope="module")
+def margin(tmp_path_factory):
+    out = ok(tmp_path_factory.mktemp("margin"), 'puts "margin = [dict get $flow::settings margin]"')
+    return values(out)["margin"]
+
+
+@pytest.mark.parametrize("name", ["phase_i2p1_deg", "phase_i1p1_deg"])
+def test_pm_keeps_the_layout_margin_just_inside_and_just_past(tmp_path, margin, name):
+    assert 0 < margin < 15
+    # the spec's 60 deg alone, then 60 deg plus the flow's margin
+    for extra in (0.0, margin):
+        figures, problems = judge(tmp_path, {**HAND, name: -120 + extra + 0.01}, margin=extra)
+        assert figures["violation"] == 0, problems
+        figures, problems = judge(tmp_path, {**HAND, name: -120 + extra - 0.01}, margin=extra)
+        assert figures["violation"] > 0
+        assert any(p.startswith("pm_deg") for p in problems), problems
+    # a pm that meets the row but not the margin is a problem of the flow's judge
+    figures, problems = judge(tmp_path, {**HAND, name: -120 + margin / 2})
+    assert figures["violation"] > 0, problems
+
+
 @pytest.mark.parametrize("name, inside, outside, problem", [
     ("gain_db", 55.01, 54.99, "gain_db"),
     ("ugf_i2p2_hz", 20.01e6, 19.99e6, "ugf_mhz"),
-    ("phase_i2p1_deg", -119.99, -120.01, "pm_deg"),
-    ("phase_i1p1_deg", -119.99, -120.01, "pm_deg"),
     ("vocm_mv", 949.9, 950.1, "vocm"),
     ("vocm_mv", 850.1, 849.9, "vocm"),
     ("sat4", 0.0701, 0.0699, "xtail.xmo Vds - Vdsat"),
@@ -135,6 +156,109 @@ puts "second = $y"
     figures = values(out)
     assert figures["first"] == figures["second"] == 0.95
     assert figures["first_var"] == pytest.approx(0.95 * 0.05 / 39)
+
+
+def test_a_corner_without_figures_gives_yield_zero_with_its_reason(tmp_path):
+    out = ok(tmp_path, """
+set high [lrepeat 40 1]
+lassign [flow::own_yield [dict create a $high b {}]] y v corner reason
+puts "empty = $y"
+puts "empty_corner: $corner"
+puts "empty_reason: $reason"
+lassign [flow::own_yield [dict create a $high b [lrepeat 40 0]] {b {40 of 40 samples printed no figures}}] y v corner reason
+puts "none = $y"
+puts "none_reason: $reason"
+""")
+    figures = values(out)
+    assert figures["empty"] == 0 and figures["none"] == 0
+    assert "empty_corner: b" in out
+    assert "empty_reason: no samples" in out
+    assert "none_reason: 40 of 40 samples printed no figures" in out
+
+
+def test_montecarlo_counts_a_corner_that_printed_nothing_as_zero(tmp_path):
+    # A stand-in for the workers: the second corner's deck printed no figure.
+    out = ok(tmp_path, """
+set flow::settings [dict merge $flow::settings {samples 3 corners {ss_1v62_125 ff_1v62_m40} j 1}]
+proc flow::sample_pass {figures bench limits vdd} { expr {[dict exists $figures reason] ? 0 : 1} }
+proc workers::batches {batches count} {
+    set good [dict create s01 {gain_db 70} s02 {gain_db 70} s03 {gain_db 70}]
+    set bad [dict create s01 {reason {no figure gain_db}} s02 {reason {no figure gain_db}} s03 {reason {no figure gain_db}}]
+    return [list $good $bad]
+}
+lassign [flow::montecarlo /nonexistent [list [dict create id c00 sizes {}]]] passes reasons
+puts "passes: [dict get $passes c00]"
+puts "reasons: [dict get $reasons c00]"
+lassign [flow::own_yield [dict get $passes c00] [dict get $reasons c00]] y v corner reason
+puts "y = $y"
+puts "corner: $corner"
+""")
+    assert "passes: ss_1v62_125 {1 1 1} ff_1v62_m40 {0 0 0}" in out
+    assert "reasons: ff_1v62_m40 {3 of 3 samples printed no figures, first s01 no figure gain_db}" in out
+    assert values(out)["y"] == 0
+    assert "corner: ff_1v62_m40" in out
+
+
+# JUDGE AT THE CHECK CORNERS
+def corners_judge(tmp_path, at):
+    """at maps a corner to the figures changed there from HAND."""
+    entries = []
+    for corner, changes in at.items():
+        vdd = 1.8 if corner == "tt" else 1.62
+        figures = {**HAND, "vocm_mv": 500 * vdd + 9, **changes}
+        pairs = " ".join(f"{name} {{{value}}}" for name, value in figures.items())
+        entries.append(f"{corner} [dict create c00 [dict create {pairs}]]")
+    out = ok(tmp_path, f"""
+set found [dict create {' '.join(entries)}]
+set judged [flow::judge_corners $found c00 [deck::bench] [flow::limits]]
+puts "violation = [dict get $judged violation]"
+puts "fom = [dict get $judged fom]"
+foreach problem [dict get $judged problems] {{ puts "problem: $problem" }}
+""")
+    return values(out), re.findall(r"^problem: (.*)$", out, re.M)
+
+
+def test_meeting_tt_and_missing_pm_at_the_cold_fast_corner_is_infeasible(tmp_path):
+    figures, problems = corners_judge(tmp_path, {
+        "tt": {}, "ff_1v62_m40": {"phase_i2p1_deg": -125.0}, "ss_1v62_125": {}})
+    assert figures["violation"] > 0
+    assert problems and all(p.startswith("ff_1v62_m40: pm_deg") for p in problems), problems
+
+
+def test_meeting_every_check_corner_is_feasible(tmp_path):
+    figures, problems = corners_judge(tmp_path, {"tt": {}, "ff_1v62_m40": {}, "ss_1v62_125": {}})
+    assert figures["violation"] == 0, problems
+    assert figures["fom"] == pytest.approx(30.43 * 0.647 / (28.07 / 1000))
+
+
+def test_violations_at_two_corners_add_in_both_orders(tmp_path):
+    gain = {"gain_db": 54.0}
+    ugf = {"ugf_i2p2_hz": 18e6}
+    one, _ = corners_judge(tmp_path, {"tt": {}, "ff_1v62_m40": gain, "ss_1v62_125": ugf})
+    two, _ = corners_judge(tmp_path, {"tt": {}, "ff_1v62_m40": ugf, "ss_1v62_125": gain})
+    expected = 1 / 55 + 2 / 20
+    assert one["violation"] == pytest.approx(expected)
+    assert two["violation"] == pytest.approx(expected)
+
+
+def test_check_corners_must_hold_the_nominal_corner(tmp_path):
+    result = tcl(tmp_path, """
+flow::judge_corners [dict create ss_1v62_125 {}] c00 [deck::bench] [flow::limits]
+""")
+    assert result.returncode != 0
+    assert "must hold the nominal corner tt" in result.stderr
+
+
+def test_a_corner_without_the_candidate_is_a_violation(tmp_path):
+    pairs = " ".join(f"{name} {{{value}}}" for name, value in HAND.items())
+    out = ok(tmp_path, f"""
+set found [dict create tt [dict create c00 [dict create {pairs}]] ss_1v62_125 [dict create c01 {{}}]]
+set judged [flow::judge_corners $found c00 [deck::bench] [flow::limits]]
+puts "violation = [dict get $judged violation]"
+puts [dict get $judged problems]
+""")
+    assert values(out)["violation"] == 100
+    assert "ss_1v62_125: no figures at ss_1v62_125" in out
 
 
 # LOG READING
@@ -319,6 +443,11 @@ def test_missing_ngspice_fails(tmp_path):
     (["-generations", "two"], "-generations must be a positive count"),
     (["-corners", "nokit_corner"], "no corner nokit_corner"),
     (["-speed", "2"], "unknown option"),
+    (["-check", "ff_1v62_m40 ss_1v62_125"], "must hold the nominal corner tt"),
+    (["-check", "tt nokit_corner"], "no corner nokit_corner"),
+    (["-margin", "-1"], "-margin must be a phase margin"),
+    (["-margin", "wide"], "-margin must be a phase margin"),
+    (["-start", "designs/nokit_sizes.tcl"], "no sizes file"),
 ])
 def test_bad_options_fail(tmp_path, arguments, message):
     result = subprocess.run([tool("tclsh"), str(FLOW), "run", str(tmp_path / "run"), *arguments],
@@ -348,6 +477,14 @@ def test_flow_resumes_after_its_last_generation(tmp_path):
                              capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert changed.returncode == 1
     assert "was run with -corners ss_1v62_125" in changed.stderr
+    changed = subprocess.run(common + ["-check", "tt ss_1v62_125", "-generations", "3"],
+                             capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert changed.returncode == 1
+    assert "was run with -check tt ff_1v62_m40 ss_1v62_125" in changed.stderr
+    changed = subprocess.run(common + ["-margin", "2", "-generations", "3"],
+                             capture_output=True, text=True, cwd=ROOT, timeout=600)
+    assert changed.returncode == 1
+    assert "was run with -margin" in changed.stderr
 
 
 # CHOICE
@@ -358,6 +495,17 @@ puts [lmap c [flow::by_fom [list [c a 500] [c b 700] [c c 600]]] {dict get $c id
 puts [lmap c [flow::by_fom [list [c c 600] [c b 700] [c a 500]]] {dict get $c id}]
 """)
     assert out.splitlines() == ["b c a", "b c a"]
+
+
+def test_choice_replaces_a_file_design_that_misses_a_check(tmp_path):
+    out = ok(tmp_path, """
+proc c {id fom} { return [dict create id $id judged [dict create fom $fom]] }
+foreach {chosen hand meets} [list [c a 900] [c hand 700] 1  [c a 700] [c hand 900] 1 \
+        [c a 700] [c hand 900] 0  {} [c hand 900] 0] {
+    puts [lindex [flow::decide $chosen $hand $meets] 0]
+}
+""")
+    assert out.split() == ["1", "0", "1", "0"]
 
 
 def test_best_line_takes_greatest_fom_meeting_the_bar_in_both_orders(tmp_path):

@@ -18,7 +18,9 @@ if {![file isdirectory $full]} {
 set bench [deck::bench]
 set limits [flow::limits]
 set names [deck::names $bench 0 0]
-set corners {ss_1v62_m40 ss_1v62_125}
+set settings [dict get [flow::load [file join $dir state.tcl]] settings]
+set corners [dict get $settings corners]
+set samples [dict get $settings samples]
 
 # Every deck folder that ran, halves included. A unit takes its figures from
 # the folder whose log reads.
@@ -49,7 +51,7 @@ foreach candidate [dict get $evaluated candidates] {
         set vdd [dict get [corners::corner $corner] vdd]
         set found [figures_of [file join $full $id $corner] $names]
         set passes {}
-        for {set k 1} {$k <= 40} {incr k} {
+        for {set k 1} {$k <= $samples} {incr k} {
             set unit [format s%02d $k]
             if {![dict exists $found $unit]} {
                 puts stderr "full_table: $id $corner has no figures for $unit"
@@ -71,7 +73,7 @@ set size [llength $truth]
 set mean [expr {[tcl::mathop::+ {*}$truth] / double($size)}]
 set below [llength [lmap y $truth {if {$y < 0.95} {set y} else continue}]]
 puts "# written by study/yield_ota/full_table.tcl from $dir, generation $generation"
-puts "# id       fom    gain  Y_ss_m40 Y_ss_125  least  FUZYE"
+puts "# id       fom    gain [join [lmap corner $corners {format %-6s [string map {_1v {} _m40 _m _125 _h} $corner]}]]  least  FUZYE"
 puts [join $rows \n]
 puts [format "%d candidates, %d under 0.95, mean %.3f" $size $below $mean]
 puts [format "RMS error of FUZYE %.4f, of the mean yield given to every candidate %.4f" \
