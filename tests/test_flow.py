@@ -158,6 +158,20 @@ puts "second = $y"
     assert figures["first_var"] == pytest.approx(0.95 * 0.05 / 39)
 
 
+def test_own_yield_is_the_least_of_four_corners_in_both_orders(tmp_path):
+    out = ok(tmp_path, """
+proc passes {ok} { concat [lrepeat $ok 1] [lrepeat [expr {40 - $ok}] 0] }
+set corners {ff_1v62_m40 ff_1v98_m40 ss_1v62_m40 ss_1v62_125}
+foreach counts {{40 38 39 36} {36 39 38 40}} {
+    set own {}
+    foreach corner $corners count $counts { dict set own $corner [passes $count] }
+    lassign [flow::own_yield $own] y v corner
+    puts "$y $corner"
+}
+""")
+    assert out.splitlines() == ["0.9 ss_1v62_125", "0.9 ff_1v62_m40"]
+
+
 def test_a_corner_without_figures_gives_yield_zero_with_its_reason(tmp_path):
     out = ok(tmp_path, """
 set high [lrepeat 40 1]
