@@ -93,7 +93,7 @@ pending:
 # which rewrites designs/ota_sizes.tcl when the search beats it. A stopped
 # run resumes from its last finished generation.
 SIZING_RUN ?= Y2
-SIZING_GENERATIONS ?= 30
+SIZING_GENERATIONS ?= 16
 SIZING_OUT := study/yield_ota
 
 sizing: blocks

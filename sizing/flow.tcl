@@ -285,7 +285,8 @@ proc flow::nominal {dir candidates corner} {
 
 # JUDGEMENT AT THE CHECK CORNERS
 # The objectives are read at the nominal corner. The violation is summed
-# over the corners, and each problem names its corner.
+# over the corners, each problem names its corner, and pm_at keeps the
+# phase margin of each corner for the reports.
 proc flow::judge_corners {found id bench limits} {
     variable nominal
     if {![dict exists $found $nominal]} {
@@ -293,7 +294,7 @@ proc flow::judge_corners {found id bench limits} {
     }
     set violation 0.0
     set problems {}
-    set least {}
+    set pm_at {}
     dict for {corner figures_of} $found {
         if {![dict exists $figures_of $id]} {
             set figures [dict create reason "no figures at $corner"]
@@ -310,12 +311,12 @@ proc flow::judge_corners {found id bench limits} {
             set out $judged
         }
         if {[dict exists $judged pm_deg]} {
-            dict set least pm_deg $corner [dict get $judged pm_deg]
+            dict set pm_at $corner [dict get $judged pm_deg]
         }
     }
     dict set out violation $violation
     dict set out problems $problems
-    dict set out checked $least
+    dict set out pm_at $pm_at
     return $out
 }
 

@@ -21,7 +21,10 @@ proc history::main {dir} {
     }
     set settings [dict get $state settings]
     puts "# written by sizing/history.tcl from $dir"
-    puts "# population [dict get $settings population], [dict get $settings samples] samples at [join [dict get $settings corners] { and }], batch [dict get $settings batch], [dict get $settings j] workers"
+    puts "# population [dict get $settings population], [dict get $settings samples] samples at [join [dict get $settings corners] {, }], batch [dict get $settings batch], [dict get $settings j] workers"
+    if {[dict exists $settings check]} {
+        puts "# nominal check at [join [dict get $settings check] {, }], pm margin [dict get $settings margin] deg"
+    }
     puts "# gen  feasible  clusters  mc_runs  starts  core_min  peak_mb  wall_s  best FoM at yield >= bar"
     set generation 0
     set starts 0
