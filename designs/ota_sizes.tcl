@@ -1,11 +1,11 @@
 # OTA and bias cell sizes: finger width and length in um, fingers per side or unit
-# Written by run Y1 of sizing/flow.tcl (choose), candidate g30c53
+# Written by run Y2 of sizing/flow.tcl (choose), candidate g16c39
 set sizes {
-    pair        {w 1.97 l 2.21 nf 16}
-    tail        {w 2.31 l 0.93 nf 2}
-    casn        {w 1.82 l 0.65 nf 4}
-    casp        {w 2.68 l 1.02 nf 4}
-    load        {w 2.31 l 1.04 nf 4}
+    pair        {w 1.39 l 2.1 nf 16}
+    tail        {w 1.4 l 1.15 nf 2}
+    casn        {w 1.01 l 0.5 nf 4}
+    casp        {w 2.51 l 1.0 nf 4}
+    load        {w 2.01 l 0.93 nf 4}
     cmfb_cap    {w 4 l 4}
     cmfb_switch {wn 0.5 ln 0.15 nfn 2 wp 1 lp 0.15 nfp 2}
     mirror_p    {w 2 l 2 nf 2}

@@ -25,7 +25,7 @@ The benches of the matched cells take their bias from designs/guarix.tcl, whose 
 
 ## OTA and bias cell
 
-The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes, which the yield flow's run Y1 chose. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice.
+The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes, which the yield flow's run Y2 chose. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice.
 
 signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator loads, both loops closed at DC only, bias from the bias cell) at all 29 corners, the same deck as ota_mc on 40 mismatch samples at the yield row's corners, and benches/bias_out.sp (each reference current against IBIAS). benches/ota_judge.tcl is the post script of both OTA benches: it derives ugf_mhz, pm_deg and fom from the deck's figures, and for ota_mc prints pass from the limits in signoff/ota.limits.toml. The layouts are a later step, so the rows hold the schematics and their layout items stand in signoff/pending. doc/ota.md gives the design, the figures at every corner and the checks against hand calculations.
 
@@ -33,12 +33,13 @@ signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator l
 
 sizing/ sizes the OTA with a multi-objective genetic search on ngspice, with yield as one objective and Monte Carlo spent only on a few representatives of each generation, in Tcl with tcllib. deck.tcl turns benches/ota_ac.sp into one fixture per candidate (the OTA and its bias cell, both DC loops closed), gives each candidate's subcircuits a prefix of their own and reads the figures back. workers.tcl runs one single-threaded ngspice per worker, each in its own folder, and reruns a failing deck in halves until the failing candidate stands alone. nsga.tcl is the search, fcm.tcl, select.tcl and estimate.tcl cluster the feasible candidates, pick representatives and weight their yields, and flow.tcl runs the generations:
 
-    tclsh sizing/flow.tcl run DIR [-population 64 -generations 30 -samples 40 -corners LIST -seed 1 -j CORES -batch 8]
+    tclsh sizing/flow.tcl run DIR [-population 64 -generations 30 -samples 40 -corners LIST -seed 1 -j CORES -batch 8
+                                   -check "tt ff_1v62_m40 ss_1v62_125" -margin 4.0 -start "designs/ota_sizes.tcl ..."]
     tclsh sizing/flow.tcl full DIR GENERATION     # full Monte Carlo of one generation, FUZYE against k-means
     tclsh sizing/flow.tcl choose DIR              # the chosen design, written to designs/ota_sizes.tcl if it beats it
     tclsh sizing/flow.tcl noise DIR CORNER...     # the design's noise at the modulator input
 
-`make sizing` runs all three on run Y1 outside CI and copies the reports to study/yield_ota/. A stopped run resumes from its last finished generation. `make test` runs a smoke run (8 candidates, one generation, 8 samples at ss_1v62_125), and `make sizing-test` the tests of the flow's arithmetic alone. `tclsh sizing/independence.tcl` compares 40 mismatch samples in one deck with 40 separately seeded runs. doc/yield.md gives the rules, the search and its result, the comparison with full Monte Carlo and the cost, with the synthetic population of the first measurement (`make yield-synthetic`).
+Every candidate is checked without mismatch at the corners of `-check`, where the corner sweep puts each binding row's least figure, and its phase margin must keep `-margin` degrees over the pm row for the capacitance that the layout adds (study/ota_layout_margin/). Representatives take their samples at each corner of the yield row in signoff/ota.limits.toml, and their yield is the least over those corners. The first generation holds the sizes files of `-start` and random candidates. `make sizing` runs the search, the full Monte Carlo and the choice as run Y2 outside CI, starting from designs/ota_sizes.tcl and the hand design (study/yield_ota/hand_sizes.tcl), and copies the reports to study/yield_ota/. A stopped run resumes from its last finished generation and refuses changed settings. `make test` runs a smoke run (8 candidates, one generation, 8 samples at ss_1v62_125), and `make sizing-test` the tests of the flow's arithmetic alone. `tclsh sizing/independence.tcl` compares 40 mismatch samples in one deck with 40 separately seeded runs. doc/yield.md gives the rules, the search and its result, the comparison with full Monte Carlo and the cost, with the synthetic population of the first measurement (`make yield-synthetic`).
 
 ## System study
 
