@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. The yield flow's first measurement found L5, and its runs on ngspice found L6. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
+The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. The yield flow's first measurement found L5, its runs on ngspice found L6, and a corner sweep of the sizes it chose found L9. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
 
 First review
 ------------
@@ -148,3 +148,8 @@ Later findings
      - medium
      - A generation runs in decks of a fixed count of candidates (8 by default), one deck per worker, each with its own prefixes, log check and halving. A representative's 40 samples stay one deck, after the independence test.
      - Yield flow note, section Cost (run Y1 and the batch measurements B1). The flow records starts, core time, peak memory and the model-loading share of every generation.
+   * - L9
+     - The yield row was locked at the slow corners only, while the corner sweep of run Y1's design put its least phase margin at ff_1v62_m40 (60.41 deg) and ff_1v98_m40 (60.62 deg). There its 40 fixed-seed samples passed 30 of 40 (0.75) at each, against 0.95, because the search judged its constraints at tt only and the chosen member kept 0.41 deg.
+     - high
+     - The yield row is relocked to ff_1v62_m40, ff_1v98_m40, ss_1v62_m40 and ss_1v62_125. The flow judges every candidate without mismatch at tt and at the corners where each binding row reads least (ff_1v62_m40 for pm, ss_1v62_125 for gain, ugf and noise), sums its violations over them, and keeps 4 deg of pm over the row for the layout. Representatives take 40 samples at each of the four corners and their yield is the least of them. The choice checks every front member at all 29 corners and with its own samples at the four corners.
+     - tests/test_flow.py: a candidate that meets every row at tt and misses pm at ff_1v62_m40 is infeasible, one that meets all three check corners is feasible, violations at two corners add in both orders, the least yield over four corners in both orders, and a corner that printed no figure gives yield 0 with its reason. The margin comes from the layout estimate of study/ota_layout_margin/ (yield flow note, section Phase margin kept for the layout, runs C1, A1 and M1). Run Y2 of the yield flow chose g16c39, which signoff passes 40 of 40 samples at each of the four corners on the schematic, with least pm 68.94 deg at ff_1v62_m40 (OTA and bias cell note, run O8). The extracted cells are a later step (pending row ``ota:spec:yield``).

@@ -14,11 +14,11 @@ GX_OUT=$run/build $magic $study/extract.tcl </dev/null >$run/build/extract.log 2
 
 # CAPACITANCE, PHASE MARGIN, SPREAD
 {
-    echo "# written by study/ota_layout_margin/run.sh"
-    echo "## C1: capacitance.tcl ff_1v62_m40"
+    echo "# written by study/ota_layout_margin/run.sh for designs/ota_sizes.tcl of $(sed -n 's/^# Written by //p' designs/ota_sizes.tcl)"
+    echo "## capacitance.tcl ff_1v62_m40"
     tclsh $study/capacitance.tcl ff_1v62_m40
-    echo "## A1: ac.tcl ff_1v62_m40 ff_1v98_m40 tt ss_1v62_125"
+    echo "## ac.tcl ff_1v62_m40 ff_1v98_m40 tt ss_1v62_125"
     tclsh $study/ac.tcl ff_1v62_m40 ff_1v98_m40 tt ss_1v62_125
-    echo "## M1: mc.tcl ff_1v62_m40 40"
+    echo "## mc.tcl ff_1v62_m40 40"
     tclsh $study/mc.tcl ff_1v62_m40 40
 } >$study/results.txt

@@ -6,41 +6,51 @@ Each figure below names its run in brackets. The runs are listed at the end.
 
 ## Sizes from the yield flow
 
-designs/ota_sizes.tcl holds the sizes that the yield flow's run Y1 chose, with the same topology, tail ratio and bias cell (yield flow note, section Result of run Y1). The pair is 1.97 / 2.21 um with 16 fingers a side against 0.8 / 2, the tail 2.31 / 0.93 um a unit, the NMOS cascodes 1.82 / 0.65 um, the PMOS cascodes 2.68 / 1.02 um and the loads 2.31 / 1.04 um, all with the finger counts of the hand design. FoM at tt rose from 701 to 935 and the least over the corners from 568 to 739, ugf at tt from 30.4 to 41.0 MHz, and the least phase margin fell from 78.2 to 60.4 deg, at ff_1v62_m40 for both. From `signoff run signoff/ota.toml` on the new schematics [O7]:
+designs/ota_sizes.tcl holds the sizes that the yield flow's run Y2 chose, with the same topology, tail ratio and bias cell (yield flow note, section Result of run Y2). Run Y2 judged every candidate at tt, ff_1v62_m40 and ss_1v62_125 with 4 deg of pm kept for the layout, and sampled its representatives at the yield row's four corners. The pair is 1.39 / 2.1 um with 16 fingers a side, the tail 1.4 / 1.15 um a unit, the NMOS cascodes 1.01 / 0.5 um, the PMOS cascodes 2.51 / 1.0 um and the loads 2.01 / 0.93 um, all with the finger counts of the hand design. Against run Y1's sizes, which missed the relocked yield row at the fast cold corners (finding L9), FoM at tt falls from 935 to 840 and the least over the corners from 739 to 677, and the least phase margin rises from 60.4 to 68.9 deg, at ff_1v62_m40 for both. From `signoff run signoff/ota.toml` on a clean clone with the new schematics [O8]:
 
 | corner | gain, dB | ugf, MHz | pm, deg | fom, MHz*pF/mA |
 |---|---|---|---|---|
-| tt | 79.1 | 41.0 | 65.4 | 935 |
-| ss_1v62_125 | 69.2 | 33.3 | 68.6 | 741 |
-| ff_1v98_m40 | 80.1 | 47.5 | 60.6 | 1114 |
-| ss_1v62_m40 | 78.5 | 50.5 | 64.9 | 1162 |
-| ff_1v98_125 | 77.2 | 34.9 | 66.0 | 787 |
-| tt_1v62_m40 | 78.1 | 50.8 | 62.9 | 1183 |
-| tt_1v62_125 | 70.9 | 34.0 | 67.4 | 763 |
-| tt_1v98_m40 | 81.4 | 46.7 | 63.1 | 1082 |
-| tt_1v98_125 | 77.8 | 34.1 | 67.5 | 763 |
-| ss_1v98_m40 | 82.4 | 46.1 | 65.1 | 1058 |
-| ss_1v98_125 | 77.9 | 33.3 | 68.7 | 739 |
-| ff_1v62_m40 | 77.2 | 50.6 | 60.4 | 1191 |
-| ff_1v62_125 | 71.5 | 34.7 | 65.8 | 786 |
-| sf_1v62_m40 | 77.3 | 48.1 | 62.6 | 1141 |
-| sf_1v62_125 | 71.3 | 33.6 | 67.4 | 763 |
-| sf_1v98_m40 | 81.1 | 45.8 | 62.8 | 1081 |
-| sf_1v98_125 | 77.8 | 33.7 | 67.5 | 763 |
-| fs_1v62_m40 | 78.6 | 51.8 | 63.1 | 1184 |
-| fs_1v62_125 | 70.3 | 34.4 | 67.3 | 762 |
-| fs_1v98_m40 | 81.6 | 47.6 | 63.3 | 1083 |
-| fs_1v98_125 | 77.7 | 34.6 | 67.5 | 763 |
-| ss_1v62_m40_rclow | 78.5 | 52.1 | 63.6 | 1199 |
-| ss_1v62_125_rclow | 69.2 | 35.0 | 67.4 | 780 |
-| ss_1v98_m40_rclow | 82.4 | 48.4 | 63.7 | 1110 |
-| ss_1v98_125_rclow | 77.9 | 35.2 | 67.6 | 780 |
-| ff_1v62_m40_rchigh | 77.2 | 49.2 | 61.9 | 1158 |
-| ff_1v62_125_rchigh | 71.5 | 32.9 | 67.1 | 744 |
-| ff_1v98_m40_rchigh | 80.1 | 45.0 | 62.1 | 1054 |
-| ff_1v98_125_rchigh | 77.2 | 33.0 | 67.3 | 744 |
+| tt | 74.2 | 36.7 | 73.0 | 840 |
+| ss_1v62_125 | 66.6 | 30.4 | 75.2 | 679 |
+| ff_1v98_m40 | 73.9 | 42.1 | 69.2 | 993 |
+| ss_1v62_m40 | 74.1 | 44.8 | 72.6 | 1032 |
+| ff_1v98_125 | 72.4 | 31.9 | 73.4 | 724 |
+| tt_1v62_m40 | 73.1 | 45.1 | 70.9 | 1051 |
+| tt_1v62_125 | 67.5 | 31.1 | 74.4 | 701 |
+| tt_1v98_m40 | 75.9 | 41.5 | 71.1 | 964 |
+| tt_1v98_125 | 73.5 | 31.2 | 74.7 | 701 |
+| ss_1v98_m40 | 77.4 | 40.9 | 72.8 | 938 |
+| ss_1v98_125 | 74.0 | 30.4 | 75.7 | 677 |
+| ff_1v62_m40 | 71.6 | 44.7 | 68.9 | 1057 |
+| ff_1v62_125 | 67.5 | 31.7 | 73.1 | 723 |
+| sf_1v62_m40 | 72.5 | 42.3 | 70.7 | 1011 |
+| sf_1v62_125 | 67.8 | 30.6 | 74.4 | 703 |
+| sf_1v98_m40 | 75.6 | 40.5 | 70.9 | 963 |
+| sf_1v98_125 | 73.4 | 30.7 | 74.6 | 703 |
+| fs_1v62_m40 | 73.5 | 46.2 | 71.1 | 1052 |
+| fs_1v62_125 | 67.0 | 31.5 | 74.2 | 699 |
+| fs_1v98_m40 | 76.1 | 42.5 | 71.3 | 964 |
+| fs_1v98_125 | 73.5 | 31.7 | 74.7 | 700 |
+| ss_1v62_m40_rclow | 74.1 | 46.2 | 71.7 | 1064 |
+| ss_1v62_125_rclow | 66.6 | 32.0 | 74.5 | 714 |
+| ss_1v98_m40_rclow | 77.4 | 43.0 | 71.8 | 985 |
+| ss_1v98_125_rclow | 74.0 | 32.1 | 74.9 | 715 |
+| ff_1v62_m40_rchigh | 71.6 | 43.5 | 70.0 | 1029 |
+| ff_1v62_125_rchigh | 67.5 | 30.1 | 74.0 | 685 |
+| ff_1v98_m40_rchigh | 73.9 | 39.9 | 70.3 | 940 |
+| ff_1v98_125_rchigh | 72.4 | 30.2 | 74.2 | 685 |
 
-The yield row reads 40 of 40 at ss_1v62_m40 and at ss_1v62_125, and bias_iota1 and bias_iota2 are unchanged (worst -0.73 % at sf_1v62_m40), because the bias cell's mirrors keep their sizes [O7]. The sections below, from Devices to Checks against a second figure, describe the hand-sized design and its runs O1 to O6, made before run Y1 replaced the sizes. They were not run again on the flow's sizes.
+| row | limit | least | corner | margin |
+|---|---|---|---|---|
+| gain | 55 dB | 66.6 dB | ss_1v62_125 | 11.6 dB |
+| ugf | 20 MHz | 30.1 MHz | ff_1v62_125_rchigh | 50 % |
+| pm | 60 deg | 68.9 deg | ff_1v62_m40 | 8.9 deg |
+| yield | 0.95 | 1.00 (40 of 40) | ff_1v62_m40, ff_1v98_m40, ss_1v62_m40 and ss_1v62_125 | |
+| fom (stretch) | 850 MHz*pF/mA | 676.8 | ss_1v98_125 | missed at 15 corners |
+
+Every one of the 160 samples passes, and bias_iota1 and bias_iota2 are unchanged (worst -0.73 % at sf_1v62_m40), because the bias cell's mirrors keep their sizes [O8]. The figures equal the flow's own corner check within 0.01 dB, 0.01 MHz and 0.01 deg [Y2]. The extracted instance cells and the planned wiring cost this design 1.7 deg of pm at ff_1v62_m40 and up to 2.4 deg at ss_1v62_125, inside the 2.5 deg kept for the layout (layout margin study, section Run Y2's design, run A2). Run Y1's sizes passed 30 of 40 samples at ff_1v62_m40 and at ff_1v98_m40 on signoff's decks [O7], which finding L9 reported.
+
+The sections below, from Devices to Checks against a second figure, describe the hand-sized design and its runs O1 to O6, made before runs Y1 and Y2 replaced the sizes. They were not run again on the flow's sizes.
 
 ## Ports
 
@@ -256,4 +266,5 @@ Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L
 | O4 | `sh study/ota_noise/run.sh` | study/ota_noise/results.txt |
 | O5 | `.venv/bin/pytest -q tests/test_ota_bench.py` | the test's assertions, figures from its run folder |
 | O6 | benches/ota_ac.sp with Cacp and Cacn set to 1 F, then to 1 uF, `signoff sim signoff/ota.toml ota_ac --corner C` at the corners named | printed, not committed |
-| O7 | `signoff run signoff/ota.toml` after run Y1 wrote designs/ota_sizes.tcl | build/signoff/ota/spec/values.csv, not committed |
+| O7 | `signoff run signoff/ota.toml` after run Y1 wrote designs/ota_sizes.tcl, with the yield row then locked at ss_1v62_m40 and ss_1v62_125, and once more with the relocked four corners | build/signoff/ota/spec/values.csv, not committed |
+| O8 | `signoff run signoff/ota.toml` on a clean clone after run Y2 wrote designs/ota_sizes.tcl | build/signoff/ota/spec/values.csv, not committed |

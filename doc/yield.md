@@ -1,6 +1,6 @@
 # Yield flow
 
-The OTA is sized by a genetic search that counts yield as an objective, with Monte Carlo spent only on a few representatives of each generation, after the FUZYE paper (fuzzy c-means based yield estimation, Sections III and IV). The flow runs on ngspice with the ota_ac bench as its fixture. Each generation is checked at the nominal corner, its feasible candidates are clustered by fuzzy c-means, one representative per cluster gets 40 mismatch samples at each of the yield row's corners, and every other candidate takes the membership-weighted yield of the representatives. A non-dominated sort with crowding (after NSGA-II) keeps the best 64 of parents and children on FoM, DC gain and yield.
+The OTA is sized by a genetic search that counts yield as an objective, with Monte Carlo spent only on a few representatives of each generation, after the FUZYE paper (fuzzy c-means based yield estimation, Sections III and IV). The flow runs on ngspice with the ota_ac bench as its fixture. Each generation is checked without mismatch at tt and at the corners where each binding row reads its least, its feasible candidates are clustered by fuzzy c-means, one representative per cluster gets 40 mismatch samples at each of the yield row's four corners, and every other candidate takes the membership-weighted yield of the representatives. A non-dominated sort with crowding (after NSGA-II) keeps the best 64 of parents and children on FoM, DC gain and yield.
 
 Each figure below names its run in brackets. The runs are listed at the end.
 
@@ -57,19 +57,31 @@ ngspice's last fallback for an operating point, a transient from zero, is turned
 
 ## Constraints and objectives
 
-A candidate is judged at the nominal corner (tt, 1.8 V, 27 C) on these constraints, with the limits read from signoff/ota.limits.toml.
+A candidate is judged without mismatch at three check corners on these constraints, with the limits read from signoff/ota.limits.toml. The check corners are tt (1.8 V, 27 C) and the corners where the sweep of run Y1's design put each binding row's least figure: ff_1v62_m40 for pm, and ss_1v62_125 for gain, ugf and noise (finding L9). They are the flow's `-check` option, and a run refuses to resume under other check corners.
 
 | constraint | limit | figure |
 |---|---|---|
 | gain | 55 dB | gain_db at 10 Hz on the heaviest integrating load |
 | ugf | 20 MHz | on the heaviest integrating load |
-| pm | 60 deg | the least of the four loads |
+| pm | 60 deg plus the layout margin of 4 deg | the least of the four loads |
 | vocm | within 50 mV of VDD/2 | operating point, as ota_mc judges it |
 | saturation (Table 2 of the paper) | Vds - Vdsat >= 70 mV | each of the OTA's ten devices |
 | overdrive (Table 2) | Vgs - Vth >= 50 mV (nfet), 100 mV (pfet) | each of the OTA's ten devices |
 | in-band noise | 35 uV at the modulator input | see below |
 
-The ten devices are the input pair, the tail and its IBIAS diode, both cascodes and both loads. The bias cell's drop devices work in triode by design, so they are held to no margin. A candidate's violation is the sum of its shortfalls, each divided by its limit, and an infeasible candidate takes minus its violation as its yield. A candidate with a missing figure takes a violation of 100. The objectives are FoM (ugf on the heaviest load times that load over the OTA's supply and reference current, as the fom row reads it), DC gain and yield, all maximised.
+The ten devices are the input pair, the tail and its IBIAS diode, both cascodes and both loads. The bias cell's drop devices work in triode by design, so they are held to no margin. A candidate's violation is the sum of its shortfalls over every constraint and every check corner, each divided by its limit, and an infeasible candidate takes minus its violation as its yield. A candidate with a missing figure at a corner takes a violation of 100 there. Each constraint applies at all three corners, although the noise budget is written for 1.62 V and 125 C, where the noise reads highest. The objectives are FoM (ugf on the heaviest load times that load over the OTA's supply and reference current, as the fom row reads it), DC gain and yield, all maximised, with FoM and gain read at tt.
+
+A representative's Monte Carlo yield is the least over the yield row's corners (ff_1v62_m40, ff_1v98_m40, ss_1v62_m40 and ss_1v62_125), judged by the rule of ota_mc with the spec's 60 deg, so a representative's yield is what signoff would read for it on the schematic. A sample that prints no figure counts as a fail, and a corner whose deck printed none gives that corner a yield of 0 with the reason in the report.
+
+## Phase margin kept for the layout
+
+The flow judges schematics, which carry neither the diffusion junctions nor the wiring of the drawn cells. The layout adds capacitance at the cascode nodes (X1, X2, Y1, Y2), which lowers the non-dominant poles and costs phase margin, and at the outputs, which lowers ugf and returns some. We estimated both on run Y1's sizes before run Y2 (study/ota_layout_margin/notes.md) and keep the sum of the layout's loss and a mismatch allowance as a design margin over the pm row.
+
+- The instance cells of designs/ota.tcl were drawn with guarix and extracted with their parasitic capacitance. Against the schematic cells they add 30.4 fF at X1 and X2, 10 fF at Y1 and Y2 and 60 to 62 fF at the outputs, mostly the pair's drain junctions and drain-to-drain coupling and the CMFB array's bottom plates [C1]. The wiring between cells, planned as 0.3 um met2 routes of 23 to 59 um at 80.8 aF/um, adds 1.9 fF at each cascode node and 4.8 fF at each output [C1].
+- With the extracted cells in place of the schematic cells, ota_ac loses 1.82 deg of pm at ff_1v62_m40, 1.84 deg at ff_1v98_m40, 2.24 deg at tt and 2.34 deg at ss_1v62_125, and the wiring returns up to 0.2 deg through the lower ugf [A1]. Lumped capacitors to ground at the six nets do not bound this: at the outputs they raise pm by 1 deg, and at the cascode nodes alone they cost 3.6 deg, because a capacitor to ground cannot carry the coupling across the cascodes and between the two sides.
+- Over 40 mismatch samples at ff_1v62_m40, seeded 1 to 40 as signoff's samples are, pm has a standard deviation of 0.63 deg about a nominal 60.41 deg, and 10 of 40 samples fall under 60 deg [M1], the 30 of 40 that finding L9 reported.
+
+The margin is therefore 2.5 deg for the layout (2.34 deg rounded up) and 1.5 deg for mismatch (two standard deviations, 1.26 deg, rounded up), 4 deg in all, so the flow's nominal check reads pm against 64 deg at every check corner. The 1.5 deg are 2.4 standard deviations, which leave about 1 % of a normal spread under the line, against the 5 % that 38 of 40 samples allow. If the outputs came out lighter than the estimate while the cascode nodes did not, the layout's loss would approach 3.6 deg and the margin would need 5.5 deg, so the layout issue reads pm after extraction at the fast cold corners first. The margin is a setting of the search (`-margin`), and the choice applies it at all 29 corners. ota_mc and signoff's yield row keep the spec's 60 deg.
 
 ## Noise constraint
 
@@ -80,19 +92,19 @@ The system study's budget allows 35 uV rms of the first OTA's noise at the modul
 
 The constraint is then n^2 = N_band^2 - w^2 (8 kHz) + w^2 B / 128 <= (35 uV)^2, where N_band is .noise's input-referred noise from 1 Hz to 8 kHz (flicker included) and w the mean density from 1 to 2 MHz. The band starts at 1 Hz because a logarithmic sweep cannot start at 0, and 1 Hz to 500 Hz adds flicker power that the modulator's band does not hold, so the figure errs on the safe side. Reading w at 1 to 2 MHz includes some flicker, which also errs on the safe side. Leaving out the folding would pass an OTA with far too much thermal noise, since w^2 B / 128 is about 56 times w^2 (8 kHz) for the design below.
 
-For the design in designs/ota_sizes.tcl, the one run Y1 chose [N1]:
+For the design in designs/ota_sizes.tcl, the one run Y2 chose [N1]:
 
 | corner | N_band (uV) | w (nV/rtHz) | ugf on i1p2 (MHz) | B (MHz) | n (uV) |
 |---|---|---|---|---|---|
-| tt | 15.18 | 23.58 | 48.33 | 71.45 | 23.16 |
-| ss_1v62_125 | 16.94 | 30.11 | 39.07 | 57.76 | 26.24 |
-| ss_1v62_m40 | 13.88 | 19.22 | 60.33 | 89.20 | 21.15 |
-| ff_1v98_m40 | 13.96 | 19.20 | 56.30 | 83.23 | 20.77 |
-| ff_1v98_125 | 16.94 | 29.96 | 41.26 | 60.99 | 26.60 |
+| tt | 18.57 | 25.81 | 43.20 | 63.86 | 25.92 |
+| ss_1v62_125 | 20.56 | 32.58 | 35.58 | 52.60 | 29.16 |
+| ss_1v62_m40 | 17.12 | 21.32 | 53.43 | 78.99 | 23.88 |
+| ff_1v98_m40 | 17.06 | 21.21 | 49.76 | 73.57 | 23.36 |
+| ff_1v98_125 | 20.31 | 32.27 | 37.62 | 55.62 | 29.27 |
 
-At ss_1v62_125 a hand calculation gives w^2 B / 128 = (30.11 nV)^2 x 57.76 MHz / 128 = 409.1 uV^2 and w^2 (8 kHz) = 7.3 uV^2, so n^2 = 16.94^2 - 7.3 + 409.1 = 688.8 uV^2 and n = 26.25 uV, as the flow reads it (26.24 uV). The folded floor (20.2 uV) now outweighs the flicker part (16.7 uV). The hand-sized design read 34.67 uV there, just inside the budget [Y1].
+At ss_1v62_125 a hand calculation gives w^2 B / 128 = (32.58 nV)^2 x 52.60 MHz / 128 = 436.2 uV^2 and w^2 (8 kHz) = 8.5 uV^2, so n^2 = 20.56^2 - 8.5 + 436.2 = 850.4 uV^2 and n = 29.16 uV, as the flow reads it (29.16 uV). The folded floor (20.9 uV) and the flicker part (20.4 uV) are about equal. Run Y1's design read 26.24 uV there and the hand-sized design 34.67 uV [Y1]. The narrower pair of run Y2 has less gate area, hence more flicker noise, which the budget still covers. ff_1v98_125 reads 29.27 uV, a little above ss_1v62_125, and also inside the budget.
 
-We checked the conversion once against the behavioural model (case S2) [N2]. The design's noise at ss_1v62_125 was injected at the first integrator's input as a sampled sequence, white with variance w^2 B per period plus a 1/f sequence of the fitted density, at ten times its amplitude so that 48 seeds resolve it, and read back per unit through fft.py. The model added 22.3 uV against 21.5 uV predicted for what fft.py reads, a power ratio of 1.08. The same script on the hand sizes, before run Y1 replaced them, gave 26.1 uV against 25.2 uV, also 1.08; that output was not kept. fft.py reads only 7.3 uV of the 16.7 uV of flicker, because it estimates bins 1 to 4 from bins 5 to 16 (miss:fft_flicker), so the constraint's 1 Hz to 8 kHz figure is the stricter of the two. At its own size the OTA's noise lowers the model's pooled SNDR from 81.5 to 80.1 dB at -6 dBFS.
+We checked the conversion against the behavioural model (case S2) [N2]. The design's noise at ss_1v62_125 was injected at the first integrator's input as a sampled sequence, white with variance w^2 B per period plus a 1/f sequence of the fitted density, at ten times its amplitude so that 48 seeds resolve it, and read back per unit through fft.py. The model added 23.6 uV against 22.7 uV predicted for what fft.py reads, a power ratio of 1.08. The same script gave 1.08 on run Y1's design (22.3 against 21.5 uV) and on the hand sizes (26.1 against 25.2 uV), whose outputs were replaced. fft.py reads only 8.9 uV of the 20.4 uV of flicker, because it estimates bins 1 to 4 from bins 5 to 16 (miss:fft_flicker), so the constraint's 1 Hz to 8 kHz figure is the stricter of the two. At its own size the OTA's noise lowers the model's pooled SNDR from 81.5 to 80.6 dB at -6 dBFS.
 
 ## Search
 
@@ -101,14 +113,14 @@ We checked the conversion once against the behavioural model (case S2) [N2]. The
 | population | 64 |
 | generations | 30, a count |
 | seed | 1, for the search's own Park-Miller generator, and 1 + generation for the clustering |
-| first generation | the design that designs/ota_sizes.tcl holds (for run Y1, the hand design) and 63 candidates drawn uniformly over the variables' ranges, each put on its grid |
+| first generation | the designs of the `-start` sizes files (for run Y1 the hand design, for run Y2 run Y1's design and the hand design), and candidates drawn uniformly over the variables' ranges up to 64, each put on its grid |
 | selection | binary tournament on rank, then crowding distance |
 | crossover | simulated binary, spread 15, on 90 % of pairs, half of the variables of a crossed pair |
 | mutation | polynomial, spread 20, each variable with chance 1/15 |
 | survivors | of parents and children together, whole non-dominated fronts, then the least crowded of the next front |
 | dominance | a feasible candidate beats an infeasible one, two infeasible ones are ranked by violation |
 
-Operators act on the variables normalised to [0, 1], and every child is put back on its variable's grid, so finger counts stay integers in the primitives' steps, widths and lengths stay on 10 nm steps, and each matched pair keeps one size. The tail ratio M:N and the topology stay in designs/ota.tcl, which the flow never rewrites. The flow prints one line per generation with the feasible count, the clusters, the Monte Carlo runs spent and the best FoM at a yield of at least 0.95, and saves its state after each generation. A stopped run resumes after its last finished generation and refuses to resume under a changed population, seed, sample count, corner list or batch.
+Operators act on the variables normalised to [0, 1], and every child is put back on its variable's grid, so finger counts stay integers in the primitives' steps, widths and lengths stay on 10 nm steps, and each matched pair keeps one size. The tail ratio M:N and the topology stay in designs/ota.tcl, which the flow never rewrites. The flow prints one line per generation with the feasible count, the clusters, the Monte Carlo runs spent and the best FoM at a yield of at least 0.95, and saves its state after each generation. A stopped run resumes after its last finished generation and refuses to resume under a changed population, seed, sample count, corner list, batch, check corners, margin or start files.
 
 ## Result of run Y1
 
@@ -146,7 +158,40 @@ The wider pair raises gm/Id at the same current, which lifts ugf from 30.4 to 41
 
 signoff's figures equal the flow's own corner check to the last digit printed, as both run the same bench. The margin on pm is thin. The layout adds capacitance at the outputs, which lowers ugf and helps pm, and at the cascode nodes, which lowers the second pole and costs pm, so the layout step must read pm after extraction at ff_1v62_m40 first. The hand design keeps 18 deg there.
 
-## FUZYE, k-means and full Monte Carlo
+## Result of run Y2
+
+Run Y1 judged its candidates at tt only, and the corner sweep of its design found the least phase margin at the fast cold corners (finding L9). Its design passes 28 of 40 of the flow's own samples at ff_1v62_m40 and 33 of 40 at ff_1v98_m40 [Y2], and signoff's per-sample decks pass 30 of 40 at each. Run Y2 searched again with the nominal check at tt, ff_1v62_m40 and ss_1v62_125, the 4 deg margin on pm, and representatives sampled at the four locked corners [Y2]. Its first generation held run Y1's design, the hand design and 62 random candidates.
+
+- Neither starting design is feasible at the check corners. Run Y1's design misses the pm margin (60.41 deg against 64) and the overdrive margins of the pair (41 mV), tail (44 mV) and NMOS cascodes (33 mV) at ff_1v62_m40, a violation of 1.33. The hand design misses only the pair's Vds - Vdsat at ff_1v62_m40, by 1 mV (violation 0.040).
+- No candidate was feasible in generations 1 to 3, 2 were in generations 4 and 5, 8 in generation 6 and 21 in generation 7, and from generation 8 on 44 to 61 of the 64 children were.
+- The best FoM at tt at a yield of at least 0.95 rose from 734.5 in generation 4 to 775.6 by generation 8, 836.1 by generation 10 and 840.5 in generation 16, and moved by less than 0.6 % over the last six generations.
+- Fuzzy c-means at m = 2 found 1 cluster in generations 4 and 5, 2 in generations 6 and 16, 4 in generations 7 to 12 and 3 in generations 13 to 15. All 39 representatives passed 40 of 40 samples at each of the four corners.
+
+The search stopped after generation 16, a count, not the 30 of run Y1. A generation with four representatives took about 7 minutes on 7 workers, because each candidate now runs at three corners and each representative's 160 samples take four decks of 1.2 to 4.9 core-minutes, so 30 generations and the full Monte Carlo of the last would have passed three hours of wall time. study/yield_ota/Y2_progress.txt holds the line of every generation.
+
+The last front held 17 feasible members. The choice ran each one's own 40 samples at the four locked corners and checked gain, ugf, pm with its margin, vocm and the noise at all 29 corners without mismatch [Y2]. Every member met all of it, with 40 of 40 samples at each corner, so the member with the best FoM at tt was chosen. study/yield_ota/Y2_choice.txt lists every member.
+
+| member | FoM at tt | least FoM over 29 corners | gain at tt (dB) | least pm over 29 corners | noise at ss_1v62_125 | verdict |
+|---|---|---|---|---|---|---|
+| g16c39 | 840.5 | 676.9 at ss_1v98_125 | 74.2 | 68.95 deg at ff_1v62_m40 | 29.16 uV | chosen |
+| g15c13 | 840.3 | 676.8 | 74.3 | 68.87 deg | 29.16 uV | meets all |
+| g14c40 | 836.1 | 673.7 | 74.1 | 68.83 deg | 29.18 uV | meets all |
+| g15c07 (last by FoM) | 778.6 | 631.9 | 74.9 | 73.43 deg | 30.42 uV | meets all |
+| run Y1's design | 934.8 | 738.8 | 79.1 | 60.41 deg | 26.24 uV | 28 and 33 of 40 at the fast cold corners, pm margin missed at 12 corners |
+
+The file's design missed a check, so the flow wrote g16c39 to designs/ota_sizes.tcl with the line that names run Y2.
+
+| device | hand design (w / l, fingers) | run Y1 | run Y2 |
+|---|---|---|---|
+| pair | 0.8 / 2, 16 | 1.97 / 2.21, 16 | 1.39 / 2.1, 16 |
+| tail | 2 / 1, 2 a unit | 2.31 / 0.93, 2 | 1.4 / 1.15, 2 |
+| casn | 1 / 0.5, 4 | 1.82 / 0.65, 4 | 1.01 / 0.5, 4 |
+| casp | 2.5 / 1, 4 | 2.68 / 1.02, 4 | 2.51 / 1.0, 4 |
+| load | 2 / 1, 4 | 2.31 / 1.04, 4 | 2.01 / 0.93, 4 |
+
+The phase margin is not what limits the design now. At ff_1v62_m40 g16c39 keeps 68.9 deg, 4.9 deg over the design limit of 64, and the constraints that bind there are the paper's Table 2 margins: the pair's Vds - Vdsat reads 72 mV against 70, its Vgs - Vth 53 mV against 50 and the NMOS cascodes' Vgs - Vth 52 mV against 50 [Y2]. At -40 C and the fast corner the thresholds fall and gm/Id rises, so a device that is wide for its current drops towards weak inversion. Run Y1's wider pair (W/L 14.3 against 10.6) read 41 mV of overdrive there. That is why FoM at tt fell from 934.8 to 840.5 while the 29-corner margins grew. The noise at the modulator's input at ss_1v62_125 rose from 26.24 to 29.16 uV with the narrower pair, within the 35 uV budget.
+
+## FUZYE, k-means and full Monte Carlo of run Y1
 
 Every one of the 58 feasible candidates of generation 30 also got its own 40 samples at both locked corners [Y1]. Their yields average 0.919, and 9 lie under 0.95. All nine fail at ss_1v62_m40 and pass at ss_1v62_125, and four of them pass only 6 to 9 of 40 samples there. They sit in the high-gain corner of the front (gain 80.3 to 81.8 dB, FoM 659 to 776).
 
@@ -177,6 +222,17 @@ The flow records ngspice starts, core time (user and system, from /usr/bin/time)
 | full Monte Carlo of generation 30, 58 candidates | 122 | 95.4 | 24 min | 1.9 GB |
 
 Over the search the nominal decks took 43.5 core-minutes in 246 starts and the representatives' 40-sample decks 90.4 core-minutes in 116 starts, 0.78 core-minutes a deck with seven decks running at once, so Monte Carlo takes two thirds of the cost even on two representatives a generation. Loading the models costs 0.14 core-seconds a start, 0.6 % of the search's core time. The peak is a 40-sample deck. Generations 1 to 8 ran on 6 workers and 9 to 30 on 7 of the 8 cores. Generation 9 was stopped once and run again, because a 40-sample deck at ss_1v62_m40 had fallen back to ngspice's transient operating point and ran past 7 CPU-minutes; the flow now turns that fallback off, so such a deck fails after gmin and source stepping and is rerun in halves. The stopped attempt is not in the table, and no deck of generations 1 to 8 had used the fallback, so rerunning Y1 from the start gives the same generations. A full Monte Carlo of every feasible candidate of every generation would have taken about 1500 feasible candidates x 2 decks x 0.78 = 2300 core-minutes against the 90 that the representatives took.
+
+Run Y2 spent its time thus [Y2]:
+
+| | starts | core-minutes | wall time | peak memory |
+|---|---|---|---|---|
+| one generation with four representatives (generation 10) | 40 | 33.9 | 422 s | 1.9 GB |
+| one generation without a feasible candidate (generation 2) | 24 | 11.1 | 137 s | 0.4 GB |
+| the whole search, 16 generations | 544 | 399.4 | 87 min | 1.9 GB |
+| the choice, 17 members and run Y1's design, on 4 workers | 603 | 152.0 | 64 min | |
+
+Over the search the nominal decks took 144.3 core-minutes in 384 starts, 25 core-seconds a deck of 8 at tt and at ff_1v62_m40 and 17 at ss_1v62_125, three times run Y1's nominal cost for three corners. The representatives' 40-sample decks took 255.1 core-minutes in 162 starts, 94 core-seconds a deck on average, from 73 at ss_1v62_125 to 110 at ss_1v62_m40, and up to 293. So a generation with four representatives spends two thirds of its core time on 16 sample decks, and its wall time is set by the last of them. Two 40-sample decks at ff_1v98_m40 (g14c24 and g16c27) found no operating point after gmin and source stepping, and their halves of 20 samples each did, so both representatives kept 40 samples. The choice ran while the full Monte Carlo took the other four cores, so both ran on 4 workers.
 
 CI runs a smoke run of the flow (`make sizing-smoke`): 8 candidates, one generation, 8 samples at ss_1v62_125, on the cores it is given. On a clean clone held to two cores it took 14 s and pytest 87 s, 101 s together against the 5 minutes the budget allows, within a .ci/run of 312 s [C1].
 
@@ -279,7 +335,7 @@ The paper reports an 89 % reduction at 3.05e-2 RMS error for its amplifier. Here
 | Y1 | what `make sizing` runs in one go: `tclsh sizing/flow.tcl run build/sizing/Y1 -j 6`, stopped in generation 9 and resumed with `-j 7`, then `choose build/sizing/Y1 -j 8 -write 0` with its chosen sizes written by the same flow::write_sizes, and `full build/sizing/Y1 30 -j 7` (about 70 min on 8 cores) | study/yield_ota/Y1_progress.txt, Y1_cost.txt, Y1_full30.txt, Y1_choice.txt, and designs/ota_sizes.tcl |
 | B1 | `tclsh study/yield_ota/batch_cost.tcl` (about 4 min on one core) | study/yield_ota/batch_cost.txt |
 | I1 | `tclsh sizing/independence.tcl build/independence ss_1v62_125 40 gain_db 8`, also a case of tests/test_flow.py | printed |
-| N1 | `make noise-budget`, its first line, on the sizes of run Y1 | study/ota_noise/referred.txt |
-| N2 | `make noise-budget`, study/ota_noise/budget.py | study/ota_noise/budget.txt |
+| N1 | `make noise-budget`, its first line, on the sizes of run Y2 | study/ota_noise/referred.txt |
+| N2 | `make noise-budget`, study/ota_noise/budget.py, on the sizes of run Y2 | study/ota_noise/budget.txt |
 | O7 | `signoff run signoff/ota.toml` on the sizes of run Y1 (OTA and bias cell note) | build/signoff/ota/spec/values.csv, not committed |
 | C1 | `.ci/run` on a clean clone, held to two cores with an empty HOME | its log, not committed |

@@ -1,6 +1,6 @@
 # OTA layout margin
 
-The sizing flow judges the OTA on schematic netlists, which carry no junction areas and no wiring. This note estimates what the drawn layout will add at the cascode nodes (X1, X2, Y1, Y2) and the outputs (OUTP, OUTN), what that costs in phase margin, and how much of the margin over the 60 deg limit must be kept for it and for mismatch. Every figure is for the sizes of designs/ota_sizes.tcl (run Y1, candidate g30c53).
+The sizing flow judges the OTA on schematic netlists, which carry no junction areas and no wiring. This note estimates what the drawn layout will add at the cascode nodes (X1, X2, Y1, Y2) and the outputs (OUTP, OUTN), what that costs in phase margin, and how much of the margin over the 60 deg limit must be kept for it and for mismatch. The margin was set from runs C1, A1 and M1 on the sizes of run Y1 (candidate g30c53), before run Y2 of the yield flow, and the same scripts were run again on run Y2's design (candidate g16c39) as runs C2, A2 and M2. results_y1.txt holds the first set and results.txt the second, and the figures below are those of run Y1's sizes unless a section says otherwise.
 
 ## Runs
 
@@ -8,9 +8,11 @@ All runs start from the repository root after `make blocks` and work in /tmp/lay
 
 | run | command | result |
 |---|---|---|
-| C1 | `tclsh study/ota_layout_margin/capacitance.tcl ff_1v62_m40` | added capacitance per net |
-| A1 | `tclsh study/ota_layout_margin/ac.tcl ff_1v62_m40 ff_1v98_m40 tt ss_1v62_125` | pm and ugf with and without it |
-| M1 | `tclsh study/ota_layout_margin/mc.tcl ff_1v62_m40 40` | pm over 40 mismatch samples |
+| C1, C2 | `tclsh study/ota_layout_margin/capacitance.tcl ff_1v62_m40` | added capacitance per net |
+| A1, A2 | `tclsh study/ota_layout_margin/ac.tcl ff_1v62_m40 ff_1v98_m40 tt ss_1v62_125` | pm and ugf with and without it |
+| M1, M2 | `tclsh study/ota_layout_margin/mc.tcl ff_1v62_m40 40` | pm over 40 mismatch samples |
+
+Runs C1, A1 and M1 ran on run Y1's sizes and wrote results_y1.txt. C2, A2 and M2 ran on run Y2's sizes, in a clean clone after `make lib blocks`, and wrote results.txt. run.sh names the design it ran on in the first line of its output.
 
 Before C1, run.sh draws the instance cells with guarix/build.tcl (GX_DESIGN=designs/ota.tcl) and extracts the seven OTA cells with extract.tcl (`extract all`, `ext2spice cthresh 0`, default ngspice style).
 
@@ -94,6 +96,19 @@ A candidate's nominal pm at tt, ff_1v62_m40 and ss_1v62_125 must keep 4.0 deg ov
 - Mismatch, 1.5 deg. Two standard deviations of M1 are 1.26 deg, rounded up. M1's third-least sample sits 0.99 deg under nominal, so 38 of 40 samples pass with either allowance.
 
 The layout part assumes that the output capacitance is really there, as it is in ext. If the outputs were wired so lightly that only the cascode nodes gain capacitance, the loss would approach capxy's 3.7 deg and the margin would be 5.5 deg.
+
+## Run Y2's design
+
+The same scripts on the design that run Y2 chose read these figures [C2, A2, M2]. The narrower pair carries less drain junction, so X1 and X2 gain 28.4 fF in all against 32.3 fF, Y1 and Y2 about 11.3 fF and the outputs 64 to 66 fF.
+
+| corner | schematic pm (deg) | extracted cells (deg) | extracted cells and wiring (deg) | loss (deg) |
+|---|---|---|---|---|
+| ff_1v62_m40 | 68.94 | 67.18 | 67.23 | 1.71 |
+| ff_1v98_m40 | 69.20 | 67.40 | 67.45 | 1.75 |
+| tt | 73.01 | 70.79 | 70.79 | 2.22 |
+| ss_1v62_125 | 75.22 | 72.83 | 72.80 | 2.42 |
+
+The loss stays inside the 2.5 deg kept for the layout at every corner, and the extracted cells keep 67.2 deg at the fast cold corners. Over 40 mismatch samples at ff_1v62_m40 pm reads 68.95 deg on average with a standard deviation of 0.58 deg and a least sample of 68.02 deg, so no sample comes near 60 deg [M2]. The constraints that bind this design are the paper's Table 2 margins at ff_1v62_m40, not pm (yield flow note, section Result of run Y2).
 
 ## Limits of the estimate
 
