@@ -7,6 +7,7 @@ namespace eval workers {
     variable results {}
     variable tick 0
     variable cost {starts 0 core 0.0 wall 0.0 peak 0}
+    variable said {}              ;# what each running pipe has printed
 }
 
 proc workers::ngspice {} {
@@ -25,10 +26,13 @@ proc workers::cores {} {
 }
 
 # ONE NGSPICE
-# The shell sends ngspice's output to the folder, so the pipe carries
-# nothing, its end is the end of the run, and closing it gives the status.
+# The shell stays the parent of the run and prints its exit status on the
+# pipe, so the pipe ends when the run ends. A shell that execs the run
+# instead closes the pipe at once, and the blocking close then held every
+# other finished run unreaped until the oldest one ended.
 proc workers::start {dir} {
     variable timer
+    variable said
     if {![file executable $timer]} {
         error "workers: $timer is missing, it records each run's time and memory"
     }
@@ -36,11 +40,12 @@ proc workers::start {dir} {
     set here [pwd]
     cd $dir
     try {
-        set pipe [open |[list sh -c {exec "$@" >run.log 2>run.err} sh \
+        set pipe [open |[list sh -c {"$@" >run.log 2>run.err; echo "status $?"} sh \
             $timer -f "%e %U %S %M" -o time.txt $program -b run.sp] r]
     } finally {
         cd $here
     }
+    dict set said $pipe ""
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list workers::ended $pipe $dir]
 }
@@ -49,8 +54,11 @@ proc workers::ended {pipe dir} {
     variable running
     variable results
     variable tick
-    read $pipe
+    variable said
+    dict append said $pipe [read $pipe]
     if {![eof $pipe]} return
+    set text [dict get $said $pipe]
+    dict unset said $pipe
     fconfigure $pipe -blocking 1
     set status ok
     if {[catch {close $pipe} message options]} {
@@ -60,6 +68,10 @@ proc workers::ended {pipe dir} {
         } else {
             set status "ngspice: $message"
         }
+    } elseif {![regexp {status (\d+)} $text -> code]} {
+        set status "ngspice: the run ended without an exit status"
+    } elseif {$code != 0} {
+        set status "ngspice exited with status $code: [workers::first_error $dir]"
     }
     workers::account $dir
     dict set results $dir $status

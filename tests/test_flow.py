@@ -400,6 +400,42 @@ foreach id {{c00 c01 c02 c03}} {{
     assert (tmp_path / "tt" / "c00a").is_dir() and (tmp_path / "tt" / "c00bb").is_dir()
 
 
+STAND_IN = """#!/bin/sh
+# Stand-in for ngspice: run a waits, by a count of polls, until run c has started.
+touch started
+if [ "$(basename "$PWD")" = a ]; then
+    count=0
+    while [ ! -e ../c/started ] && [ $count -lt 200 ]; do sleep 0.05; count=$((count + 1)); done
+    [ -e ../c/started ] || exit 3
+fi
+[ "$(basename "$PWD")" = d ] && exit 5
+exit 0
+"""
+
+
+def test_a_long_run_does_not_hold_back_the_next_start(tmp_path):
+    # Two workers, a long run a and short runs b and c: c must start while a
+    # is still running. d exits with a status, which must be reported.
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    stand_in = bin_dir / "ngspice"
+    stand_in.write_text(STAND_IN)
+    stand_in.chmod(0o755)
+    runs = tmp_path / "runs"
+    for name in "abcd":
+        (runs / name).mkdir(parents=True)
+    env = {**os.environ, "PATH": f"{bin_dir}:{os.environ['PATH']}"}
+    script = tmp_path / "run.tcl"
+    script.write_text(f"source {{{ROOT / 'sizing' / 'workers.tcl'}}}\n"
+                      f"set found [workers::run [lmap name {{a b c d}} {{file join {{{runs}}} $name}}] 2]\n"
+                      "dict for {dir status} $found { puts \"[file tail $dir]: $status\" }\n")
+    result = subprocess.run([tool("tclsh"), str(script)], capture_output=True, text=True, env=env, timeout=60)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(": ", 1) for line in result.stdout.splitlines())
+    assert lines["a"] == "ok" and lines["b"] == "ok" and lines["c"] == "ok"
+    assert lines["d"].startswith("ngspice exited with status 5")
+
+
 def test_mismatch_samples_in_one_deck_are_independent():
     result = subprocess.run([tool("tclsh"), str(ROOT / "sizing" / "independence.tcl"),
                              str(ROOT / "build" / "independence"), "ss_1v62_125", "40", "gain_db", "2"],
