@@ -152,4 +152,4 @@ Later findings
      - The yield row was locked at the slow corners only, while the corner sweep of run Y1's design put its least phase margin at ff_1v62_m40 (60.41 deg) and ff_1v98_m40 (60.62 deg). There its 40 fixed-seed samples passed 30 of 40 (0.75) at each, against 0.95, because the search judged its constraints at tt only and the chosen member kept 0.41 deg.
      - high
      - The yield row is relocked to ff_1v62_m40, ff_1v98_m40, ss_1v62_m40 and ss_1v62_125. The flow judges every candidate without mismatch at tt and at the corners where each binding row reads least (ff_1v62_m40 for pm, ss_1v62_125 for gain, ugf and noise), sums its violations over them, and keeps 4 deg of pm over the row for the layout. Representatives take 40 samples at each of the four corners and their yield is the least of them. The choice checks every front member at all 29 corners and with its own samples at the four corners.
-     - tests/test_flow.py: a candidate that meets every row at tt and misses pm at ff_1v62_m40 is infeasible, one that meets all three check corners is feasible, violations at two corners add in both orders, the least yield over four corners in both orders, and a corner that printed no figure gives yield 0 with its reason. The margin comes from the layout estimate of study/ota_layout_margin/ (yield flow note, section Phase margin kept for the layout, runs C1, A1 and M1). Run Y2 of the yield flow chose g16c39, which signoff passes 40 of 40 samples at each of the four corners on the schematic, with least pm 68.94 deg at ff_1v62_m40 (OTA and bias cell note, run O8). The extracted cells are a later step (pending row ``ota:spec:yield``).
+     - tests/test_flow.py: a candidate that meets every row at tt and misses pm at ff_1v62_m40 is infeasible, one that meets all three check corners is feasible, violations at two corners add in both orders, the least yield over four corners in both orders, and a corner that printed no figure gives yield 0 with its reason. The margin comes from the layout estimate of study/ota_layout_margin/ (yield flow note, section Phase margin kept for the layout, runs E1, A1 and M1). Run Y2 of the yield flow chose g16c39, which signoff passes 40 of 40 samples at each of the four corners on the schematic, with least pm 68.94 deg at ff_1v62_m40 (OTA and bias cell note, run O8). The extracted cells are a later step (pending row ``ota:spec:yield``).

@@ -77,7 +77,7 @@ A representative's Monte Carlo yield is the least over the yield row's corners (
 
 The flow judges schematics, which carry neither the diffusion junctions nor the wiring of the drawn cells. The layout adds capacitance at the cascode nodes (X1, X2, Y1, Y2), which lowers the non-dominant poles and costs phase margin, and at the outputs, which lowers ugf and returns some. We estimated both on run Y1's sizes before run Y2 (study/ota_layout_margin/notes.md) and keep the sum of the layout's loss and a mismatch allowance as a design margin over the pm row.
 
-- The instance cells of designs/ota.tcl were drawn with guarix and extracted with their parasitic capacitance. Against the schematic cells they add 30.4 fF at X1 and X2, 10 fF at Y1 and Y2 and 60 to 62 fF at the outputs, mostly the pair's drain junctions and drain-to-drain coupling and the CMFB array's bottom plates [C1]. The wiring between cells, planned as 0.3 um met2 routes of 23 to 59 um at 80.8 aF/um, adds 1.9 fF at each cascode node and 4.8 fF at each output [C1].
+- The instance cells of designs/ota.tcl were drawn with guarix and extracted with their parasitic capacitance. Against the schematic cells they add 30.4 fF at X1 and X2, 10 fF at Y1 and Y2 and 60 to 62 fF at the outputs, mostly the pair's drain junctions and drain-to-drain coupling and the CMFB array's bottom plates [E1]. The wiring between cells, planned as 0.3 um met2 routes of 23 to 59 um at 80.8 aF/um, adds 1.9 fF at each cascode node and 4.8 fF at each output [E1].
 - With the extracted cells in place of the schematic cells, ota_ac loses 1.82 deg of pm at ff_1v62_m40, 1.84 deg at ff_1v98_m40, 2.24 deg at tt and 2.34 deg at ss_1v62_125, and the wiring returns up to 0.2 deg through the lower ugf [A1]. Lumped capacitors to ground at the six nets do not bound this: at the outputs they raise pm by 1 deg, and at the cascode nodes alone they cost 3.6 deg, because a capacitor to ground cannot carry the coupling across the cascodes and between the two sides.
 - Over 40 mismatch samples at ff_1v62_m40, seeded 1 to 40 as signoff's samples are, pm has a standard deviation of 0.63 deg about a nominal 60.41 deg, and 10 of 40 samples fall under 60 deg [M1], the 30 of 40 that finding L9 reported.
 
@@ -232,7 +232,7 @@ Run Y2 spent its time thus [Y2]:
 | the whole search, 16 generations | 544 | 399.4 | 87 min | 1.9 GB |
 | the choice, 17 members and run Y1's design, on 4 workers | 603 | 152.0 | 64 min | |
 
-Over the search the nominal decks took 144.3 core-minutes in 384 starts, 25 core-seconds a deck of 8 at tt and at ff_1v62_m40 and 17 at ss_1v62_125, three times run Y1's nominal cost for three corners. The representatives' 40-sample decks took 255.1 core-minutes in 162 starts, 94 core-seconds a deck on average, from 73 at ss_1v62_125 to 110 at ss_1v62_m40, and up to 293. So a generation with four representatives spends two thirds of its core time on 16 sample decks, and its wall time is set by the last of them. Two 40-sample decks at ff_1v98_m40 (g14c24 and g16c27) found no operating point after gmin and source stepping, and their halves of 20 samples each did, so both representatives kept 40 samples. The choice ran while the full Monte Carlo took the other four cores, so both ran on 4 workers.
+Over the search the nominal decks took 144.3 core-minutes in 384 starts, 25 core-seconds a deck of 8 at tt and at ff_1v62_m40 and 17 at ss_1v62_125, against 10.6 at tt in run Y1, with eight runs side by side on the 8 cores for most of the search. The representatives' 40-sample decks took 255.1 core-minutes in 162 starts, 94 core-seconds a deck on average, from 73 at ss_1v62_125 to 110 at ss_1v62_m40, and up to 293. So a generation with four representatives spends two thirds of its core time on 16 sample decks, and its wall time is set by the last of them. Two 40-sample decks at ff_1v98_m40 (g14c24 and g16c27) found no operating point after gmin and source stepping, and their halves of 20 samples each did, so both representatives kept 40 samples. The choice ran while the full Monte Carlo took the other four cores, so both ran on 4 workers.
 
 CI runs a smoke run of the flow (`make sizing-smoke`): 8 candidates, one generation, 8 samples at ss_1v62_125, on the cores it is given. On a clean clone held to two cores it took 14 s and pytest 87 s, 101 s together against the 5 minutes the budget allows, within a .ci/run of 312 s [C1].
 
@@ -333,9 +333,12 @@ The paper reports an 89 % reduction at 3.05e-2 RMS error for its amplifier. Here
 | F1 | `tclsh study/yield_synthetic/synthetic.tcl` (about 20 s) | study/yield_synthetic/results.txt |
 | F2 | `tclsh study/yield_synthetic/fuzziness.tcl` (about 9 s) | study/yield_synthetic/fuzziness.txt |
 | Y1 | what `make sizing` runs in one go: `tclsh sizing/flow.tcl run build/sizing/Y1 -j 6`, stopped in generation 9 and resumed with `-j 7`, then `choose build/sizing/Y1 -j 8 -write 0` with its chosen sizes written by the same flow::write_sizes, and `full build/sizing/Y1 30 -j 7` (about 70 min on 8 cores) | study/yield_ota/Y1_progress.txt, Y1_cost.txt, Y1_full30.txt, Y1_choice.txt, and designs/ota_sizes.tcl |
+| Y2 | `tclsh sizing/flow.tcl run build/sizing/Y2 -generations 30 -start "designs/ota_sizes.tcl study/yield_ota/hand_sizes.tcl" -j 7`, stopped by count after generation 16 had finished, so that `make sizing` (16 generations) gives the same run; then `full build/sizing/Y2 16 -j 4` and `choose build/sizing/Y2 -j 4` side by side | study/yield_ota/Y2_progress.txt, Y2_cost.txt, Y2_full16.txt, Y2_full16_candidates.txt, Y2_choice.txt, and designs/ota_sizes.tcl |
+| E1, A1, M1 | `sh study/ota_layout_margin/run.sh` on run Y1's sizes, before run Y2 | study/ota_layout_margin/results_y1.txt |
 | B1 | `tclsh study/yield_ota/batch_cost.tcl` (about 4 min on one core) | study/yield_ota/batch_cost.txt |
 | I1 | `tclsh sizing/independence.tcl build/independence ss_1v62_125 40 gain_db 8`, also a case of tests/test_flow.py | printed |
 | N1 | `make noise-budget`, its first line, on the sizes of run Y2 | study/ota_noise/referred.txt |
 | N2 | `make noise-budget`, study/ota_noise/budget.py, on the sizes of run Y2 | study/ota_noise/budget.txt |
 | O7 | `signoff run signoff/ota.toml` on the sizes of run Y1 (OTA and bias cell note) | build/signoff/ota/spec/values.csv, not committed |
+| O8 | `signoff run signoff/ota.toml` on run Y2's sizes, on a clean clone (OTA and bias cell note) | build/signoff/ota/spec/values.csv, not committed |
 | C1 | `.ci/run` on a clean clone, held to two cores with an empty HOME | its log, not committed |

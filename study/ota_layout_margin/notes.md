@@ -1,6 +1,6 @@
 # OTA layout margin
 
-The sizing flow judges the OTA on schematic netlists, which carry no junction areas and no wiring. This note estimates what the drawn layout will add at the cascode nodes (X1, X2, Y1, Y2) and the outputs (OUTP, OUTN), what that costs in phase margin, and how much of the margin over the 60 deg limit must be kept for it and for mismatch. The margin was set from runs C1, A1 and M1 on the sizes of run Y1 (candidate g30c53), before run Y2 of the yield flow, and the same scripts were run again on run Y2's design (candidate g16c39) as runs C2, A2 and M2. results_y1.txt holds the first set and results.txt the second, and the figures below are those of run Y1's sizes unless a section says otherwise.
+The sizing flow judges the OTA on schematic netlists, which carry no junction areas and no wiring. This note estimates what the drawn layout will add at the cascode nodes (X1, X2, Y1, Y2) and the outputs (OUTP, OUTN), what that costs in phase margin, and how much of the margin over the 60 deg limit must be kept for it and for mismatch. The margin was set from runs E1, A1 and M1 on the sizes of run Y1 (candidate g30c53), before run Y2 of the yield flow, and the same scripts were run again on run Y2's design (candidate g16c39) as runs E2, A2 and M2. results_y1.txt holds the first set and results.txt the second, and the figures below are those of run Y1's sizes unless a section says otherwise.
 
 ## Runs
 
@@ -8,17 +8,17 @@ All runs start from the repository root after `make blocks` and work in /tmp/lay
 
 | run | command | result |
 |---|---|---|
-| C1, C2 | `tclsh study/ota_layout_margin/capacitance.tcl ff_1v62_m40` | added capacitance per net |
+| E1, E2 | `tclsh study/ota_layout_margin/capacitance.tcl ff_1v62_m40` | added capacitance per net |
 | A1, A2 | `tclsh study/ota_layout_margin/ac.tcl ff_1v62_m40 ff_1v98_m40 tt ss_1v62_125` | pm and ugf with and without it |
 | M1, M2 | `tclsh study/ota_layout_margin/mc.tcl ff_1v62_m40 40` | pm over 40 mismatch samples |
 
-Runs C1, A1 and M1 ran on run Y1's sizes and wrote results_y1.txt. C2, A2 and M2 ran on run Y2's sizes, in a clean clone after `make lib blocks`, and wrote results.txt. run.sh names the design it ran on in the first line of its output.
+Runs E1, A1 and M1 ran on run Y1's sizes and wrote results_y1.txt. E2, A2 and M2 ran on run Y2's sizes, in a clean clone after `make lib blocks`, and wrote results.txt. run.sh names the design it ran on in the first line of its output.
 
-Before C1, run.sh draws the instance cells with guarix/build.tcl (GX_DESIGN=designs/ota.tcl) and extracts the seven OTA cells with extract.tcl (`extract all`, `ext2spice cthresh 0`, default ngspice style).
+Before E1, run.sh draws the instance cells with guarix/build.tcl (GX_DESIGN=designs/ota.tcl) and extracts the seven OTA cells with extract.tcl (`extract all`, `ext2spice cthresh 0`, default ngspice style).
 
 ## Capacitance
 
-We measured each net's capacitance at the ports of the cells that touch it. C1 places every cell twice, once as the schematic subcircuit and once as extracted, holds every port at its operating point at ff_1v62_m40 and reads the imaginary part of the port current at 1 MHz. The difference is what the cells add: the drain and source junctions, which the schematic does not carry, and the cells' own parasitic capacitors. The pair, the loads and the capacitor array are driven differentially, so capacitance between their two sides counts twice, as the differential signal sees it. The switches and the array are taken in phase 2, where xs3 (xs7) joins the array's SP_B (SN_B) plates to OUTP (OUTN).
+We measured each net's capacitance at the ports of the cells that touch it. E1 places every cell twice, once as the schematic subcircuit and once as extracted, holds every port at its operating point at ff_1v62_m40 and reads the imaginary part of the port current at 1 MHz. The difference is what the cells add: the drain and source junctions, which the schematic does not carry, and the cells' own parasitic capacitors. The pair, the loads and the capacitor array are driven differentially, so capacitance between their two sides counts twice, as the differential signal sees it. The switches and the array are taken in phase 2, where xs3 (xs7) joins the array's SP_B (SN_B) plates to OUTP (OUTN).
 
 The wiring between cells is a 0.3 um met2 route. Its 80.8 aF/um comes from the tech file's default style (17.5 aF/um2 area and 37.76 aF/um fringe per edge, to substrate). The lengths come from a floorplan in which each side's cascodes stand over a quarter of the pair's width, the load sits over the middle and the array with its switches sits beside the pair, with 2 um between cells.
 
@@ -43,7 +43,7 @@ Most of the added capacitance is in the cells, not in the wiring. At X the pair'
 
 ## Phase margin
 
-A1 runs the ota_ac bench as sizing/deck.tcl assembles it, with six fixtures of the OTA in one deck per corner. sch is the schematic as the flow runs it. cap adds the C1 totals to ground at all six nets inside the ota subcircuit, and capxy at X1, X2, Y1 and Y2 only. ext substitutes the extracted cells with their AD/AS/PD/PS and parasitic capacitors, extj the extracted devices without the parasitic capacitors, and extw the extracted cells with the wiring part of C1 to ground. pm is the least over the four loads of 180 + phase, ugf is on i2p2.
+A1 runs the ota_ac bench as sizing/deck.tcl assembles it, with six fixtures of the OTA in one deck per corner. sch is the schematic as the flow runs it. cap adds the E1 totals to ground at all six nets inside the ota subcircuit, and capxy at X1, X2, Y1 and Y2 only. ext substitutes the extracted cells with their AD/AS/PD/PS and parasitic capacitors, extj the extracted devices without the parasitic capacitors, and extw the extracted cells with the wiring part of E1 to ground. pm is the least over the four loads of 180 + phase, ugf is on i2p2.
 
 | corner | case | pm (deg) | loss (deg) | ugf (MHz) |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ The layout part assumes that the output capacitance is really there, as it is in
 
 ## Run Y2's design
 
-The same scripts on the design that run Y2 chose read these figures [C2, A2, M2]. The narrower pair carries less drain junction, so X1 and X2 gain 28.4 fF in all against 32.3 fF, Y1 and Y2 about 11.3 fF and the outputs 64 to 66 fF.
+The same scripts on the design that run Y2 chose read these figures [E2, A2, M2]. The narrower pair carries less drain junction, so X1 and X2 gain 28.4 fF in all against 32.3 fF, Y1 and Y2 about 11.3 fF and the outputs 64 to 66 fF.
 
 | corner | schematic pm (deg) | extracted cells (deg) | extracted cells and wiring (deg) | loss (deg) |
 |---|---|---|---|---|
@@ -113,6 +113,6 @@ The loss stays inside the 2.5 deg kept for the layout at every corner, and the e
 ## Limits of the estimate
 
 - The wiring is a floorplan estimate with no vias, no coupling between routes and no coupling from the routes to the cells. The routed OTA (layout/ota.tcl) must be extracted and rerun through A1 before the margin is relaxed.
-- The port capacitance of C1 is read at the ff_1v62_m40 operating point on the P2 phase only. A1's cap and capxy runs use the same values at every corner.
-- The bias cell stays schematic in every run. Its wiring and the ota_tail cell's junctions at TAIL are in ext but not in the C1 table.
+- The port capacitance of E1 is read at the ff_1v62_m40 operating point on the P2 phase only. A1's cap and capxy runs use the same values at every corner.
+- The bias cell stays schematic in every run. Its wiring and the ota_tail cell's junctions at TAIL are in ext but not in the E1 table.
 - M1 is on the schematic only. The mismatch spread of the extracted cells was not run.
