@@ -234,7 +234,9 @@ Run Y2 spent its time thus [Y2]:
 
 Over the search the nominal decks took 144.3 core-minutes in 384 starts, 25 core-seconds a deck of 8 at tt and at ff_1v62_m40 and 17 at ss_1v62_125, against 10.6 at tt in run Y1, with eight runs side by side on the 8 cores for most of the search. The representatives' 40-sample decks took 255.1 core-minutes in 162 starts, 94 core-seconds a deck on average, from 73 at ss_1v62_125 to 110 at ss_1v62_m40, and up to 293. So a generation with four representatives spends two thirds of its core time on 16 sample decks, and its wall time is set by the last of them. Two 40-sample decks at ff_1v98_m40 (g14c24 and g16c27) found no operating point after gmin and source stepping, and their halves of 20 samples each did, so both representatives kept 40 samples. The choice ran while the full Monte Carlo took the other four cores, so both ran on 4 workers.
 
-CI runs a smoke run of the flow (`make sizing-smoke`): 8 candidates, one generation, 8 samples at ss_1v62_125, on the cores it is given. On a clean clone held to two cores it took 14 s and pytest 87 s, 101 s together against the 5 minutes the budget allows, within a .ci/run of 312 s [C1].
+The wall times of runs Y1 and Y2 were taken with a fault in the worker pool. Each run was started through a shell that handed its process over to /usr/bin/time, which closed the pipe the flow waits on as soon as the run began, so the flow sat in a blocking close of the oldest run while later runs that had finished stayed unreaped and no new run started. During the full Monte Carlo of run Y2, three of its four workers stood idle for over two minutes behind one slow deck. The shell now stays the parent of each run and prints its exit status on the pipe, and tests/test_flow.py holds a stand-in run that waits for a later one to start. Core times and every figure of both runs are unaffected, because each deck's result does not depend on when it starts, but their wall times were longer than the pool needs.
+
+CI runs a smoke run of the flow (`make sizing-smoke`): 8 candidates, one generation, run Y2's design and the hand design among them, checked at the three corners, and 8 samples at ss_1v62_125, on the cores it is given. On a clean clone held to two cores it took 49 s and pytest 154 s, 203 s together against the 5 minutes the budget allows, within a .ci/run of 571 s [C2], while the full Monte Carlo of run Y2 held four other cores of the machine. Before run Y2 the smoke run judged at tt only and took 14 s [C1].
 
 ## Fuzziness in fifteen variables
 
@@ -342,3 +344,4 @@ The paper reports an 89 % reduction at 3.05e-2 RMS error for its amplifier. Here
 | O7 | `signoff run signoff/ota.toml` on the sizes of run Y1 (OTA and bias cell note) | build/signoff/ota/spec/values.csv, not committed |
 | O8 | `signoff run signoff/ota.toml` on run Y2's sizes, on a clean clone (OTA and bias cell note) | build/signoff/ota/spec/values.csv, not committed |
 | C1 | `.ci/run` on a clean clone, held to two cores with an empty HOME | its log, not committed |
+| C2 | `.ci/run` on a clean clone of the commit that added the notes of run Y2, held to two cores with an empty HOME | its log, not committed |
