@@ -40,6 +40,7 @@ proc figures_of {root names} {
 }
 
 set rows {}
+set least_of {}
 set truth {}
 set estimates {}
 foreach candidate [dict get $evaluated candidates] {
@@ -57,7 +58,18 @@ foreach candidate [dict get $evaluated candidates] {
                 puts stderr "full_table: $id $corner has no figures for $unit"
                 exit 1
             }
-            lappend passes [flow::sample_pass [dict get $found $unit] $bench $limits $vdd]
+            set figures [dict get $found $unit]
+            lappend passes [flow::sample_pass $figures $bench $limits $vdd]
+            if {![dict exists $figures reason]} {
+                set derived [flow::derived $figures $bench]
+                foreach figure {gain_db ugf_mhz pm_deg} {
+                    set value [dict get $derived $figure]
+                    if {![dict exists $least_of $corner $figure]
+                            || $value < [lindex [dict get $least_of $corner $figure] 0]} {
+                        dict set least_of $corner $figure [list $value $id $unit]
+                    }
+                }
+            }
         }
         set y [estimate::yield $passes]
         set least [expr {min($least, $y)}]
@@ -78,3 +90,11 @@ puts [join $rows \n]
 puts [format "%d candidates, %d under 0.95, mean %.3f" $size $below $mean]
 puts [format "RMS error of FUZYE %.4f, of the mean yield given to every candidate %.4f" \
     [estimate::rms $estimates $truth] [estimate::rms [lrepeat $size $mean] $truth]]
+foreach corner $corners {
+    set line "least over every sample at $corner:"
+    foreach figure {gain_db ugf_mhz pm_deg} {
+        lassign [dict get $least_of $corner $figure] value id unit
+        append line [format " %s %.2f (%s %s)" $figure $value $id $unit]
+    }
+    puts $line
+}

@@ -205,6 +205,22 @@ Fuzzy c-means and k-means split this generation into the same two clusters, and 
 
 The search was not misled where it mattered, because the chosen design is held to its own 40 samples at both corners before it is written. It was misled along the way: candidates such as g30c16 (0.150) carried an estimated yield of 1.0 into the selection of the next generation. A representative per cluster that is chosen on nominal objectives alone samples the part of the cluster that the search favours, which is not where its yield falls. These figures are reported and gate nothing.
 
+## FUZYE, k-means and full Monte Carlo of run Y2
+
+Every one of the 54 feasible candidates of generation 16 got its own 40 samples at each of the four locked corners, 8640 samples in all [Y2]. Every sample passed, so every candidate's full yield is 1.000.
+
+| method | clusters | Monte Carlo runs | reduction (eq. 12) | RMS yield error (eq. 8) | representatives, Y (eq. 3) and var (eq. 4) |
+|---|---|---|---|---|---|
+| FUZYE, m = 2 (as the generation ran it, and again from the same data) | 2 | 2 of 54 | 96.3 % | 0 | g16c12: 1.000, 0; g16c27: 1.000, 0 |
+| FUZYE, m = 1.5 | 2 | 2 of 54 | 96.3 % | 0 | the same two |
+| FUZYE, m = 1.2 | 2 | 2 of 54 | 96.3 % | 0 | the same two |
+| k-means | 2 | 2 of 54 | 96.3 % | 0 | the same two |
+| the mean full yield given to every candidate | | 54 | | 0 | |
+
+Checking at the worst corners moved the RMS error from run Y1's 0.232 to 0, but not because the estimator got better. In run Y1 the yield of a cluster changed along the trade between gain and phase margin at -40 C, which the nominal check at tt did not see, so nine candidates of generation 30 lay between 0.150 and 0.875 while both representatives read 1.0. In run Y2 the nominal check holds every candidate to 64 deg of pm and to the Table 2 margins at ff_1v62_m40, the corner where the yield row's samples fail first. Those margins leave the samples far from every limit: over all 8640 samples the least pm is 66.6 deg, the least gain 63.5 dB and the least ugf 25.7 MHz (study/yield_ota/Y2_full16_candidates.txt). So no feasible candidate has a yield under 1, and every method, down to giving each candidate the population's mean, reads every candidate exactly. This population measures nothing about the estimator, and the paper's 3.05e-2 is not compared with it. These figures are reported and gate nothing.
+
+The same holds during the search. All 39 representatives of run Y2 passed all 160 of their samples, so the Monte Carlo of 255 core-minutes never changed a yield, and with these constraints the nominal check alone decided feasibility. The Monte Carlo still guards the choice, which needs 38 of 40 at each corner from each chosen member.
+
 ## Hand checks on the run
 
 Representative g04c19 of generation 4 passed 24 of its 40 samples at ss_1v62_m40 and all 40 at ss_1v62_125 [Y1]. Its yield is the least of the corners, Y = 24/40 = 0.600 (eq. 3), and its variance Y (1 - Y) / (N - 1) = 0.6 x 0.4 / 39 = 6.15e-3 (eq. 4), as the flow recorded (0.6 and 0.006154). Candidate g04c15 of the same generation has memberships 0.98719 and 0.01281 with the representatives g04c23 (Y = 1) and g04c19, so eq. 7 gives 0.98719 x 1 + 0.01281 x 0.6 = 0.99488, and the flow recorded 0.994878.
@@ -231,6 +247,7 @@ Run Y2 spent its time thus [Y2]:
 | one generation without a feasible candidate (generation 2) | 24 | 11.1 | 137 s | 0.4 GB |
 | the whole search, 16 generations | 544 | 399.4 | 87 min | 1.9 GB |
 | the choice, 17 members and run Y1's design, on 4 workers | 603 | 152.0 | 64 min | |
+| full Monte Carlo of generation 16, 54 candidates, on 4 workers | 227 | 353.1 | 120 min | 1.9 GB |
 
 Over the search the nominal decks took 144.3 core-minutes in 384 starts, 25 core-seconds a deck of 8 at tt and at ff_1v62_m40 and 17 at ss_1v62_125, against 10.6 at tt in run Y1, with eight runs side by side on the 8 cores for most of the search. The representatives' 40-sample decks took 255.1 core-minutes in 162 starts, 94 core-seconds a deck on average, from 73 at ss_1v62_125 to 110 at ss_1v62_m40, and up to 293. So a generation with four representatives spends two thirds of its core time on 16 sample decks, and its wall time is set by the last of them. Two 40-sample decks at ff_1v98_m40 (g14c24 and g16c27) found no operating point after gmin and source stepping, and their halves of 20 samples each did, so both representatives kept 40 samples. The choice ran while the full Monte Carlo took the other four cores, so both ran on 4 workers.
 
