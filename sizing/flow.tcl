@@ -403,7 +403,6 @@ proc flow::own_yield {passes {reasons {}}} {
 # feasible ones, representatives, their Monte Carlo, and the weighted yield.
 proc flow::evaluate {dir candidates generation} {
     variable m
-    variable nominal
     variable settings
     set bench [deck::bench]
     set limits [flow::limits]
@@ -734,7 +733,6 @@ proc flow::by_fom {candidates} {
 proc flow::choose {dir options} {
     variable settings
     variable nominal
-    variable root
     set state_path [file join $dir state.tcl]
     if {![file exists $state_path]} {
         error "flow: $dir holds no finished generation"
@@ -742,7 +740,6 @@ proc flow::choose {dir options} {
     set state [flow::load $state_path]
     set settings [dict merge [dict get $state settings] $options]
     set bar [dict get [flow::yield_row] bar]
-    set base [dict get $state base]
     set cdir [file join $dir choice]
     file delete -force $cdir
     set run [file tail [file normalize $dir]]
