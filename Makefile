@@ -7,9 +7,9 @@ LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
 
 export PDK_ROOT
 
-.PHONY: all lib blocks test pytest sizing-test sizing-smoke sizing noise-budget yield-synthetic checks ringcheck centroid signoff pending study clean
+.PHONY: all lib blocks layout test pytest sizing-test sizing-smoke sizing noise-budget yield-synthetic checks ringcheck centroid signoff pending study clean
 
-all: lib blocks
+all: lib blocks layout
 
 # LIBRARY TEST CELLS
 lib: build/guarix.stamp
@@ -41,8 +41,19 @@ build/spice/%.spice: xschem/%.sch build/blocks.stamp $(wildcard xschem/*.sym)
 	@if grep -i -E 'error|warning|not found' build/xschem/$*.log; then exit 1; fi
 	cat $(filter-out build/spice/$*.spice,$(wildcard build/spice/$*_*.spice)) build/xschem/$*.spice >$@
 
+# BLOCK LAYOUTS
+# Each script draws its block's instance cells from the design dict and
+# places and wires them into build/mag/BLOCK.mag.
+LAYOUTS := ota bias
+
+layout: $(LAYOUTS:%=build/mag/%.mag)
+
+build/mag/%.mag: layout/%.tcl layout/block.tcl $(BLOCK_DESIGN) $(wildcard guarix/*.tcl)
+	@mkdir -p build/mag
+	GX_OUT=build/mag $(MAGIC) $< </dev/null >build/mag/$*.log 2>&1 || { cat build/mag/$*.log; exit 1; }
+
 # TESTS AND SIGN-OFF
-test: lib blocks
+test: lib blocks layout
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory sizing-smoke || status=1; \
@@ -78,7 +89,7 @@ ringcheck: lib
 centroid: lib
 	GX_MAGS="$(CENTROID_CELLS:%=build/mag/%.mag)" $(MAGIC) checks/centroid.tcl </dev/null
 
-signoff: lib blocks
+signoff: lib blocks layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

@@ -12,10 +12,8 @@ set blocks(ota,about) {telescopic cascode OTA with switched-capacitor CMFB}
 set blocks(ota,instances) {
     xpair   gx_diffpair.sym     ota_pair      {DA X1 DB X2 GA INP GB INN S TAIL B VSS}
     xtail   gx_mirror_diode.sym ota_tail      {DREF IBIAS DOUT TAIL S VSS B VSS}
-    xcasn_a gx_mos.sym          ota_casn      {D OUTN G VCASN S X1 B VSS}
-    xcasn_b gx_mos.sym          ota_casn      {D OUTP G VCASN S X2 B VSS}
-    xcasp_a gx_mos.sym          ota_casp      {D OUTN G VCASP S Y1 B VDD}
-    xcasp_b gx_mos.sym          ota_casp      {D OUTP G VCASP S Y2 B VDD}
+    xcasn   gx_shared_ring.sym  ota_casn      {D1 OUTN G1 VCASN S1 X1 D2 OUTP G2 VCASN S2 X2 B VSS}
+    xcasp   gx_shared_ring.sym  ota_casp      {D1 OUTN G1 VCASP S1 Y1 D2 OUTP G2 VCASP S2 Y2 B VDD}
     xload   gx_diffpair.sym     ota_load      {DA Y1 DB Y2 GA CMC GB CMC S VDD B VDD}
     xcaps   gx_caparray4.sym    ota_cmfb_caps {TOP1 CMC BOT1 OUTP TOP2 CMC BOT2 OUTN TOP3 SP_T BOT3 SP_B TOP4 SN_T BOT4 SN_B B VSS}
     xs1     gx_tgate.sym        ota_switch    {A SP_B Z VCM EN P1 ENB P1B VDD VDD VSS VSS}
