@@ -99,6 +99,14 @@ proc gx::row {type w l units dummies snet drains gates dorder gorder {span 0} {s
     set sx1 [expr {[lindex $sxs 0] - $half}]
     set sx2 [expr {[lindex $sxs end] + $half}]
     set e $::gx::rule::m1_via1_end
+    # A lone source column is narrower than a via1, which Magic would write
+    # with no cut, so the bus grows to a full via1 and its ends
+    set full [expr {$::gx::rule::via1 + 2 * $e}]
+    if {$sx2 - $sx1 < $full} {
+        set grow [expr {($full - ($sx2 - $sx1) + 1) / 2}]
+        set sx1 [expr {$sx1 - $grow}]
+        set sx2 [expr {$sx2 + $grow}]
+    }
     gx::rect frag m1 $sx1 $sbot $sx2 $stop
     gx::rect frag via1 [expr {$sx1 + $e}] [expr {$sbot + $e}] [expr {$sx2 - $e}] [expr {$stop - $e}]
     gx::rect frag m2 $sx1 [expr {$sbot + $e}] $sx2 [expr {$stop - $e}]

@@ -35,6 +35,8 @@ proc block::start {block design_file out instances ports} {
         gx::magic_write [dict get $cells $cell] $out
     }
     addpath $out
+    # erase keeps the subcells of a block left by an earlier run
+    file delete [file join $out $block.mag]
     load $block -force
     select top cell
     erase *

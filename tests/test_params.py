@@ -207,3 +207,22 @@ def test_bench_params_refuse_a_garbled_current(tmp_path):
     assert result.returncode != 0
     assert "not a positive number: 5u" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# A lone source column is narrower than a via1; Magic writes such a via1
+# with no cut, which leaves the source bus open
+@pytest.mark.parametrize("params", ["w 1.7 l 4 nf 1", "type pfet w 1.2 l 3 nf 1", "w 1 l 0.5 nf 2"])
+def test_every_via1_is_full_size(params):
+    script = f"""
+source {{{ROOT}/guarix/guarix.tcl}}
+set cell [gx::gx_mos one {{{params}}}]
+foreach shape [dict get $cell shapes] {{
+    lassign $shape layer x1 y1 x2 y2
+    if {{$layer eq "via1"}} {{ puts "[expr {{$x2 - $x1}}] [expr {{$y2 - $y1}}]" }}
+}}
+"""
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    sizes = [tuple(map(int, line.split())) for line in result.stdout.split("\n") if line.strip()]
+    assert sizes, result.stdout
+    assert all(width >= 260 and height >= 260 for width, height in sizes), sizes
