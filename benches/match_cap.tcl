@@ -1,13 +1,49 @@
 source [file join [file dirname [file normalize [info script]]] spice_text.tcl]
 
 namespace eval match_cap {
-    variable ports {DA DB GA GB S}
-    variable matched {DA DB GA GB}
+    # TABLES OF THE CELLS
+    # Each difference is NAME FIRST SECOND and the net that both couple to,
+    # or {} for their totals. The figure is FIRST less SECOND, in aF.
+    variable pair {
+        ports {DA DB GA GB S}
+        differences {d_total DA DB {} d_s DA DB S g_total GA GB {} g_s GA GB S}
+        worst 1
+    }
+    # The switched-capacitor CMFB senses the outputs through CMC
+    variable ota {
+        ports {INP INN OUTP OUTN CMC}
+        differences {d_in INP INN {} d_x X1 X2 {} d_y Y1 Y2 {} d_out OUTP OUTN {} d_out_cmc OUTP OUTN CMC}
+        worst 0
+    }
+    variable tables [dict create lib_diffpair $pair lib_diffpair2 $pair lib_diffpair_p $pair ota $ota]
+
     # meg and mil ahead of m, as SPICE reads them
     variable scale {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
 }
 
-# Statements with their line numbers
+proc match_cap::table {cell} {
+    variable tables
+    if {![dict exists $tables $cell]} {
+        error "no table for the cell $cell; the cells read are [join [dict keys $tables] {, }]"
+    }
+    return [dict get $tables $cell]
+}
+
+# Nets whose totals are printed, in the order of the differences
+proc match_cap::matched {table} {
+    set nets {}
+    foreach {name first second to} [dict get $table differences] {
+        foreach net [list $first $second] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# Statements with their line numbers, less inline comments (Magic marks a
+# capacitor on a floating net with "$ **FLOATING")
 proc match_cap::statements {netlist} {
     set text [spice_text::read $netlist "the netlist"]
     set statements {}
@@ -18,6 +54,7 @@ proc match_cap::statements {netlist} {
         if {$line eq "" || [string match {\**} $line]} {
             continue
         }
+        regsub {\s+(\$(\s|$)|;).*$} $line {} line
         if {[string match +* $line] && [llength $statements]} {
             lassign [lindex $statements end] first joined
             lset statements end [list $first "$joined [string range $line 1 end]"]
@@ -64,10 +101,10 @@ proc match_cap::net {node} {
     return $node
 }
 
-# Loads of the matched nets, in F
-proc match_cap::read_cell {netlist cell} {
-    variable ports
-    variable matched
+# Totals of the matched nets and couplings of each to every other net, in F
+proc match_cap::read_cell {netlist cell table} {
+    set ports [dict get $table ports]
+    set matched [match_cap::matched $table]
     set statements [match_cap::statements $netlist]
 
     # SUBCKT AND ITS PORTS
@@ -90,11 +127,19 @@ proc match_cap::read_cell {netlist cell} {
     }
 
     # CAPACITORS
-    foreach net $matched {
-        dict set total $net 0.0
-        dict set to_source $net 0.0
+    set read $matched
+    foreach {name first second to} [dict get $table differences] {
+        if {$to ne "" && $to ni $read} {
+            lappend read $to
+        }
+    }
+    foreach net $read {
         dict set count $net 0
     }
+    foreach net $matched {
+        dict set total $net 0.0
+    }
+    set coupling {}
     set ended 0
     foreach statement [lrange $statements $start+1 end] {
         lassign $statement number line
@@ -127,12 +172,12 @@ proc match_cap::read_cell {netlist cell} {
             continue
         }
         foreach {net other} [list $first $second $second $first] {
+            if {$net in $read} {
+                dict incr count $net
+            }
             if {$net in $matched} {
                 dict set total $net [expr {[dict get $total $net] + $value}]
-                dict incr count $net
-                if {$other eq "S"} {
-                    dict set to_source $net [expr {[dict get $to_source $net] + $value}]
-                }
+                dict set coupling $net $other [expr {[match_cap::coupled $coupling $net $other] + $value}]
             }
         }
     }
@@ -141,7 +186,7 @@ proc match_cap::read_cell {netlist cell} {
     }
 
     set bare {}
-    foreach net $matched {
+    foreach net $read {
         if {[dict get $count $net] == 0} {
             lappend bare $net
         }
@@ -149,7 +194,14 @@ proc match_cap::read_cell {netlist cell} {
     if {[llength $bare]} {
         error "$cell has no capacitor on [join $bare {, }] in $netlist, so it was extracted without capacitance"
     }
-    return [dict create total $total to_source $to_source]
+    return [dict create total $total coupling $coupling]
+}
+
+proc match_cap::coupled {coupling net other} {
+    if {[dict exists $coupling $net $other]} {
+        return [dict get $coupling $net $other]
+    }
+    return 0.0
 }
 
 # A symmetric cell can sum to a difference near -1e-31 F, which prints as
@@ -161,23 +213,32 @@ proc match_cap::line {name value digits} {
 }
 
 proc match_cap::run {cell} {
-    variable matched
+    set table [match_cap::table $cell]
     if {![info exists ::env(SIGNOFF_NETLIST)]} {
         error "SIGNOFF_NETLIST is not set"
     }
-    set figures [match_cap::read_cell $::env(SIGNOFF_NETLIST) $cell]
+    set figures [match_cap::read_cell $::env(SIGNOFF_NETLIST) $cell $table]
 
     set output {}
-    foreach net $matched {
+    foreach net [match_cap::matched $table] {
         lappend output [match_cap::line [string tolower $net]_ff [expr {[dict get $figures total $net] * 1e15}] 6]
     }
     set worst 0.0
-    foreach {name key a b} {d_total total DA DB d_s to_source DA DB g_total total GA GB g_s to_source GA GB} {
-        set difference [expr {([dict get $figures $key $a] - [dict get $figures $key $b]) * 1e18}]
+    foreach {name first second to} [dict get $table differences] {
+        if {$to eq ""} {
+            set a [dict get $figures total $first]
+            set b [dict get $figures total $second]
+        } else {
+            set a [match_cap::coupled [dict get $figures coupling] $first $to]
+            set b [match_cap::coupled [dict get $figures coupling] $second $to]
+        }
+        set difference [expr {($a - $b) * 1e18}]
         set worst [expr {max($worst, abs($difference))}]
         lappend output [match_cap::line ${name}_af $difference 3]
     }
-    lappend output [match_cap::line worst_af $worst 3]
+    if {[dict get $table worst]} {
+        lappend output [match_cap::line worst_af $worst 3]
+    }
     puts [join $output \n]
 }
 

@@ -424,16 +424,26 @@ proc rc_corner::write_tech {source target factors variant} {
 
 # EXTRACTION
 # The layout as signoff hands it to Magic: text at the centre of each label
-# and no pin shapes, so that each port's first resistor matches.
-proc rc_corner::point_labels {source target} {
+# and no pin shapes, so that each port's first resistor matches. Subcell uses
+# are kept, with a relative path made absolute, since the copy is read from
+# another folder. Returns the .mag text, the ports in order and the subcells.
+proc rc_corner::point_labels {source} {
     set out {}
     set ports {}
+    set subcells {}
     set label ""
     foreach line [split [spice_text::read $source] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             use {
-                error "$source holds subcells; only flat cells are read"
+                if {[llength $words] < 2 || [llength $words] > 4} {
+                    error "$source has a use line that is not 'use CELL \[NAME \[PATH\]\]': $line"
+                }
+                lappend subcells [lindex $words 1]
+                set path [lindex $words 3]
+                if {$path ne "" && [string index $path 0] ni {/ $ ~}} {
+                    set line [join [lreplace $words 3 3 [file normalize [file join [file dirname $source] $path]]]]
+                }
             }
             flabel {
                 error "$source has a font label, which is not read: $line"
@@ -465,13 +475,12 @@ proc rc_corner::point_labels {source target} {
     if {[lindex $out end] ne "<< end >>"} {
         error "$source does not end with '<< end >>'"
     }
-    spit $target "[join $out \n]\n"
 
     set order {}
     foreach {index label} [lsort -integer -stride 2 -index 0 $ports] {
         lappend order $label
     }
-    return $order
+    return [list "[join $out \n]\n" $order [lsort -unique $subcells]]
 }
 
 proc rc_corner::magic {tech folder script log} {
@@ -485,7 +494,7 @@ proc rc_corner::magic {tech folder script log} {
     }
     set text [spice_text::read [file join $folder $log]]
     # Magic reports a layout that it cannot read without raising an error
-    set trouble {(?i)^(Error: .*|.*(format error|couldn't be read|creating new cell|has technology).*)$}
+    set trouble {(?i)^(Error: .*|.*(format error|couldn't be read|creating new cell|is unavailable|has technology).*)$}
     if {[regexp -line $trouble $text problem]} {
         error "Magic failed in $folder/$log: $problem"
     }
@@ -499,7 +508,7 @@ proc rc_corner::extract {cell layout tech dir variant {resistance 1}} {
     set folder [file join $dir $cell]
     file mkdir [file join $folder layout]
     set source [file join $layout $cell.mag]
-    set ports [point_labels $source [file join $folder layout flat.mag]]
+    lassign [point_labels $source] text ports subcells
     if {![llength $ports]} {
         error "$source has no ports"
     }
@@ -513,13 +522,28 @@ if {[catch {
 %s} problem]} { puts "Error: $problem" } else { puts "\nSCRIPT FINISHED" }
 quit -noprompt
 }
-    spit [file join $folder gds.tcl] [format $wrap {drc off
+    if {![llength $subcells]} {
+        spit [file join $folder layout flat.mag] $text
+        set load {load layout/flat}
+    } else {
+        # The copy keeps the cell's name and is flattened into flat
+        if {$cell eq "flat" || "flat" in $subcells} {
+            error "$source is or places a cell called flat, the name of the flattened copy"
+        }
+        spit [file join $folder layout $cell.mag] $text
+        # Flattened as signoff does, keeping the top cell's labels alone, so
+        # that flat.ext holds every device for the count below. Magic finds
+        # the subcells through addpath.
+        set load [join [list [list addpath $layout] [list load layout/$cell] "select top cell" expand \
+            "flatten -dotoplabels flat" "load flat"] \n]
+    }
+    spit [file join $folder gds.tcl] [format $wrap [string map [list @LOAD $load] {drc off
 locking disable
-load layout/flat
+@LOAD
 select top cell
 expand
 gds write flat.gds
-}]
+}]]
     magic $tech $folder gds.tcl gds.log
 
     # signoff extracts in the default style, which is variant ()
@@ -585,7 +609,132 @@ ext2spice -o flat.spice
     if {$resistance && ![llength [lsearch -all -regexp $body {^[Rr]}]]} {
         error "$netlist holds no resistor"
     }
+    if {$resistance} {
+        set body [with_capacitance $body [extract $cell $layout $tech [file join $dir capacitance] $variant 0] $cell]
+    }
     return "* $cell, extracted by Magic with the corner's wiring\n.subckt $cell [join $ports]\n[join $body \n]\n.ends $cell\n"
+}
+
+# Magic's resistance extraction counts each coupling capacitor about twice
+# (1.85 times on the OTA's cascode nodes), so its capacitors are replaced by
+# those of the capacitance-only extraction, each on its net's named node.
+proc rc_corner::with_capacitance {body capacitance cell} {
+    set nodes {}
+    set kept {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        switch -nocase -- [string index [lindex $words 0] 0] {
+            C continue
+            R { lappend nodes {*}[lrange $words 1 2] }
+            X { lappend nodes {*}[lrange $words 1 4] }
+        }
+        lappend kept $line
+    }
+    set nodes [lsort -unique $nodes]
+    set added 0
+    foreach line [split $capacitance \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string equal -nocase [string index [lindex $words 0] 0] C]} continue
+        foreach node [lrange $words 1 2] {
+            if {$node ni $nodes && $node ne "0"} {
+                error "the capacitance-only extraction of $cell has a node $node that the resistance extraction lacks"
+            }
+        }
+        lappend kept $line
+        incr added
+    }
+    if {!$added} {
+        error "the capacitance-only extraction of $cell holds no capacitor"
+    }
+    return [fewer $kept]
+}
+
+# Nodes of a wire's resistor mesh that no device, capacitor or port touches
+# are eliminated, fewest neighbours first (star to mesh, parallel conductances
+# added). That is exact at DC and AC, and it cuts the OTA's 10 700 mesh nodes
+# to a few hundred, which sets the time of an ngspice run.
+proc rc_corner::fewer {body {most 12}} {
+    set others {}
+    set pinned {}
+    set graph {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string toupper [string index [lindex $words 0] 0]]
+        if {$first eq "R"} {
+            if {[llength $words] != 4 || ![string is double -strict [lindex $words 3]] || !([lindex $words 3] >= 0)} {
+                error "cannot read the resistor '$line'"
+            }
+            lassign $words - a b value
+            if {$a eq $b} continue
+            # A zero-ohm piece is taken as a milliohm, which no figure can see
+            set g [expr {1.0 / max($value, 1e-3)}]
+            foreach {from to} [list $a $b $b $a] {
+                set old 0.0
+                if {[dict exists $graph $from $to]} {
+                    set old [dict get $graph $from $to]
+                }
+                dict set graph $from $to [expr {$old + $g}]
+            }
+            continue
+        }
+        lappend others $line
+        switch -- $first {
+            X { set ends [lrange $words 1 end] }
+            C { set ends [lrange $words 1 2] }
+            default { set ends {} }
+        }
+        foreach node $ends {
+            dict set pinned $node 1
+        }
+    }
+
+    # ELIMINATION
+    for {set degree 1} {$degree <= $most} {incr degree} {
+        set again 1
+        while {$again} {
+            set again 0
+            foreach node [dict keys $graph] {
+                if {[dict exists $pinned $node] || ![dict exists $graph $node]} continue
+                set neighbours [dict get $graph $node]
+                if {[dict size $neighbours] > $degree} continue
+                set total 0.0
+                dict for {other g} $neighbours {
+                    set total [expr {$total + $g}]
+                }
+                dict unset graph $node
+                dict for {other g} $neighbours {
+                    dict unset graph $other $node
+                }
+                set names [dict keys $neighbours]
+                for {set i 0} {$i < [llength $names]} {incr i} {
+                    for {set j [expr {$i + 1}]} {$j < [llength $names]} {incr j} {
+                        set a [lindex $names $i]
+                        set b [lindex $names $j]
+                        set g [expr {[dict get $neighbours $a] * [dict get $neighbours $b] / $total}]
+                        foreach {from to} [list $a $b $b $a] {
+                            set old 0.0
+                            if {[dict exists $graph $from $to]} {
+                                set old [dict get $graph $from $to]
+                            }
+                            dict set graph $from $to [expr {$old + $g}]
+                        }
+                    }
+                }
+                set again 1
+            }
+        }
+    }
+
+    set out $others
+    set count 0
+    dict for {a neighbours} $graph {
+        dict for {b g} $neighbours {
+            if {[string compare $a $b] < 0} {
+                lappend out "Rw[incr count] $a $b [format %.6g [expr {1.0 / $g}]]"
+            }
+        }
+    }
+    return $out
 }
 
 # BENCH
@@ -613,7 +762,20 @@ proc rc_corner::corner_cells {cells title {resistance 1}} {
     return $factors
 }
 
-proc rc_corner::run {deck cells} {
+# Lines "name = number" as print and echo write them, or as meas pads them,
+# each given back as "name = number"
+proc rc_corner::figures {text} {
+    variable number
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line "^\\s*(\[A-Za-z_\]\\w*)\\s*=\\s*($number)\\s*\$" $text] {
+        lappend figures "$name = $value"
+    }
+    return $figures
+}
+
+# A post script reads run.log in SIGNOFF_DIR and prints more figures, as
+# signoff's post does after a deck. signoff takes no post on a command bench.
+proc rc_corner::run {deck cells {post ""}} {
     set dir [file normalize [setting SIGNOFF_DIR]]
     set header [file normalize [setting SIGNOFF_HEADER]]
     set lines [split [spice_text::read $deck] \n]
@@ -639,9 +801,21 @@ proc rc_corner::run {deck cells} {
     if {$failed || $problem ne ""} {
         error "ngspice failed on $dir/run.sp: [string trim $problem] (see run.log)"
     }
-    set figures [regexp -all -inline -line {^\w+ = [-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?$} $output]
+    set figures [figures $output]
     if {![llength $figures]} {
         error "ngspice printed no figure in $dir/run.log"
+    }
+
+    # POST SCRIPT
+    if {$post ne ""} {
+        if {[catch {exec bash -e -o pipefail -c $post </dev/null 2>@ stderr} printed]} {
+            error "the post script '$post' failed: $printed"
+        }
+        set more [figures $printed]
+        if {![llength $more]} {
+            error "the post script '$post' printed no figure"
+        }
+        lappend figures {*}$more
     }
 
     print_factors $factors
@@ -683,10 +857,18 @@ proc rc_corner::main {arguments} {
             puts $output
         }
         default {
-            if {[llength $arguments] < 2} {
-                error "usage: tclsh benches/rc_corner.tcl DECK CELL \[CELL ...\]"
+            set post ""
+            if {[lindex $arguments 0] eq "-post"} {
+                set post [string trim [lindex $arguments 1]]
+                set arguments [lrange $arguments 2 end]
+                if {$post eq ""} {
+                    error "-post takes a command"
+                }
             }
-            run [lindex $arguments 0] [lrange $arguments 1 end]
+            if {[llength $arguments] < 2} {
+                error "usage: tclsh benches/rc_corner.tcl \[-post COMMAND\] DECK CELL \[CELL ...\]"
+            }
+            run [lindex $arguments 0] [lrange $arguments 1 end] $post
         }
     }
 }

@@ -22,8 +22,8 @@ def match_cap(tmp_path, netlist, cell="lib_diffpair", drop=None):
 
 
 # The symmetric cell with one line changed
-def edited(tmp_path, old, new):
-    text = (CASES / "match_cap_symmetric.spice").read_text()
+def edited(tmp_path, old, new, case="match_cap_symmetric.spice"):
+    text = (CASES / case).read_text()
     assert old in text
     netlist = tmp_path / "edited.spice"
     netlist.write_text(text.replace(old, new))
@@ -73,6 +73,8 @@ def test_unequal_sides_read_sign_and_size(tmp_path, netlist, expected):
 @pytest.mark.parametrize("netlist, cell, phrase", [
     ("none.spice", "lib_diffpair", "cannot read the netlist"),
     ("match_cap_a_larger.spice", "lib_diffpair2", "has no .subckt lib_diffpair2"),
+    ("match_cap_a_larger.spice", "ota", "has no .subckt ota"),
+    ("match_cap_a_larger.spice", "lib_mirror", "no table for the cell lib_mirror"),
     ("match_cap_no_port.spice", "lib_diffpair", "has no port S"),
     ("match_cap_no_gb_cap.spice", "lib_diffpair", "no capacitor on GB"),
     ("match_cap_garbled.spice", "lib_diffpair", "not a capacitor with two nodes and a value"),
@@ -102,6 +104,15 @@ def test_missing_netlist_variable_fails(tmp_path):
                  "SIGNOFF_NETLIST is not set")
 
 
+# Magic marks a capacitor on a floating net with an inline comment
+@pytest.mark.parametrize("comment", [" $ **FLOATING", " ; floating", "\t$"])
+def test_inline_comment_is_dropped(tmp_path, comment):
+    netlist = edited(tmp_path, "C3 DA__n1 S__n1 1.5e-16", f"C3 DA__n1 S__n1 1.5e-16{comment}")
+    code, figures, text = match_cap(tmp_path, netlist)
+    assert code == 0, text
+    assert figures == match_cap(tmp_path, CASES / "match_cap_symmetric.spice")[1], text
+
+
 # Magic prints a coupling below its resolution as 0, which loads nothing
 def test_zero_capacitor_loads_nothing(tmp_path):
     netlist = edited(tmp_path, "C3 DA__n1 S__n1 1.5e-16", "C3 DA__n1 S__n1 0\nC3b DA__n1 S__n1 1.5e-16")
@@ -109,3 +120,76 @@ def test_zero_capacitor_loads_nothing(tmp_path):
     assert code == 0, text
     reference = match_cap(tmp_path, CASES / "match_cap_symmetric.spice")[1]
     assert figures == reference, text
+
+
+# OTA TABLE
+# Hand sums of the P-side case in fF, every capacitor with one end on the net
+P_SIDE = {
+    "inp_ff": 0.3 + 0.05,
+    "inn_ff": 0.25 + 0.04,
+    "x1_ff": 0.05 + 1.2 + 0.02,
+    "x2_ff": 0.04 + 1.1 + 0.01,
+    "y1_ff": 0.02 + 0.6 + 0.1,
+    "y2_ff": 0.7 + 0.01,
+    "outp_ff": 0.3 + 0.44 + 0.1 + 0.03 + 0.05,
+    "outn_ff": 0.22 + 0.5 + 0.03,
+}
+OUTP_CMC = 0.3 + 0.05
+OUTN_CMC = 0.22
+PAIRS = {"d_in_af": ("inp_ff", "inn_ff"), "d_x_af": ("x1_ff", "x2_ff"), "d_y_af": ("y1_ff", "y2_ff"),
+         "d_out_af": ("outp_ff", "outn_ff")}
+
+
+def ota_figures(larger):
+    if larger == "P":
+        totals, cmc = P_SIDE, (OUTP_CMC, OUTN_CMC)
+    else:
+        swap = {"inp": "inn", "inn": "inp", "x1": "x2", "x2": "x1", "y1": "y2", "y2": "y1", "outp": "outn", "outn": "outp"}
+        totals = {f"{swap[name[:-3]]}_ff": value for name, value in P_SIDE.items()}
+        cmc = (OUTN_CMC, OUTP_CMC)
+    figures = dict(totals)
+    for name, (first, second) in PAIRS.items():
+        figures[name] = (totals[first] - totals[second]) * 1000
+    figures["d_out_cmc_af"] = (cmc[0] - cmc[1]) * 1000
+    return figures
+
+
+@pytest.mark.parametrize("netlist, larger", [
+    ("match_cap_ota_inp_larger.spice", "P"),
+    ("match_cap_ota_inn_larger.spice", "N"),
+])
+def test_ota_reads_hand_sums(tmp_path, netlist, larger):
+    code, figures, text = match_cap(tmp_path, CASES / netlist, "ota")
+    assert code == 0, text
+    assert figures == pytest.approx(ota_figures(larger), abs=1e-3), text
+    assert all((figures[name] > 0) == (larger == "P") for name in [*PAIRS, "d_out_cmc_af"]), text
+    assert "worst_af" not in figures
+
+
+# The P-side case less the capacitors named, with their continuation lines
+def ota_without(tmp_path, *names):
+    kept, removed, dropping = [], set(), False
+    for line in (CASES / "match_cap_ota_inp_larger.spice").read_text().splitlines(True):
+        if not line.startswith("+"):
+            dropping = line.split()[0] in names
+            removed |= {line.split()[0]} & set(names)
+        if not dropping:
+            kept.append(line)
+    assert removed == set(names)
+    netlist = tmp_path / "edited.spice"
+    netlist.write_text("".join(kept))
+    return netlist
+
+
+@pytest.mark.parametrize("names, phrase", [
+    (("C3", "C5", "C9"), "no capacitor on X2"),
+    (("C6", "C7", "C14"), "no capacitor on Y1"),
+    (("C10", "C11", "C17"), "no capacitor on CMC"),
+])
+def test_ota_net_without_capacitor_fails(tmp_path, names, phrase):
+    assert_fails(*match_cap(tmp_path, ota_without(tmp_path, *names), "ota"), phrase)
+
+
+def test_ota_without_port_cmc_fails(tmp_path):
+    netlist = edited(tmp_path, "VCM CMC P1", "VCM P1", case="match_cap_ota_inp_larger.spice")
+    assert_fails(*match_cap(tmp_path, netlist, "ota"), "has no port CMC")
