@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. The yield flow's first measurement found L5, its runs on ngspice found L6, and a corner sweep of the sizes it chose found L9. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
+The first plan was read by three reviewers, one each for ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added cases S1 to S5, a later finding (L1) concerns the SNDR reader's window, and a review of the built primitives found L2 to L4. The yield flow's first measurement found L5, its runs on ngspice found L6, a corner sweep of the sizes it chose found L9, and the OTA's layout found L11. Every case below held for the plan as written. The fix column gives the rule that the part must follow, and the last column names the test or run that covers it. Where that part is not built yet, the case stands as a row in ``signoff/pending`` and is not covered yet.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
      - The tail fault is neither planted nor caught: no rebuild of the layout, a rewritten sizing file, an odd ratio, and SNDR that may hold at half current.
      - high
      - Layout faults rebuild with a build line. The ratio M:N lives in designs/ota.tcl, which the flow never rewrites, and the patch doubles M. If SNDR holds, the item is listed with its figure and the margin is kept.
-     - The library part: the opened-ring fault rebuilds the layout with ``make lib`` and is caught by the ring check in ``signoff/guarix.toml``. The system study's settling map (doc/system.md, run Y5) predicts that halving the tail leaves SNDR at 81.3 dB pooled and 78.9 dB at the least of 20 seeds, so spec:sndr is not expected to catch the fault, and only the OTA's ugf row can. The tail fault itself is not written yet.
+     - The library part: the opened-ring fault rebuilds the layout with ``make lib`` and is caught by the ring check in ``signoff/guarix.toml``. The system study's settling map (doc/system.md, run Y5) predicts that halving the tail leaves SNDR at 81.3 dB pooled and 78.9 dB at the least of 20 seeds, so spec:sndr is not expected to catch the fault, and only the OTA's ugf row can. tests/faults/tail_mirror_half.patch doubles M in designs/ota.tcl, its entry in signoff/ota.toml rebuilds the netlists and the layout (``make blocks layout``), and ugf of the extracted OTA then reads 15.9 MHz at ss_1v62_125 and misses the row at 15 of 29 corners, so the fault is caught in CI (OTA and bias cell note, run O9). Its sndr entry waits for dsm2 (pending row ``release:fault:tail_mirror_half``).
    * - R8
      - SNDR changes between identical runs with trnoise, and about 12 noise bins spread the estimate by 1.2 dB.
      - medium
@@ -152,4 +152,9 @@ Later findings
      - The yield row was locked at the slow corners only, while the corner sweep of run Y1's design put its least phase margin at ff_1v62_m40 (60.41 deg) and ff_1v98_m40 (60.62 deg). There its 40 fixed-seed samples passed 30 of 40 (0.75) at each, against 0.95, because the search judged its constraints at tt only and the chosen member kept 0.41 deg.
      - high
      - The yield row is relocked to ff_1v62_m40, ff_1v98_m40, ss_1v62_m40 and ss_1v62_125. The flow judges every candidate without mismatch at tt and at the corners where each binding row reads least (ff_1v62_m40 for pm, ss_1v62_125 for gain, ugf and noise), sums its violations over them, and keeps 4 deg of pm over the row for the layout. Representatives take 40 samples at each of the four corners and their yield is the least of them. The choice checks every front member at all 29 corners and with its own samples at the four corners.
-     - tests/test_flow.py: a candidate that meets every row at tt and misses pm at ff_1v62_m40 is infeasible, one that meets all three check corners is feasible, violations at two corners add in both orders, the least yield over four corners in both orders, and a corner that printed no figure gives yield 0 with its reason. The margin comes from the layout estimate of study/ota_layout_margin/ (yield flow note, section Phase margin kept for the layout, runs E1, A1 and M1). Run Y2 of the yield flow chose g16c39, which signoff passes 40 of 40 samples at each of the four corners on the schematic, with least pm 68.94 deg at ff_1v62_m40 (OTA and bias cell note, run O8). The extracted cells are a later step (pending row ``ota:spec:yield``).
+     - tests/test_flow.py: a candidate that meets every row at tt and misses pm at ff_1v62_m40 is infeasible, one that meets all three check corners is feasible, violations at two corners add in both orders, the least yield over four corners in both orders, and a corner that printed no figure gives yield 0 with its reason. The margin comes from the layout estimate of study/ota_layout_margin/ (yield flow note, section Phase margin kept for the layout, runs E1, A1 and M1). Run Y2 of the yield flow chose g16c39, which signoff passes 40 of 40 samples at each of the four corners on the schematic, with least pm 68.94 deg at ff_1v62_m40 (OTA and bias cell note, run O8). On the extracted layouts of both cells the same 160 samples pass, and the layout costs 1.2 deg of pm at ff_1v62_m40, inside the 2.5 deg kept for it (OTA and bias cell note, run O9).
+   * - L11
+     - benches/rc_corner.tcl took its capacitors from Magic's resistance extraction, which counts each coupling capacitor about twice (1.85 times on the OTA's cascode nodes). The library's rows at the corner's wiring are DC figures and could not see it. On the OTA at tt its netlist put 31.0 fF of wiring on X1 against 16.7 fF in the capacitance-only extraction, and ota_ac on it read ugf 25.8 MHz at ss_1v62_125 against 27.3 MHz in signoff's run.
+     - high
+     - A run with resistance takes its capacitors from a capacitance-only extraction at the same corner, each on its net's named node, and the resistor mesh is reduced exactly. At tt, where the corner's wiring is nominal, its figures must equal signoff's own run.
+     - tests/test_rc_corner.py (capacitors replaced, an unknown node and an empty extraction fail, a ladder reduced to its hand figure, parallel resistors in both orders, garbled resistors). ota_ac on rc_corner's extraction at tt reads gain 74.212 dB, ugf 33.152 MHz and pm 71.216 deg against 74.212 dB, 33.152 MHz and 71.195 deg in signoff's run (OTA and bias cell note, runs O9 and W1).

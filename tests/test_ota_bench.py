@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -109,3 +110,38 @@ def test_planted_source_moves_the_inputs(runs):
     for name in ("v(inp)", "v(inn)"):
         assert name in clean and name in planted, f"{name} missing from the log"
     assert abs(planted["v(inp)"] - clean["v(inp)"]) > PLANT / 5, (clean["v(inp)"], planted["v(inp)"])
+
+
+# INPUT CAPACITANCE AGAINST THE SYSTEM STUDY
+# The integrator loads of ota_ac come from the system study, which takes the
+# OTA's input as cp1 per side. The pair's gate capacitance is read at a
+# typical operating point (gate 0.68 V over the tail, drain 0.35 V).
+@pytest.mark.xfail(strict=True, reason="listed as miss:ota_input_cap in signoff/pending")
+def test_study_input_capacitance_covers_the_pair(tmp_path):
+    sizes = (ROOT / "designs" / "ota_sizes.tcl").read_text()
+    match = re.search(r"^\s*pair\s+\{w (\S+) l (\S+) nf (\d+)\}", sizes, re.MULTILINE)
+    assert match, "designs/ota_sizes.tcl has no pair line"
+    width, length, fingers = float(match.group(1)), float(match.group(2)), int(match.group(3))
+    deck = tmp_path / "gate.sp"
+    deck.write_text(f"""* gate capacitance of one side of the input pair
+{TT_HEADER}
+Vg g 0 0.68
+Vd d 0 0.35
+XM1 d g 0 0 sky130_fd_pr__nfet_01v8 L={length} W={width * fingers:.4f} nf={fingers}
+.control
+op
+print @m.xm1.msky130_fd_pr__nfet_01v8[cgg]
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = re.search(r"\[cgg\]\s*=\s*(\S+)", result.stdout)
+    assert result.returncode == 0 and found, result.stdout + result.stderr
+    gate = float(found.group(1))
+    assert gate > 1e-14, f"no gate capacitance read: {gate}"
+
+    sys.path.insert(0, str(ROOT / "study"))
+    import dsm2_model
+    assumed = dsm2_model.DESIGN["cp1"]
+    assert gate <= assumed, f"the pair's gate holds {gate * 1e15:.1f} fF a side against cp1 = {assumed * 1e15:.1f} fF"

@@ -16,18 +16,18 @@ Every transistor primitive carries its own guard ring unless `ring 0` is given. 
 
 ## Use
 
-    make          # builds every library test cell into build/mag and build/spice, and the OTA and bias netlists
+    make          # builds every library test cell into build/mag and build/spice, the OTA and bias netlists, and their layouts
     make test     # pytest, the yield flow's smoke run, the ring and centroid checks, signoff on every configuration, then signoff/pending
 
 The library's test cells are named in designs/guarix.tcl. Two checks of our own run on the drawn layouts (`make checks`): checks/ringcheck.tcl fails unless every guard ring is one closed loop of tap, li and met1 and every transistor sits inside a ring of its kind, and checks/centroid.tcl fails unless the centroids of the matched devices coincide within one 5 nm grid step (the gates of a pair or mirror, the capm plates of each capacitor of an array). Both run in Magic and take their files from `GX_MAGS`. The library's sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
 
-The benches of the matched cells take their bias from designs/guarix.tcl, whose drain current per finger the build turns into build/spice/bench.param (the tail of each pair, and the reference and ratio of each mirror). doc/primitives.md gives the limits of the primitives and the runs behind every figure. benches/rc_corner.tcl extracts a cell again with the wiring of a corner, because signoff extracts once with nominal values, and benches/match_cap.tcl reads the capacitance difference between the A and B nets of a pair. study/pair_wiring/ holds the study that chose the wiring of the one-row pair.
+The benches of the matched cells take their bias from designs/guarix.tcl, whose drain current per finger the build turns into build/spice/bench.param (the tail of each pair, and the reference and ratio of each mirror). doc/primitives.md gives the limits of the primitives and the runs behind every figure. benches/rc_corner.tcl extracts a cell again with the wiring of a corner, because signoff extracts once with nominal values, and benches/match_cap.tcl reads the capacitance difference between the A and B nets of a pair, or between the matched nets of the OTA. study/pair_wiring/ holds the study that chose the wiring of the one-row pair.
 
 ## OTA and bias cell
 
-The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes, which the yield flow's run Y2 chose. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice.
+The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes, which the yield flow's run Y2 chose. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice. `make layout` runs layout/ota.tcl and layout/bias.tcl in Magic. Each draws its block's instance cells from the same design dict into build/mag, places them and wires them with the helpers of layout/block.tcl, and saves build/mag/ota.mag and build/mag/bias.mag.
 
-signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator loads, both loops closed at DC only, bias from the bias cell) at all 29 corners, the same deck as ota_mc on 40 mismatch samples at the yield row's corners, and benches/bias_out.sp (each reference current against IBIAS). benches/ota_judge.tcl is the post script of both OTA benches: it derives ugf_mhz, pm_deg and fom from the deck's figures, and for ota_mc prints pass from the limits in signoff/ota.limits.toml. The layouts are a later step, so the rows hold the schematics and their layout items stand in signoff/pending. doc/ota.md gives the design, the figures at every corner and the checks against hand calculations.
+signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator loads, both loops closed at DC only, bias from the bias cell) at all 29 corners, the same deck as ota_mc on 40 mismatch samples at the yield row's corners, and benches/bias_out.sp (each reference current against IBIAS). benches/ota_judge.tcl is the post script of both OTA benches: it derives ugf_mhz, pm_deg and fom from the deck's figures, and for ota_mc prints pass from the limits in signoff/ota.limits.toml. Every row runs on both layouts, extracted with wiring resistance. Rows of our own run ota_ac again on ota and bias extracted at each corner's wiring (benches/rc_corner.tcl), read the capacitance difference of the OTA's matched nets at each corner (benches/match_cap.tcl) and hold the area of each cell. The tail fault (tests/faults/tail_mirror_half.patch) rebuilds the layout with the tail ratio halved and must fail the ugf row. doc/ota.md gives the design, the layout, the figures at every corner and the checks against hand calculations.
 
 ## Yield flow
 

@@ -1,6 +1,6 @@
 # OTA and bias cell
 
-The OTA of both integrators is a fully differential telescopic cascode with an NMOS input pair. The pair sits on an NMOS tail mirrored 1:4 from the OTA's IBIAS input, NMOS and PMOS cascodes raise the output resistance on both sides, and the PMOS loads take their gates from the switched-capacitor CMFB's control node CMC. The bias cell takes the IBIAS pin of dsm2, feeds each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's own devices. Both cells are hand-sized schematics of gx_ cells, and these sizes are the yield flow's starting point. The layouts are a later step.
+The OTA of both integrators is a fully differential telescopic cascode with an NMOS input pair. The pair sits on an NMOS tail mirrored 1:4 from the OTA's IBIAS input, NMOS and PMOS cascodes raise the output resistance on both sides, and the PMOS loads take their gates from the switched-capacitor CMFB's control node CMC. The bias cell takes the IBIAS pin of dsm2, feeds each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's own devices. Both cells are drawn from gx_ cells only, in xschem for the schematics and in Magic Tcl for the layouts, from one design dict, so a changed size moves layout and netlist together. Their sizes come from the yield flow, and every row is signed off on the extracted layouts.
 
 Each figure below names its run in brackets. The runs are listed at the end.
 
@@ -50,7 +50,141 @@ designs/ota_sizes.tcl holds the sizes that the yield flow's run Y2 chose, with t
 
 Every one of the 160 samples passes, and bias_iota1 and bias_iota2 are unchanged (worst -0.73 % at sf_1v62_m40), because the bias cell's mirrors keep their sizes [O8]. The figures equal the flow's own corner check within 0.01 dB, 0.01 MHz and 0.01 deg [Y2]. The extracted instance cells and the planned wiring cost this design 1.7 deg of pm at ff_1v62_m40 and up to 2.4 deg at ss_1v62_125, inside the 2.5 deg kept for the layout (layout margin study, section Run Y2's design, run A2). Run Y1's sizes passed 30 of 40 samples at ff_1v62_m40 and at ff_1v98_m40 on signoff's decks [O7], which finding L9 reported.
 
-The sections below, from Devices to Checks against a second figure, describe the hand-sized design and its runs O1 to O6, made before runs Y1 and Y2 replaced the sizes. They were not run again on the flow's sizes.
+The sections from Devices to Checks against a second figure, after Layout and Figures after extraction, describe the hand-sized design and its runs O1 to O6, made before runs Y1 and Y2 replaced the sizes. They were not run again on the flow's sizes.
+
+## Layout
+
+layout/ota.tcl and layout/bias.tcl draw the instance cells of designs/ota.tcl with guarix, place them in Magic and wire them, using the placement and via helpers of layout/block.tcl. Every device keeps the ring that its gx_ cell draws (ring 1), so no device relies on a ring of the block. The NMOS and PMOS cascodes are now one gx_shared_ring each, a pair of devices in one ring, where the schematics held two gx_mos. The devices and their sizes are unchanged.
+
+The OTA is a core column with the capacitor array at its right and the CMFB switches above both.
+
+- The core column holds, from the bottom, the tail mirror, the two-row input pair, the NMOS cascode pair, the PMOS cascode pair and the loads, each centred on one axis with 1.5 um between rings.
+- Each cascode node runs in met3 straight up from the pair's drain bus (X1, X2) or the PMOS cascode's source bus (Y1, Y2) to the bus it meets. The left side's risers mirror the right side's about the axis. The pair itself is symmetric under a half turn, so the X risers leave its upper row from the DA and DB buses.
+- The array is turned over in x, so that its BOT straps (OUTP, OUTN and the CMFB plates SP_B and SN_B) face the core. Each output leaves its cascode riser in met4, drops to met3 beside the array and passes under the straps to its own, in a channel that carries no TOP track and keeps 1.34 um from every MIM cap.
+- The eight transmission gates stand in a row over a channel of met3 tracks, one for each of OUTP, OUTN, SP_B, SN_B, SP_T, SN_T, CMC, VCM, VCMFB, P1, P2, P1B and P2B. Every pin drops or rises to its track in met4, and the script refuses two met4 drops that would meet. CMC reaches the loads' gates through a met3 riser on the axis.
+- Rings of one supply are joined in met1. The switches' rings meet a met1 rail at the bottom (VSS, down to the array's ring) and at the top (VDD, down to the loads' ring).
+
+The bias cell holds its four mirrors in a column at the left and the replica stacks in rows at the right, wired by met3 risers and met4 tracks (layout/bias.tcl).
+
+| ota port | layer | place |
+|---|---|---|
+| INP, INN | met3 | bottom edge, the pair's gate straps carried down |
+| IBIAS | met3 | bottom edge, the tail diode's strap carried down |
+| VCASN, VCASP | met2 | left edge, the cascodes' gate buses carried out |
+| VCM, VCMFB, P1, P1B, P2, P2B | met3 | left edge, on their channel tracks |
+| OUTP, OUTN, CMC | met3 | their channel tracks |
+| VDD | met1 | top rail |
+| VSS | met1 | the tail's ring at the bottom edge |
+
+| bias port | layer | place |
+|---|---|---|
+| IBIAS, IOTA1, IOTA2, VCASN, VCMFB, VCMI | met2 | left edge |
+| VCASP | met2 | right edge |
+| VDD | met1 | top ring |
+| VSS | met1 | bottom ring |
+
+The inner nets X1, X2, Y1, Y2, TAIL, SP_B, SN_B, SP_T and SN_T of the OTA, and ND, SR, XR, YP and YR of the bias cell, are labelled in the top cell, so benches and faults can probe them.
+
+Both layouts pass Magic's full rules and the kit's KLayout deck, and LVS matches 46 devices and 25 nets of the OTA and 25 devices of the bias cell with no property error [O9]. Magic's own check of the .mag (block::finish) flags every via3 of the array's straps under via3.5, while signoff's check of the GDS that Magic writes finds none, so block::finish leaves that rule out of its count and says so.
+
+### Area
+
+| cell | size | area | row |
+|---|---|---|---|
+| ota | 89.5 um x 74.3 um | 6662 um2 | 7000 um2 |
+| bias | 40.0 um x 37.7 um | 1511 um2 | 2000 um2 |
+
+The system study puts the capacitor arrays at 26 000 um2 of the 0.05 mm2 core (dsm2 system study, section Capacitors). We hold two OTAs and the bias cell to 16 000 um2 of the rest, which leaves 8 000 um2 for the comparator, the clock generator and the DAC switches. They take 14 835 um2 [O9]. The OTA's own CMFB array takes 1897 um2 of its area.
+
+### Phase margin after extraction
+
+pm was read first at the fast cold corners, where run Y2 left the least margin. The layout costs 1.2 deg at ff_1v62_m40 (67.75 against 68.94 deg on the schematic) and 1.2 deg at ff_1v98_m40 (67.96 against 69.20 deg) [O9]. Run Y2 kept 2.5 deg for the layout, and the layout margin study estimated 1.7 deg at these corners from the cells and planned wiring (run A2). Over all 29 corners the layout costs 1.2 to 2.2 deg, most at the slow hot corners, where the lower gm puts the cascode poles nearer the ugf. No wiring had to be shortened.
+
+### Matched nets
+
+benches/match_cap.tcl reads the capacitance of each matched pair of nets on our own capacitance extraction at each corner (rows match_in, match_x, match_y, match_out and match_out_cmc). The limits come from what each difference does.
+
+- Summing nodes (INP, INN). A common-mode move of the summing nodes puts dC x dV on the two sides, which the integrator keeps as an offset. As for the pair's own rows (primitives note, section Matched wiring), the limit is three sigma of the random difference of Cs1, 411 aF, so the layout adds no more than an unlucky sample of Cs1 does.
+- Cascode nodes and outputs. A difference dC on a node of capacitance C moves that half's pole by dC/C, and the phase that a pole adds at the ugf moves by at most half of dC/C in radians. Holding the two halves within 0.5 deg allows dC/C of 1.75 %. With the nodes' totals on run Y2's sizes (layout margin study, run E2: X 76 fF, Y 50 fF, and the outputs at the lightest load, 354 fF and 64 fF of their own), that is 1300 aF at X, 870 aF at Y and 7300 aF at the outputs.
+- Outputs against CMC. The CMFB senses the outputs through Cc, 69 fF on each side, so a difference dC in the outputs' coupling to CMC shifts the sensed common mode by dC Vd / (4 Cc) at a differential output Vd. At the 0.38 V of -1 dBFS (section Output swing) a tenth of the judge's 50 mV window allows 3600 aF.
+
+The figures depend on the corner's capacitance variant only, so three columns cover all 29 corners [O10].
+
+| pair | limit | typical cap (tt) | high cap (ss corners, ff rchigh) | low cap (ff corners, ss rclow) |
+|---|---|---|---|---|
+| INP - INN | 411 aF | 147 aF | 220 aF | 58 aF |
+| X1 - X2 | 1300 aF | 78 aF | 74 aF | 75 aF |
+| Y1 - Y2 | 870 aF | -415 aF | -545 aF | -346 aF |
+| OUTP - OUTN | 7300 aF | 4694 aF | 4608 aF | 3904 aF |
+| OUTP to CMC - OUTN to CMC | 3600 aF | -27 aF | -23 aF | -8 aF |
+
+The core is wired alike on both sides, and its nets differ by a few hundred aF at most [O10]. The outputs are not. OUTP ends on the array's innermost strap BOT1, next to its dummy units, and carries 11.6 fF to VSS against 6.2 fF on OUTN, which ends on BOT2 [W1]. The difference is 1.1 % of the lightest load and inside its limit, but it is the largest of the five, and a block that needs the outputs matched better should give the array a dummy strap inside BOT1.
+
+## Figures after extraction
+
+From `signoff run signoff/ota.toml` on both layouts, extracted with wiring resistance [O9]. The loss is against the schematic's pm in the table of section Sizes from the yield flow [O8].
+
+| corner | gain, dB | ugf, MHz | pm, deg | pm lost to the layout, deg | fom, MHz*pF/mA |
+|---|---|---|---|---|---|
+| tt | 74.2 | 33.2 | 71.2 | 1.8 | 759 |
+| ss_1v62_125 | 66.8 | 27.3 | 73.1 | 2.1 | 618 |
+| ff_1v98_m40 | 74.0 | 38.3 | 68.0 | 1.2 | 889 |
+| ss_1v62_m40 | 74.2 | 41.7 | 70.7 | 1.9 | 974 |
+| ff_1v98_125 | 72.3 | 28.9 | 71.7 | 1.7 | 649 |
+| tt_1v62_m40 | 73.1 | 42.5 | 69.3 | 1.6 | 992 |
+| tt_1v62_125 | 67.4 | 28.0 | 72.4 | 2.0 | 631 |
+| tt_1v98_m40 | 75.9 | 37.4 | 69.5 | 1.6 | 870 |
+| tt_1v98_125 | 73.5 | 28.0 | 72.7 | 2.0 | 630 |
+| ss_1v98_m40 | 77.4 | 37.6 | 70.9 | 1.9 | 876 |
+| ss_1v98_125 | 74.1 | 27.1 | 73.5 | 2.2 | 610 |
+| ff_1v62_m40 | 71.6 | 42.3 | 67.7 | 1.2 | 987 |
+| ff_1v62_125 | 67.3 | 28.7 | 71.5 | 1.6 | 648 |
+| sf_1v62_m40 | 72.2 | 39.0 | 69.4 | 1.3 | 908 |
+| sf_1v62_125 | 67.3 | 28.0 | 72.6 | 1.8 | 631 |
+| sf_1v98_m40 | 75.6 | 37.3 | 69.5 | 1.4 | 864 |
+| sf_1v98_125 | 73.3 | 28.1 | 72.8 | 1.8 | 630 |
+| fs_1v62_m40 | 73.6 | 42.3 | 69.3 | 1.8 | 991 |
+| fs_1v62_125 | 67.3 | 27.8 | 72.2 | 2.0 | 630 |
+| fs_1v98_m40 | 76.1 | 37.5 | 69.5 | 1.8 | 875 |
+| fs_1v98_125 | 73.6 | 27.9 | 72.6 | 2.1 | 629 |
+| ss_1v62_m40_rclow | 74.1 | 42.9 | 69.8 | 1.9 | 1003 |
+| ss_1v62_125_rclow | 66.8 | 28.5 | 72.3 | 2.2 | 645 |
+| ss_1v98_m40_rclow | 77.4 | 39.0 | 70.0 | 1.8 | 907 |
+| ss_1v98_125_rclow | 74.1 | 28.5 | 72.7 | 2.2 | 640 |
+| ff_1v62_m40_rchigh | 71.6 | 41.2 | 68.8 | 1.2 | 962 |
+| ff_1v62_125_rchigh | 67.3 | 27.4 | 72.3 | 1.7 | 617 |
+| ff_1v98_m40_rchigh | 74.0 | 36.5 | 69.0 | 1.3 | 847 |
+| ff_1v98_125_rchigh | 72.3 | 27.5 | 72.5 | 1.7 | 617 |
+
+| row | limit | least after extraction | corner | least on the schematic | corner |
+|---|---|---|---|---|---|
+| gain | 55 dB | 66.8 dB | ss_1v62_125 | 66.6 dB | ss_1v62_125 |
+| ugf | 20 MHz | 27.1 MHz | ss_1v98_125 | 30.1 MHz | ff_1v62_125_rchigh |
+| pm | 60 deg | 67.7 deg | ff_1v62_m40 | 68.9 deg | ff_1v62_m40 |
+| yield | 0.95 | 1.00 (40 of 40) | each of its four corners | 1.00 | each of its four corners |
+| fom (stretch) | 850 MHz*pF/mA | 610 | ss_1v98_125, missed at 16 corners | 677 | ss_1v98_125 |
+
+Gain and pm read least at the schematic's corners. ugf does not. The extracted cells and wiring lower ugf by 5 to 12 %, least at ff_1v62_m40 and most at the fs and hot corners. The hot corners sit close together on both netlists, 27.1 to 28.9 MHz after extraction, so the least moves from ff_1v62_125_rchigh (9.1 % lower) to ss_1v98_125 (10.8 % lower). Note that signoff simulates every corner on one extraction at nominal wiring (pending row rc:wiring), so the rchigh corners carry no more wiring capacitance than the others here. Rows gain_rc, ugf_rc and pm_rc (section Wiring at the corners) read them again with each corner's wiring. The bias cell's reference currents stay within -0.99 to +0.35 % of IBIAS at both output voltages (rows bias_iota1 and bias_iota2, limit 3 %) [O9].
+
+### Wiring at the corners
+
+signoff extracts the wiring once at nominal values (pending row rc:wiring). Rows gain_rc, ugf_rc and pm_rc run ota_ac again on ota and bias extracted by benches/rc_corner.tcl at each corner but tt, with the corner's wiring resistance and Magic's capacitance variant of its cap corner. They read within -0.08 to +0.05 dB, -0.25 to +0.79 MHz and -0.42 to +0.05 deg of signoff's rows at the same corners [O10]. The least figures stay at the same corners: gain 66.70 dB at ss_1v62_125, ugf 26.92 MHz at ss_1v98_125 and pm 67.67 deg at ff_1v62_m40. At tt, where the corner's wiring is nominal, that extraction reads signoff's own figures to 0.02 deg (ugf 33.152 MHz on both, pm 71.216 against 71.195 deg) [W1].
+
+### Tail fault
+
+tests/faults/tail_mirror_half.patch sets the tail ratio M:N to 2:4, so the tail carries 2 x IBIAS instead of 4 x IBIAS, and its entry rebuilds the netlists and the layout before the ugf row runs. ugf then reads 15.9 MHz at ss_1v62_125 and misses the row at 15 of 29 corners, so the fault is caught [O9]. With the full tail ugf reads 27.1 to 42.9 MHz, under twice the row at 23 of 29 corners, so halving the current pulls it under the row where it is lowest. Its entry on dsm2's sndr row waits for dsm2.
+
+### Checks on the extracted cells
+
+study/ota_extracted/ compares two figures of the extracted OTA and bias cell at tt with a second figure (notes there, runs X1 to X5).
+
+| figure | second figure | agreement |
+|---|---|---|
+| ugf on i2p2, 33.163 MHz [X1] | gm / (2 pi C_out) from the operating point, gm 184.1 uS a side and 884 fF on each output (load, CMFB capacitors, wiring and devices) [X2] | 33.135 MHz, -0.08 %. With the i1p2 or i1p1 load in its place the hand figure is +15.0 % or -12.8 % off, so a wrong load or a factor of 2 would show |
+| pm of the first integrator's loop, 83.55 deg at a crossover of 27.93 MHz [X3] | step response of the closed integrator, 5 mV differential step [X4, X5] | no overshoot (under 2.1e-5), so an equivalent two-pole loop has more than 75.0 deg. The step's time constant gives 85.5 deg for a two-pole loop crossing where X3 does, 1.9 deg above the loop gain |
+| pm on i1p2, 81.16 deg [X1] | the loop gain of X3 | the bench's excess phase scaled to the loop's crossover gives 83.58 deg, 0.03 deg from X3 |
+
+The loop probe found the OTA's input at 324 fF a side in the integrator's loop [X3], against the 0.15 pF a side that the system study took for the integrator loads (miss:ota_input_cap in signoff/pending).
 
 ## Ports
 
@@ -268,3 +402,7 @@ Flicker noise dominates. The input pair is 2 um long rather than 1 um at the W/L
 | O6 | benches/ota_ac.sp with Cacp and Cacn set to 1 F, then to 1 uF, `signoff sim signoff/ota.toml ota_ac --corner C` at the corners named | printed, not committed |
 | O7 | `signoff run signoff/ota.toml` after run Y1 wrote designs/ota_sizes.tcl, with the yield row then locked at ss_1v62_m40 and ss_1v62_125, and once more with the relocked four corners | build/signoff/ota/spec/values.csv, not committed |
 | O8 | `signoff run signoff/ota.toml` on a clean clone after run Y2 wrote designs/ota_sizes.tcl | build/signoff/ota/spec/values.csv, not committed |
+| O9 | `signoff run signoff/ota.toml` with both layouts extracted with resistance, the area rows and the tail fault, before the rows at the corner's wiring were added | build/signoff/ota/spec/values.csv, not committed |
+| O10 | `signoff run signoff/ota.toml` with the rows at the corner's wiring and the matched-net rows, and `options = "klu"` | build/signoff/ota/spec/values.csv, not committed. Its other figures equal O9's within the solver's last digits |
+| W1 | `tclsh benches/rc_corner.tcl -post 'tclsh benches/ota_judge.tcl figures' benches/ota_ac.sp ota bias` with SIGNOFF_RES, SIGNOFF_CAP and SIGNOFF_TEMP at typ, typ and 27 and O9's tt header, and `tclsh benches/rc_corner.tcl match ota` at the same settings | printed, not committed |
+| X1 to X5 | `sh study/ota_extracted/run.sh` | study/ota_extracted/results.txt |

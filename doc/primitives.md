@@ -158,7 +158,7 @@ The OTA takes the two-row pair, which is exact by construction. The one-row form
 
 ### Bench
 
-The rows read the figures of benches/match_cap.tcl, which sums the capacitors of a netlist per pair of nets. A node's net is the name before `__` in signoff's "rc" netlists. The total of a net counts every capacitor with one end on it, and a capacitor between two pieces of one net is left out. The reader prints d_total_af, d_s_af, g_total_af and g_s_af (A less B), the four totals in fF, and worst_af, the largest magnitude of the four. It fails when the netlist, the subcircuit or one of the ports DA DB GA GB S is missing, when one of the four nets has no capacitor, or when a line is garbled or carries a negative or non-finite value. Magic prints a coupling below its resolution as 0, and such a capacitor loads nothing. tests/test_match_cap.py covers each of these, and unequal values in both orders.
+The rows read the figures of benches/match_cap.tcl, which sums the capacitors of a netlist per pair of nets. A node's net is the name before `__` in signoff's "rc" netlists. The total of a net counts every capacitor with one end on it, and a capacitor between two pieces of one net is left out. The reader prints d_total_af, d_s_af, g_total_af and g_s_af (A less B), the four totals in fF, and worst_af, the largest magnitude of the four. The cell's name picks its table, so the OTA's matched nets are read the same way (OTA and bias cell note, section Matched nets). It fails when the netlist, the subcircuit or one of the ports DA DB GA GB S is missing, when one of the four nets has no capacitor, or when a line is garbled or carries a negative or non-finite value. Magic prints a coupling below its resolution as 0, and such a capacitor loads nothing. tests/test_match_cap.py covers each of these, and unequal values in both orders.
 
 signoff extracts the wiring capacitance once, at nominal values, so the benches match_dp, match_dp2 and match_dpp run the reader on our own extraction at each corner (`tclsh benches/rc_corner.tcl match CELL`, see Wiring at the corners). At the typical corner that extraction reads the same as signoff's netlist to the last printed digit: 79.042 aF for lib_diffpair, 0 for lib_diffpair2 and 89.29 aF for lib_diffpair_p [R26, R30].
 
@@ -182,7 +182,9 @@ We took the wiring of DA in lib_diffpair2 rectangle by rectangle from the layout
 
 signoff extracts every cell once, with Magic's nominal resistance and capacitance, and simulates all 29 corners on that netlist. The rclow and rchigh corners and the temperature corners therefore read nominal wiring in signoff's rows. This stands in signoff/pending as the row rc:wiring, and our own extraction at each corner stands in for it.
 
-benches/rc_corner.tcl writes a copy of the kit's Magic technology file for the corner, extracts the cells again from build/mag with signoff's own recipe (GDS written and read back, extresist with the same tolerance and threshold), and runs a deck on them as signoff would (`tclsh benches/rc_corner.tcl DECK CELL ...`). With `match CELL` it extracts capacitance only, by signoff's "c" recipe, and runs the capacitance reader.
+benches/rc_corner.tcl writes a copy of the kit's Magic technology file for the corner, extracts the cells again from build/mag with signoff's own recipe (GDS written and read back, extresist with the same tolerance and threshold), and runs a deck on them as signoff would (`tclsh benches/rc_corner.tcl DECK CELL ...`). With `match CELL` it extracts capacitance only, by signoff's "c" recipe, and runs the capacitance reader. A layout with subcells is flattened in Magic before the GDS is written, keeping the top cell's labels only.
+
+Magic's resistance extraction counts the coupling capacitors about twice (1.85 times on the OTA's cascode nodes, against the capacitance-only extraction of the same layout), which signoff's own recipe avoids and which DC rows cannot see. So a run with resistance takes its capacitors from a capacitance-only extraction at the same corner, each on its net's named node, and the mesh nodes that no device, capacitor or port touches are eliminated exactly (star to mesh), which cuts the OTA's 10 700 mesh nodes to 1 500. At tt, where the corner's wiring is nominal, ota_ac on this extraction of ota and bias reads the figures of signoff's own run to 0.02 deg: gain 74.212 against 74.212 dB, ugf 33.152 against 33.152 MHz and pm 71.216 against 71.195 deg (OTA and bias cell note, runs O9 and W1).
 - Every resistance line is Magic's nominal value times the kit's factor, value(corner)/value(typical) x (1 + tc1 dT + tc2 dT^2), with dT from the model's tref of 30 degC. Generic poly is a subcircuit without a tref, so it runs from ngspice's 27 degC.
 - Sheet resistances come from the continuous parameter files of the res corner (the sw_ parameters that the kit's resistor models read). Contact resistances come from the rescap file of the corner's res and cap pair (rcn, rcp, rcp1, rcl1 and rcvia to rcvia4, which the contact models read). The continuous files also define sw_rcn and the like, which no model reads and which disagree at the low corner (sw_rcn 70 ohm against rcn 103.6 ohm in res_low__cap_low).
 - The capacitance is Magic's own variant for the corner, ngspice(hrhc) at res and cap high and ngspice(lrlc) at low, whose resistance lines are replaced as above.

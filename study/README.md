@@ -62,6 +62,7 @@ Three studies check the OTA's bench figures against a second figure, on the netl
 | study/ota_op/run.sh | operating point of every device at five corners, Table 2 margins, gain against gm and ro, ugf against gm over the load, fom and idd by hand, output swing, and the single-device probe |
 | study/ota_transient/run.sh | the settled output common mode of the switched-capacitor CMFB against the bench's DC point, and the step response of the closed integrator against the bench's phase margin |
 | study/ota_noise/run.sh | input-referred noise on the bench, flicker included, at five corners |
+| study/ota_extracted/run.sh | on the extracted layouts at tt: ugf against gm over the output capacitance, and the first integrator's loop gain against its step response (about 10 minutes on two cores, runs X1 to X5 of doc/ota.md) |
 
 ## Yield flow on a synthetic population
 
