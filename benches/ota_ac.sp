@@ -52,11 +52,16 @@ let vocm_mv = 1000 * (v(outp) + v(outn)) / 2
 let idd_ua = 1e6 * (i(vddota) + i(viota))
 print vocm_mv idd_ua
 
+* A reset rebuilds the circuit from its parameters, which costs about a
+* second on the extracted netlists, so the two loads of each phase run back
+* to back: the phase change resets, and the second load of a phase alters
+* the load capacitors in place. The sweep's points lie on the grid of
+* dec 40 from 1 Hz.
+
 * integrator 2 integrating, the heaviest integrating load
 alterparam cload = 0.647p
 alterparam phase2 = 1
-reset
-ac dec 40 1 2G
+ac dec 40 10 1G
 let vod = v(outp) - v(outn)
 let phase = 180 / pi * cph(vod)
 meas ac gain_db find vdb(vod) at=10
@@ -64,33 +69,35 @@ meas ac ugf_i2p2_hz when vdb(vod)=0
 meas ac phase_i2p2_deg find phase when vdb(vod)=0
 echo cload_i2p2_pf = 0.647
 
-* integrator 1 sampled by Cs2
-alterparam cload = 0.776p
-alterparam phase2 = 0
-reset
-ac dec 40 1 2G
-let vod = v(outp) - v(outn)
-let phase = 180 / pi * cph(vod)
-meas ac ugf_i1p1_hz when vdb(vod)=0
-meas ac phase_i1p1_deg find phase when vdb(vod)=0
-echo cload_i1p1_pf = 0.776
-
 * integrator 1 integrating
 alterparam cload = 0.531p
 alterparam phase2 = 1
-reset
-ac dec 40 1 2G
+alter cloadp = 0.531p
+alter cloadn = 0.531p
+ac dec 40 10 1G
 let vod = v(outp) - v(outn)
 let phase = 180 / pi * cph(vod)
 meas ac ugf_i1p2_hz when vdb(vod)=0
 meas ac phase_i1p2_deg find phase when vdb(vod)=0
 echo cload_i1p2_pf = 0.531
 
+* integrator 1 sampled by Cs2
+alterparam cload = 0.776p
+alterparam phase2 = 0
+reset
+ac dec 40 10 1G
+let vod = v(outp) - v(outn)
+let phase = 180 / pi * cph(vod)
+meas ac ugf_i1p1_hz when vdb(vod)=0
+meas ac phase_i1p1_deg find phase when vdb(vod)=0
+echo cload_i1p1_pf = 0.776
+
 * integrator 2 driving the comparator, the lightest load
 alterparam cload = 0.354p
 alterparam phase2 = 0
-reset
-ac dec 40 1 2G
+alter cloadp = 0.354p
+alter cloadn = 0.354p
+ac dec 40 10 1G
 let vod = v(outp) - v(outn)
 let phase = 180 / pi * cph(vod)
 meas ac ugf_i2p1_hz when vdb(vod)=0

@@ -8,7 +8,7 @@ namespace eval deck {
     # OTA devices held to the saturation and overdrive margins
     variable devices {
         xpair.xma n  xpair.xmb n  xtail.xmr n  xtail.xmo n
-        xcasn_a.xm1 n  xcasn_b.xm1 n  xcasp_a.xm1 p  xcasp_b.xm1 p
+        xcasn.xm1 n  xcasn.xm2 n  xcasp.xm1 p  xcasp.xm2 p
         xload.xma p  xload.xmb p
     }
     variable noise_load i1p2       ;# first integrator integrating

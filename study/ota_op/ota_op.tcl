@@ -12,10 +12,10 @@ set devices {
     ota  xpair.xmb      n  "input B"
     ota  xtail.xmr      n  "IBIAS diode"
     ota  xtail.xmo      n  "tail"
-    ota  xcasn_a.xm1    n  "NMOS cascode A"
-    ota  xcasn_b.xm1    n  "NMOS cascode B"
-    ota  xcasp_a.xm1    p  "PMOS cascode A"
-    ota  xcasp_b.xm1    p  "PMOS cascode B"
+    ota  xcasn.xm1    n  "NMOS cascode A"
+    ota  xcasn.xm2    n  "NMOS cascode B"
+    ota  xcasp.xm1    p  "PMOS cascode A"
+    ota  xcasp.xm2    p  "PMOS cascode B"
     ota  xload.xma      p  "load A"
     ota  xload.xmb      p  "load B"
     bias xpa.xmr        p  "IBIAS diode"
@@ -41,8 +41,8 @@ set output_figures {cdd cds csd css cgdo cgso capbd capbs gm gds}
 
 # Devices at OUTN, the output of side A, with the terminal that touches it
 set outn_devices {
-    xcasn_a.xm1 n drain
-    xcasp_a.xm1 p drain
+    xcasn.xm1 n drain
+    xcasp.xm1 p drain
     xs7.xmn     n switch
     xs7.xmp     p switch
     xs5.xmn     n source
@@ -51,8 +51,8 @@ set outn_devices {
 
 # Devices of the signal path, whose headroom is followed along the swing
 set signal_devices {
-    xtail.xmo n  xpair.xma n  xpair.xmb n  xcasn_a.xm1 n  xcasn_b.xm1 n
-    xcasp_a.xm1 p  xcasp_b.xm1 p  xload.xma p  xload.xmb p
+    xtail.xmo n  xpair.xma n  xpair.xmb n  xcasn.xm1 n  xcasn.xm2 n
+    xcasp.xm1 p  xcasp.xm2 p  xload.xma p  xload.xmb p
 }
 
 # Table 2 of the FUZYE paper, in mV
@@ -642,14 +642,14 @@ proc report {build} {
     puts ""
     puts "2. GAIN FROM gm AND ro"
     puts ""
-    puts "Side A at the op: 1 xpair.xma, 3 xcasn_a, 5 xcasp_a, 7 xload.xma, ro = 1/gds,"
+    puts "Side A at the op: 1 xpair.xma, 3 xcasn.xm1, 5 xcasp.xm1, 7 xload.xma, ro = 1/gds,"
     puts "gmb from the model (BSIM4 gmbs). A = gm1 (Rdown || Rup), bench gain_db at 10 Hz."
     puts "gm in uS, ro and R in Mohm."
     puts [format "%-12s %6s %6s %5s %6s %6s %5s %6s %6s %7s %7s %7s %7s %7s %6s" \
         corner gm1 gm3 gmb3 gm5 gmb5 ro1 ro3 ro5 ro7 Rdown Rup "A hand" bench diff]
     foreach name $corners {
         set figures [dict get $logs $name]
-        foreach {label path type} {1 xpair.xma n 3 xcasn_a.xm1 n 5 xcasp_a.xm1 p 7 xload.xma p} {
+        foreach {label path type} {1 xpair.xma n 3 xcasn.xm1 n 5 xcasp.xm1 p 7 xload.xma p} {
             set gm$label [device_figure $figures op ota $path $type gm]
             set gmb$label [device_figure $figures op ota $path $type gmbs]
             set ro$label [expr {1.0 / [device_figure $figures op ota $path $type gds]}]
@@ -670,7 +670,7 @@ proc report {build} {
     puts "3. UGF FROM gm OVER THE LOAD"
     puts ""
     puts "Cout is the capacitance at OUTN against AC ground from the op of each AC run,"
-    puts "with CMC as a differential ground: drain of xcasn_a and xcasp_a (cdd + cgdo +"
+    puts "with CMC as a differential ground: drain of xcasn.xm1 and xcasp.xm1 (cdd + cgdo +"
     puts "capbd), CMFB capacitor C2 (two units from OUTN to CMC), and the switch xs7 at"
     puts "OUTN. In phase 2 xs7 is closed, so all of xs7 (both ends), the open xs5 at SN_B"
     puts "and capacitor C4 (OUTN to CMC through xs8) are added. The netlists carry no"
