@@ -81,7 +81,7 @@ The flow judges schematics, which carry neither the diffusion junctions nor the 
 - With the extracted cells in place of the schematic cells, ota_ac loses 1.82 deg of pm at ff_1v62_m40, 1.84 deg at ff_1v98_m40, 2.24 deg at tt and 2.34 deg at ss_1v62_125, and the wiring returns up to 0.2 deg through the lower ugf [A1]. Lumped capacitors to ground at the six nets do not bound this: at the outputs they raise pm by 1 deg, and at the cascode nodes alone they cost 3.6 deg, because a capacitor to ground cannot carry the coupling across the cascodes and between the two sides.
 - Over 40 mismatch samples at ff_1v62_m40, seeded 1 to 40 as signoff's samples are, pm has a standard deviation of 0.63 deg about a nominal 60.41 deg, and 10 of 40 samples fall under 60 deg [M1], the 30 of 40 that finding L9 reported.
 
-The margin is therefore 2.5 deg for the layout (2.34 deg rounded up) and 1.5 deg for mismatch (two standard deviations, 1.26 deg, rounded up), 4 deg in all, so the flow's nominal check reads pm against 64 deg at every check corner. The 1.5 deg are 2.4 standard deviations, which leave about 1 % of a normal spread under the line, against the 5 % that 38 of 40 samples allow. If the outputs came out lighter than the estimate while the cascode nodes did not, the layout's loss would approach 3.6 deg and the margin would need 5.5 deg, so the layout issue reads pm after extraction at the fast cold corners first. The margin is a setting of the search (`-margin`), and the choice applies it at all 29 corners. ota_mc and signoff's yield row keep the spec's 60 deg.
+The margin is therefore 2.5 deg for the layout (2.34 deg rounded up) and 1.5 deg for mismatch (two standard deviations, 1.26 deg, rounded up), 4 deg in all, so the flow's nominal check reads pm against 64 deg at every check corner. The 1.5 deg are 2.4 standard deviations, which leave about 1 % of a normal spread under the line, against the 5 % that 38 of 40 samples allow. If the outputs came out lighter than the estimate while the cascode nodes did not, the layout's loss would approach 3.6 deg and the margin would need 5.5 deg, so the layout issue reads pm after extraction at the fast cold corners first. The drawn layout costs 1.2 deg at ff_1v62_m40 and ff_1v98_m40 and at most 2.2 deg at any corner, inside the 2.5 deg (OTA and bias cell note, section Phase margin after extraction, run O9). The margin is a setting of the search (`-margin`), and the choice applies it at all 29 corners. ota_mc and signoff's yield row keep the spec's 60 deg.
 
 ## Noise constraint
 

@@ -112,7 +112,7 @@ The loss stays inside the 2.5 deg kept for the layout at every corner, and the e
 
 ## Limits of the estimate
 
-- The wiring is a floorplan estimate with no vias, no coupling between routes and no coupling from the routes to the cells. The routed OTA (layout/ota.tcl) must be extracted and rerun through A1 before the margin is relaxed.
+- The wiring is a floorplan estimate with no vias, no coupling between routes and no coupling from the routes to the cells. The drawn OTA (layout/ota.tcl), extracted by signoff with resistance, loses 1.2 deg at ff_1v62_m40 and ff_1v98_m40 and 1.8 deg at tt, against 1.7 to 2.2 deg here (OTA and bias cell note, run O9).
 - The port capacitance of E1 is read at the ff_1v62_m40 operating point on the P2 phase only. A1's cap and capxy runs use the same values at every corner.
 - The bias cell stays schematic in every run. Its wiring and the ota_tail cell's junctions at TAIL are in ext but not in the E1 table.
 - M1 is on the schematic only. The mismatch spread of the extracted cells was not run.
