@@ -180,33 +180,29 @@ proc block::wire {layer w args} {
     }
 }
 
-# Via1 with met1 and met2 pads
+# A via cut centred on x y, with a square pad of the given half size on the
+# layer below and on the layer above
+proc block::via {cut cut_half lower lower_half upper upper_half x y} {
+    rect $lower [expr {$x - $lower_half}] [expr {$y - $lower_half}] [expr {$x + $lower_half}] [expr {$y + $lower_half}]
+    rect $upper [expr {$x - $upper_half}] [expr {$y - $upper_half}] [expr {$x + $upper_half}] [expr {$y + $upper_half}]
+    rect $cut [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]
+}
+
 proc block::via1 {x y} {
     set v [expr {$::gx::rule::via1 / 2}]
     set e [expr {$v + $::gx::rule::m1_via1_end}]
-    rect m1 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
-    rect m2 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]
-    rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    via via1 $v m1 $e m2 $e $x $y
 }
 
 # Via2 with its met2 pad, under a met3 wire
 proc block::via2 {x y} {
-    set v [expr {$::gx::rule::via2 / 2}]
-    set p [expr {$::gx::rule::m2_via2_pad / 2}]
-    set m [expr {$::gx::rule::m3_width / 2}]
-    rect m2 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect m3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-    rect via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    via via2 [expr {$::gx::rule::via2 / 2}] m2 [expr {$::gx::rule::m2_via2_pad / 2}] m3 [expr {$::gx::rule::m3_width / 2}] $x $y
 }
 
 # Via3 with its met3 pad, under a met4 wire
 proc block::via3 {x y} {
     set v [expr {$::gx::rule::via3 / 2}]
-    set p [expr {$::gx::rule::m3_via3_pad / 2}]
-    set m [expr {$v + $::gx::rule::m4_via3}]
-    rect m3 [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect m4 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-    rect via3 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    via via3 $v m3 [expr {$::gx::rule::m3_via3_pad / 2}] m4 [expr {$v + $::gx::rule::m4_via3}] $x $y
 }
 
 # Centre of a rectangle, on the grid

@@ -81,6 +81,18 @@ ngspice_in() {
     echo "$1 $(( $(date +%s) - begin ))" >>$times
 }
 
+# Two runs at once, one core each; either failing stops the script
+side_by_side() {
+    ngspice_in $1 &
+    first=$!
+    ngspice_in $2 &
+    second=$!
+    status=0
+    wait $first || status=1
+    wait $second || status=1
+    [ $status -eq 0 ] || exit 1
+}
+
 # X2: BENCH OPERATING POINT AND DEVICE FIGURES
 python3 $here/analyse.py probes $work/X1/cells.spice >$work/probes.txt
 folder X2 $here/bench_op.sp
@@ -91,14 +103,7 @@ sed -n '2,$p' $here/bench_op.sp | sed "/^\* DEVICE FIGURES/r $work/probes.txt" >
 folder X3 $here/loop_gain.sp
 sed -n '2,$p' $here/loop_gain.sp | sed "s#^\.include integrator\.cir#.include \"$root/$here/integrator.cir\"#" >>$work/X3/run.sp
 
-ngspice_in X2 &
-first=$!
-ngspice_in X3 &
-second=$!
-status=0
-wait $first || status=1
-wait $second || status=1
-[ $status -eq 0 ] || exit 1
+side_by_side X2 X3
 
 # X4 AND X5: STEP RESPONSE, AND AGAIN WITH HALF THE TIME STEP
 leaks=$(python3 $here/analyse.py leaks $work/X3/run.log)
@@ -110,14 +115,7 @@ for run in X4 X5; do
         | sed "s/^\.param leak_cmc = 0 leak_sump = 0 leak_sumn = 0/.param $leaks/" \
         | sed "s/ tmax = 10p$/ tmax = $tmax/" >>$work/$run/run.sp
 done
-ngspice_in X4 &
-first=$!
-ngspice_in X5 &
-second=$!
-status=0
-wait $first || status=1
-wait $second || status=1
-[ $status -eq 0 ] || exit 1
+side_by_side X4 X5
 
 # RESULTS
 {
