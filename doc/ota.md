@@ -85,7 +85,7 @@ The bias cell holds its four mirrors in a column at the left and the replica sta
 
 The inner nets X1, X2, Y1, Y2, TAIL, SP_B, SN_B, SP_T and SN_T of the OTA, and ND, SR, XR, YP and YR of the bias cell, are labelled in the top cell, so benches and faults can probe them.
 
-Both layouts pass Magic's full rules and the kit's KLayout deck, and LVS matches 46 devices and 25 nets of the OTA and 25 devices of the bias cell with no property error [O9]. Magic's own check of the .mag (block::finish) flags every via3 of the array's straps under via3.5, while signoff's check of the GDS that Magic writes finds none, so block::finish leaves that rule out of its count and says so.
+Both layouts pass Magic's full rules and the kit's KLayout deck, and LVS matches 46 devices and 25 nets of the OTA and 26 devices and 14 nets of the bias cell with no property error [O10]. Magic's own check of the .mag (block::finish) flags every via3 of the array's straps under via3.5, while signoff's check of the GDS that Magic writes finds none, so block::finish leaves that rule out of its count and says so.
 
 ### Area
 
