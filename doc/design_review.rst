@@ -29,7 +29,7 @@ First review
      - CI cannot finish in 60 minutes if sndr runs at 21 corners.
      - high
      - CI runs sndr at the three corners of corners.limits.toml plus one fault corner, and the OTA benches at all 29. The other crossings run outside CI (make crossings).
-     - System study (doc/system.md, cost section, runs P4, P11 and P12). On the transistor-level proxy one sndr run whose SNDR holds costs 27.7 core-minutes at tt, about 14 at ss_1v62_125 and about 36 at ff_1v98_m40, so the three CI corners and a fault corner need about 105 core-minutes, 53 minutes on two cores, which does not fit next to the rest of CI. Pending row ``dsm2:sndr_cost``. The library alone takes 175 to 187 s in .ci/run on a clean clone held to two cores, with signoff/guarix.toml at all 29 corners and its own extraction at each corner's wiring (130 to 140 s of it the spec group). With the OTA and the bias cell added (signoff/ota.toml at 29 corners and 80 mismatch samples on the schematics, 44 s of spec), .ci/run took 238 s and 226 s in two runs on a clean clone held to two cores, 230 s and 219 s of it make test. With the yield row at four corners (160 samples) and the flow's smoke run at three check corners, .ci/run took 571 s on a clean clone held to two cores, 558 s of it make test, while other runs held the machine's remaining cores (yield flow note, run C2).
+     - System study (doc/system.md, cost section, runs P4, P11 and P12). On the transistor-level proxy one sndr run whose SNDR holds costs 27.7 core-minutes at tt, about 14 at ss_1v62_125 and about 36 at ff_1v98_m40, so the three CI corners and a fault corner need about 105 core-minutes, 53 minutes on two cores, which does not fit next to the rest of CI. Pending row ``dsm2:sndr_cost``. The library alone takes 175 to 187 s in .ci/run on a clean clone held to two cores, with signoff/guarix.toml at all 29 corners and its own extraction at each corner's wiring (130 to 140 s of it the spec group). With the OTA and the bias cell added (signoff/ota.toml at 29 corners and 80 mismatch samples on the schematics, 44 s of spec), .ci/run took 238 s and 226 s in two runs on a clean clone held to two cores, 230 s and 219 s of it make test. With the yield row at four corners (160 samples) and the flow's smoke run at three check corners, .ci/run took 571 s on a clean clone held to two cores, 558 s of it make test, while other runs held the machine's remaining cores (yield flow note, run C2). With both layouts extracted with resistance, the OTA's rows at each corner's wiring, its matched-net rows and the tail fault, .ci/run took 2773 s on a clean clone of commit 85f1201 held to two cores, 2762 s of it make test, and signoff/ota.toml 2289 s of that (spec 1889 s, faults 382 s). One ota_ac run on the extracted cells costs about 12 s on one core against the 10 s of the plan's budget, after the solver was set to KLU and the bench's resets were cut to one.
    * - R4
      - The extracted modulator is far heavier than its schematic, and white noise sources and full saves make one run take minutes and gigabytes.
      - high
