@@ -11,20 +11,7 @@ set gap 1500     ;# between the bounding boxes of neighbouring cells
 set pitch 1000   ;# between neighbouring met3 risers
 set m4_width 400
 
-proc snap {value} {
-    set g $::gx::rule::grid
-    return [expr {int(round($value / double($g))) * $g}]
-}
-
 # PLACEMENT HELPERS
-# Place a cell by its lower-left corner
-proc put {inst cell x y {orient N}} {
-    lassign [gx::bbox [dict get $block::cells $cell]] x1 y1 x2 y2
-    set ox [expr {$orient in {h 180} ? $x + $x2 : $x - $x1}]
-    set oy [expr {$orient in {v 180} ? $y + $y2 : $y - $y1}]
-    block::place $inst $cell $ox $oy $orient
-}
-
 proc edge {inst side} {
     lassign [block::bbox $inst] x1 y1 x2 y2
     return [dict get [list left $x1 bottom $y1 right $x2 top $y2] $side]
@@ -45,7 +32,7 @@ proc bridge {first second {width 1000}} {
         lassign [dict get $lower top] lx1 ly1 lx2 -
         set lo [expr {max($ux1, $lx1)}]
         set hi [expr {min($ux2, $lx2)}]
-        set mid [snap [expr {($lo + $hi) / 2.0}]]
+        set mid [block::snap [expr {($lo + $hi) / 2.0}]]
         set rect [list [expr {$mid - $width / 2}] $ly1 [expr {$mid + $width / 2}] $uy2]
     } elseif {$a1 >= $c2 || $c1 >= $a2} {
         lassign [expr {$a1 < $c1 ? [list $one $two] : [list $two $one]}] left right
@@ -53,7 +40,7 @@ proc bridge {first second {width 1000}} {
         lassign [dict get $right left] - ry1 rx2 ry2
         set lo [expr {max($ly1, $ry1)}]
         set hi [expr {min($ly2, $ry2)}]
-        set mid [snap [expr {($lo + $hi) / 2.0}]]
+        set mid [block::snap [expr {($lo + $hi) / 2.0}]]
         set rect [list $lx1 [expr {$mid - $width / 2}] $rx2 [expr {$mid + $width / 2}]]
     } else {
         return 0
@@ -103,7 +90,7 @@ proc tie {inst} {
     set bx1 [lindex $bus 0]
     lassign [block::centre $bus] - y
     set e [expr {$::gx::rule::via1 / 2 + $::gx::rule::m1_via1_end}]
-    set x [snap [expr {($x2 + $bx1) / 2.0}]]
+    set x [block::snap [expr {($x2 + $bx1) / 2.0}]]
     block::rect m1 $x1 [expr {$y - $e}] $bx1 [expr {$y + $e}]
     block::rect m2 $x [expr {$y - $e}] $bx1 [expr {$y + $e}]
     block::via1 $x $y
@@ -178,11 +165,11 @@ if {[catch {
     foreach cell {bias_mirror_pd bias_mirror_p bias_mirror_nd bias_pair_rep} {
         set x0 [expr {max($x0, -[lindex [block::origin $cell] 0])}]
     }
-    put xma bias_pair_rep [expr {$x0 + [lindex [block::origin bias_pair_rep] 0]}] 0
-    put xmb bias_tail_drop [expr {[edge xma right] + $gap}] 0
+    block::put xma bias_pair_rep [expr {$x0 + [lindex [block::origin bias_pair_rep] 0]}] 0
+    block::put xmb bias_tail_drop [expr {[edge xma right] + $gap}] 0
     set y [expr {max([edge xma top], [edge xmb top]) + $gap}]
     foreach {inst cell} {xnd bias_mirror_nd xpc bias_mirror_p xpb bias_mirror_p xpa bias_mirror_pd} {
-        put $inst $cell [expr {$x0 + [lindex [block::origin $cell] 0]}] $y
+        block::put $inst $cell [expr {$x0 + [lindex [block::origin $cell] 0]}] $y
         set y [expr {[edge $inst top] + $gap}]
     }
 
@@ -197,17 +184,17 @@ if {[catch {
         set column [expr {max($column, [edge $inst right] + $gap)}]
     }
     set y [expr {max([edge xma top], [edge xmb top]) + $gap}]
-    put xmc bias_casn_rep $column $y
-    put xme bias_casn_drop [expr {[edge xmc right] + $gap}] $y
+    block::put xmc bias_casn_rep $column $y
+    block::put xme bias_casn_drop [expr {[edge xmc right] + $gap}] $y
     set y [expr {max([edge xmc top], [edge xme top]) + $gap}]
-    put xne bias_sink $column $y
+    block::put xne bias_sink $column $y
     set y [expr {[edge xne top] + $gap}]
     set inner [expr {$column + max([lindex [block::size bias_load_drop] 0], [lindex [block::size bias_load_rep] 0]) + $gap}]
-    put xmf bias_load_drop $column $y
-    put xmg bias_casp_rep $inner $y
+    block::put xmf bias_load_drop $column $y
+    block::put xmg bias_casp_rep $inner $y
     set y [expr {max([edge xmf top], [edge xmg top]) + $gap}]
-    put xr7 bias_load_rep $column $y
-    put xr5 bias_casp_rep $inner $y v
+    block::put xr7 bias_load_rep $column $y
+    block::put xr5 bias_casp_rep $inner $y v
 
     set left 0
     set right 0
@@ -225,7 +212,7 @@ if {[catch {
 
     # IBIAS
     # xpa's gate bus meets its DREF through the cell's own strap
-    set ibias_x [snap [expr {[lindex [block::bus xpc G] 0] + 500}]]
+    set ibias_x [block::snap [expr {[lindex [block::bus xpc G] 0] + 500}]]
     set y1 [drop [block::bus xpc G] $ibias_x]
     drop [block::bus xpb G] $ibias_x
     set y2 [drop [block::bus xpa G] $ibias_x]
@@ -254,7 +241,7 @@ if {[catch {
 
     # SR
     lassign [block::bus xma S] - - sx2 -
-    set sr_x [snap [expr {$sx2 - 600}]]
+    set sr_x [block::snap [expr {$sx2 - 600}]]
     set drain [block::bus xmb D]
     set y1 [drop [block::bus xma S] $sr_x]
     set y2 [drop $drain [xmid $drain]]
@@ -266,8 +253,8 @@ if {[catch {
     # down the gap between them to the met2 that joins xr7's gate to xr5's drain.
     set link [jumper [block::bus xr7 G] [block::bus xr5 D]]
     set vcmfb_x [clear_of [xmid [block::bus xnd DOUT]] [list $ibias_x $nd_x $vcmi_x]]
-    set vcmfb_y [snap [expr {(max([edge xmf top], [edge xmg top]) + [edge xr7 bottom]) / 2.0}]]
-    set link_x [snap [expr {([edge xr7 right] + [edge xr5 left]) / 2.0}]]
+    set vcmfb_y [block::snap [expr {(max([edge xmf top], [edge xmg top]) + [edge xr7 bottom]) / 2.0}]]
+    set link_x [block::snap [expr {([edge xr7 right] + [edge xr5 left]) / 2.0}]]
     set y1 [drop [block::bus xnd DOUT] $vcmfb_x]
     m3 $vcmfb_x $y1 $vcmfb_x $vcmfb_y
     track $vcmfb_y $vcmfb_x $link_x
@@ -278,7 +265,7 @@ if {[catch {
     # Down from xpc's output to a met4 track in the gap over xmc and xme
     jumper [block::bus xmc G] [block::bus xme G]
     set casn_x [xmid [block::bus xmc D]]
-    set vcasn_y [snap [expr {([edge xmc top] + [edge xne bottom]) / 2.0}]]
+    set vcasn_y [block::snap [expr {([edge xmc top] + [edge xne bottom]) / 2.0}]]
     drop [block::bus xmc G] $casn_x
     drop [block::bus xmc D] $casn_x
     m3 $casn_x [lindex [block::centre [block::bus xmc G]] 1] $casn_x $vcasn_y
@@ -311,7 +298,7 @@ if {[catch {
     foreach {net drain_inst source_inst} {YP xmf xmg YR xr7 xr5} {
         set drain [block::bus $drain_inst D]
         set source [block::bus $source_inst S]
-        set x [snap [expr {[lindex $source 0] + 400}]]
+        set x [block::snap [expr {[lindex $source 0] + 400}]]
         set y1 [drop $drain [xmid $drain]]
         set y2 [drop $source $x]
         m3 [xmid $drain] $y1 $x $y1 $x $y2

@@ -78,6 +78,21 @@ proc block::map {inst x1 y1 x2 y2} {
     return [list [expr {min($a,$b)}] [expr {min($c,$d)}] [expr {max($a,$b)}] [expr {max($c,$d)}]]
 }
 
+# Place a cell by the lower-left corner of its bounding box
+proc block::put {inst cell x y {orient N}} {
+    variable cells
+    lassign [gx::bbox [dict get $cells $cell]] x1 y1 x2 y2
+    set ox [expr {$orient in {h 180} ? $x + $x2 : $x - $x1}]
+    set oy [expr {$orient in {v 180} ? $y + $y2 : $y - $y1}]
+    place $inst $cell $ox $oy $orient
+}
+
+# Nearest point of the grid
+proc block::snap {value} {
+    set g $::gx::rule::grid
+    return [expr {int(round($value / double($g))) * $g}]
+}
+
 # Bounding box of a placed instance
 proc block::bbox {inst} {
     variable placed

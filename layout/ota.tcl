@@ -6,19 +6,6 @@ set ports {INP INN OUTP OUTN IBIAS VCASN VCASP VCMFB VCM CMC P1 P1B P2 P2B VDD V
 set instances {ota_pair ota_tail ota_casn ota_casp ota_load ota_cmfb_caps ota_switch}
 set gap 1500   ;# between the rings of neighbouring cells
 
-# Place a cell by its lower-left corner
-proc put {inst cell x y {orient N}} {
-    lassign [gx::bbox [dict get $block::cells $cell]] x1 y1 x2 y2
-    set ox [expr {$orient in {h 180} ? $x + $x2 : $x - $x1}]
-    set oy [expr {$orient in {v 180} ? $y + $y2 : $y - $y1}]
-    block::place $inst $cell $ox $oy $orient
-}
-
-proc snap {value} {
-    set g $::gx::rule::grid
-    return [expr {int(round($value / double($g))) * $g}]
-}
-
 # A met3 riser between two met2 buses at x, with a via2 on each
 proc riser {x bus1 bus2} {
     lassign [block::centre $bus1] - y1
@@ -61,7 +48,7 @@ proc overlap_range {bus1 bus2} {
     if {$right - $left < 0} {
         error "ota: buses $bus1 and $bus2 do not overlap"
     }
-    return [list [snap $left] [snap $right]]
+    return [list [block::snap $left] [block::snap $right]]
 }
 
 # Midpoint of the x overlap of two buses
@@ -71,7 +58,7 @@ proc overlap {bus1 bus2} {
     if {$right - $left < 600} {
         error "ota: buses $bus1 and $bus2 do not overlap"
     }
-    return [snap [expr {($left + $right) / 2.0}]]
+    return [block::snap [expr {($left + $right) / 2.0}]]
 }
 
 if {[catch {
@@ -81,11 +68,11 @@ if {[catch {
     # From the bottom: tail, input pair, NMOS cascodes, PMOS cascodes, loads,
     # each centred on the column's axis.
     lassign [block::size ota_pair] pair_w pair_h
-    set axis [snap [expr {$pair_w / 2.0}]]
+    set axis [block::snap [expr {$pair_w / 2.0}]]
     set y 0
     foreach {inst cell} {xtail ota_tail xpair ota_pair xcasn ota_casn xcasp ota_casp xload ota_load} {
         lassign [block::size $cell] w h
-        put $inst $cell [snap [expr {$axis - $w / 2.0}]] $y
+        block::put $inst $cell [block::snap [expr {$axis - $w / 2.0}]] $y
         incr y [expr {$h + $gap}]
     }
     set core_top [expr {$y - $gap}]
@@ -157,7 +144,7 @@ if {[catch {
     set core_right $pair_w
     set caps_x [expr {$core_right + 2000}]
     set caps_y 480
-    put xcaps ota_cmfb_caps $caps_x $caps_y h
+    block::put xcaps ota_cmfb_caps $caps_x $caps_y h
     set caps_top [expr {$caps_y + $caps_h}]
     set caps_right [expr {$caps_x + $caps_w}]
 
@@ -211,7 +198,7 @@ if {[catch {
     set row_x [expr {$caps_right - $count * $switch_w - ($count - 1) * $gap}]
     set x $row_x
     foreach {inst nets} $switches {
-        put $inst ota_switch $x $channel_top
+        block::put $inst ota_switch $x $channel_top
         incr x [expr {$switch_w + $gap}]
     }
 
