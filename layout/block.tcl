@@ -150,11 +150,8 @@ proc block::shapes {inst layer} {
 }
 
 # Met1 sides of an instance's tap ring: bottom, top, left, right
-proc block::ring {inst {which 0}} {
-    set sides {}
-    foreach shape [shapes $inst m1] {
-        lappend sides $shape
-    }
+proc block::ring {inst} {
+    set sides [shapes $inst m1]
     lassign [bbox $inst] x1 y1 x2 y2
     set found {}
     foreach side {bottom top left right} {

@@ -51,16 +51,6 @@ proc overlap_range {bus1 bus2} {
     return [list [block::snap $left] [block::snap $right]]
 }
 
-# Midpoint of the x overlap of two buses
-proc overlap {bus1 bus2} {
-    set left [expr {max([lindex $bus1 0], [lindex $bus2 0])}]
-    set right [expr {min([lindex $bus1 2], [lindex $bus2 2])}]
-    if {$right - $left < 600} {
-        error "ota: buses $bus1 and $bus2 do not overlap"
-    }
-    return [block::snap [expr {($left + $right) / 2.0}]]
-}
-
 if {[catch {
     set design [block::start ota [file join $root designs ota.tcl] $env(GX_OUT) $instances $ports]
 
@@ -149,9 +139,9 @@ if {[catch {
     set caps_right [expr {$caps_x + $caps_w}]
 
     # OUTPUTS TO THE ARRAY
-    # Each output leaves the core in met4 at the middle of a capacitor row and
-    # passes under the straps in met3 to its own.
-    # Beside the array only the channels that carry TOP tracks are free of
+    # Each output leaves the core in met4 and passes under the straps in met3
+    # to its own, in the channel between capacitor rows 2 and 3. Beside the
+    # array only the channels that carry TOP tracks are free of
     # met3, and a via there must keep 1.34 um from every MiM cap (capm.11).
     set rows [dict get $block::cells ota_cmfb_caps rows]
     set unit_l [expr {round(1000 * [dict get [lindex [dict get $design ota_cmfb_caps] 1] l])}]
@@ -166,7 +156,6 @@ if {[catch {
         block::via3 $drop_x $y
         block::wire m3 $::gx::rule::m3_width $drop_x $y $strap_x $y
         block::via3 $strap_x $y
-        dict set strap_reach $strap $y
     }
 
     # CHANNEL
@@ -203,7 +192,7 @@ if {[catch {
     }
 
     # PINS OF THE SWITCHES
-    set verticals {}
+    set pins {}
     foreach {inst nets} $switches {
         lassign [block::centre [block::bus $inst EN]] ex ey
         block::via2 $ex $ey
@@ -239,6 +228,7 @@ if {[catch {
 
     # VERTICALS AND TRACKS
     set ends {}
+    set verticals {}
     foreach pin $pins {
         lassign $pin net px py
         set ty [dict get $track_y $net]
@@ -272,7 +262,7 @@ if {[catch {
         set ty [dict get $track_y $net]
         block::tag $net m3 [list [expr {$x - 210}] [expr {$ty - 210}] [expr {$x + 210}] [expr {$ty + 210}]]
     }
-    foreach {net y} {SP_B 0 SN_B 0 SP_T 0 SN_T 0} {
+    foreach net {SP_B SN_B SP_T SN_T} {
         set x [tcl::mathfunc::max {*}[dict get $ends $net]]
         set ty [dict get $track_y $net]
         block::tag $net m3 [list [expr {$x - 210}] [expr {$ty - 210}] [expr {$x + 210}] [expr {$ty + 210}]]

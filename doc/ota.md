@@ -89,12 +89,14 @@ Both layouts pass Magic's full rules and the kit's KLayout deck, and LVS matches
 
 ### Area
 
+Areas are signoff's bounding boxes of the drawn cells [O10].
+
 | cell | size | area | row |
 |---|---|---|---|
 | ota | 89.5 um x 74.3 um | 6662 um2 | 7000 um2 |
 | bias | 40.0 um x 37.7 um | 1511 um2 | 2000 um2 |
 
-The system study puts the capacitor arrays at 26 000 um2 of the 0.05 mm2 core (dsm2 system study, section Capacitors). We hold two OTAs and the bias cell to 16 000 um2 of the rest, which leaves 8 000 um2 for the comparator, the clock generator and the DAC switches. They take 14 835 um2 [O9]. The OTA's own CMFB array takes 1897 um2 of its area.
+The system study puts the capacitor arrays at 26 000 um2 of the 0.05 mm2 core (dsm2 system study, section Capacitors). We hold two OTAs and the bias cell to 16 000 um2 of the rest, which leaves 8 000 um2 for the comparator, the clock generator and the DAC switches. They take 14 835 um2 [O9]. The OTA's own CMFB array takes 1897 um2 of its area (37.1 um x 51.1 um, the bounding box of ota_cmfb_caps with its ring).
 
 ### Phase margin after extraction
 
