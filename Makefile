@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTEST := $(if $(wildcard .venv/bin/pytest),.venv/bin/pytest,python3 -m pytest)
-CONFIGS := signoff/guarix.toml signoff/ota.toml
+CONFIGS := signoff/guarix.toml signoff/ota.toml signoff/comparator.toml
 LIBRARY := $(wildcard guarix/*.tcl) designs/guarix.tcl
 
 export PDK_ROOT
@@ -20,11 +20,11 @@ build/guarix.stamp: $(LIBRARY)
 		|| { cat build/guarix.log; exit 1; }
 	touch $@
 
-# OTA AND BIAS CELL
+# BLOCKS
 # Each block's netlist holds its instance cells, written by guarix from the
 # design dict, ahead of the block subcircuit that xschem writes.
-BLOCKS := ota bias
-BLOCK_DESIGN := designs/ota.tcl designs/ota_sizes.tcl
+BLOCKS := ota bias comparator clkgen
+BLOCK_DESIGN := designs/ota.tcl designs/ota_sizes.tcl designs/comparator.tcl designs/clkgen.tcl
 HAND_SIZES := study/yield_ota/hand_sizes.tcl   # the hand design, a start of the yield flow
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl "set top_is_subckt 1"
 
@@ -33,6 +33,8 @@ blocks: $(BLOCKS:%=build/spice/%.spice)
 build/blocks.stamp: $(BLOCK_DESIGN) $(wildcard guarix/*.tcl)
 	@mkdir -p build/spice
 	tclsh guarix/netlists.tcl designs/ota.tcl build
+	tclsh guarix/netlists.tcl designs/comparator.tcl build
+	tclsh guarix/netlists.tcl designs/clkgen.tcl build
 	touch $@
 
 build/spice/%.spice: xschem/%.sch build/blocks.stamp $(wildcard xschem/*.sym)
@@ -44,7 +46,7 @@ build/spice/%.spice: xschem/%.sch build/blocks.stamp $(wildcard xschem/*.sym)
 # BLOCK LAYOUTS
 # Each script draws its block's instance cells from the design dict and
 # places and wires them into build/mag/BLOCK.mag.
-LAYOUTS := ota bias
+LAYOUTS := ota bias comparator clkgen
 
 layout: $(LAYOUTS:%=build/mag/%.mag)
 

@@ -11,91 +11,6 @@ set gap 1500     ;# between the bounding boxes of neighbouring cells
 set pitch 1000   ;# between neighbouring met3 risers
 set m4_width 400
 
-# PLACEMENT HELPERS
-proc edge {inst side} {
-    lassign [block::bbox $inst] x1 y1 x2 y2
-    return [dict get [list left $x1 bottom $y1 right $x2 top $y2] $side]
-}
-
-# WIRING HELPERS
-# Met1 bridge between the rings of two cells, where the sides that face each
-# other overlap by a bridge's width and no other cell stands between them;
-# returns 1 where one is drawn
-proc bridge {first second {width 1000}} {
-    lassign [block::bbox $first] a1 b1 a2 b2
-    lassign [block::bbox $second] c1 d1 c2 d2
-    set one [block::ring $first]
-    set two [block::ring $second]
-    if {$b1 >= $d2 || $d1 >= $b2} {
-        lassign [expr {$b1 >= $d2 ? [list $one $two] : [list $two $one]}] upper lower
-        lassign [dict get $upper bottom] ux1 - ux2 uy2
-        lassign [dict get $lower top] lx1 ly1 lx2 -
-        set lo [expr {max($ux1, $lx1)}]
-        set hi [expr {min($ux2, $lx2)}]
-        set mid [block::snap [expr {($lo + $hi) / 2.0}]]
-        set rect [list [expr {$mid - $width / 2}] $ly1 [expr {$mid + $width / 2}] $uy2]
-    } elseif {$a1 >= $c2 || $c1 >= $a2} {
-        lassign [expr {$a1 < $c1 ? [list $one $two] : [list $two $one]}] left right
-        lassign [dict get $left right] lx1 ly1 - ly2
-        lassign [dict get $right left] - ry1 rx2 ry2
-        set lo [expr {max($ly1, $ry1)}]
-        set hi [expr {min($ly2, $ry2)}]
-        set mid [block::snap [expr {($lo + $hi) / 2.0}]]
-        set rect [list $lx1 [expr {$mid - $width / 2}] $rx2 [expr {$mid + $width / 2}]]
-    } else {
-        return 0
-    }
-    if {$hi - $lo < $width} { return 0 }
-    lassign $rect x1 y1 x2 y2
-    foreach inst [dict keys $block::placed] {
-        if {$inst in [list $first $second]} continue
-        lassign [block::bbox $inst] e1 f1 e2 f2
-        if {$e1 < $x2 && $x1 < $e2 && $f1 < $y2 && $y1 < $f2} { return 0 }
-    }
-    block::rect m1 {*}$rect
-    return 1
-}
-
-# Bridge every pair of neighbours among the rings of one supply, and refuse a
-# ring that no chain of bridges reaches
-proc join_rings {net insts} {
-    set group [lindex $insts 0]
-    set todo [lrange $insts 1 end]
-    while {[llength $todo]} {
-        set joined {}
-        foreach inst $todo {
-            foreach other $group {
-                if {[bridge $inst $other]} {
-                    lappend joined $inst
-                    break
-                }
-            }
-        }
-        if {![llength $joined]} {
-            error "bias: no ring of $net faces the rings of [join $todo {, }]"
-        }
-        foreach inst $joined {
-            lappend group $inst
-            set todo [lsearch -all -inline -exact -not $todo $inst]
-        }
-    }
-}
-
-# Source bus to the left side of the cell's own ring, in met1 and met2 with a
-# via1 between them. The via1 stands inside the ring, so that its pad keeps
-# clear of the bridges outside.
-proc tie {inst} {
-    lassign [dict get [block::ring $inst] left] x1 - x2 -
-    set bus [block::bus $inst S]
-    set bx1 [lindex $bus 0]
-    lassign [block::centre $bus] - y
-    set e [expr {$::gx::rule::via1 / 2 + $::gx::rule::m1_via1_end}]
-    set x [block::snap [expr {($x2 + $bx1) / 2.0}]]
-    block::rect m1 $x1 [expr {$y - $e}] $bx1 [expr {$y + $e}]
-    block::rect m2 $x [expr {$y - $e}] $bx1 [expr {$y + $e}]
-    block::via1 $x $y
-}
-
 # Via2 on a met2 bus at x, the bus stretched in met2 to reach x; returns the bus's y
 proc drop {bus x} {
     lassign $bus x1 y1 x2 y2
@@ -166,11 +81,11 @@ if {[catch {
         set x0 [expr {max($x0, -[lindex [block::origin $cell] 0])}]
     }
     block::put xma bias_pair_rep [expr {$x0 + [lindex [block::origin bias_pair_rep] 0]}] 0
-    block::put xmb bias_tail_drop [expr {[edge xma right] + $gap}] 0
-    set y [expr {max([edge xma top], [edge xmb top]) + $gap}]
+    block::put xmb bias_tail_drop [expr {[block::edge xma right] + $gap}] 0
+    set y [expr {max([block::edge xma top], [block::edge xmb top]) + $gap}]
     foreach {inst cell} {xnd bias_mirror_nd xpc bias_mirror_p xpb bias_mirror_p xpa bias_mirror_pd} {
         block::put $inst $cell [expr {$x0 + [lindex [block::origin $cell] 0]}] $y
-        set y [expr {[edge $inst top] + $gap}]
+        set y [expr {[block::edge $inst top] + $gap}]
     }
 
     # SMALL CELLS
@@ -181,34 +96,34 @@ if {[catch {
     # serves the gates of both.
     set column 0
     foreach inst {xpa xpb xpc xnd} {
-        set column [expr {max($column, [edge $inst right] + $gap)}]
+        set column [expr {max($column, [block::edge $inst right] + $gap)}]
     }
-    set y [expr {max([edge xma top], [edge xmb top]) + $gap}]
+    set y [expr {max([block::edge xma top], [block::edge xmb top]) + $gap}]
     block::put xmc bias_casn_rep $column $y
-    block::put xme bias_casn_drop [expr {[edge xmc right] + $gap}] $y
-    set y [expr {max([edge xmc top], [edge xme top]) + $gap}]
+    block::put xme bias_casn_drop [expr {[block::edge xmc right] + $gap}] $y
+    set y [expr {max([block::edge xmc top], [block::edge xme top]) + $gap}]
     block::put xne bias_sink $column $y
-    set y [expr {[edge xne top] + $gap}]
+    set y [expr {[block::edge xne top] + $gap}]
     set inner [expr {$column + max([lindex [block::size bias_load_drop] 0], [lindex [block::size bias_load_rep] 0]) + $gap}]
     block::put xmf bias_load_drop $column $y
     block::put xmg bias_casp_rep $inner $y
-    set y [expr {max([edge xmf top], [edge xmg top]) + $gap}]
+    set y [expr {max([block::edge xmf top], [block::edge xmg top]) + $gap}]
     block::put xr7 bias_load_rep $column $y
     block::put xr5 bias_casp_rep $inner $y v
 
     set left 0
     set right 0
     foreach inst [dict keys $block::placed] {
-        set left [expr {min($left, [edge $inst left])}]
-        set right [expr {max($right, [edge $inst right])}]
+        set left [expr {min($left, [block::edge $inst left])}]
+        set right [expr {max($right, [block::edge $inst right])}]
     }
 
     # SUPPLIES
     foreach inst {xpa xpb xpc xnd xne xmb xme xmf xr7} {
-        tie $inst
+        block::tie $inst [block::bus $inst S]
     }
-    join_rings VDD {xpa xpb xpc xr7 xr5 xmf xmg}
-    join_rings VSS {xma xmb xnd xmc xme xne}
+    block::join_rings VDD {xpa xpb xpc xr7 xr5 xmf xmg}
+    block::join_rings VSS {xma xmb xnd xmc xme xne}
 
     # IBIAS
     # xpa's gate bus meets its DREF through the cell's own strap
@@ -253,8 +168,8 @@ if {[catch {
     # down the gap between them to the met2 that joins xr7's gate to xr5's drain.
     set link [jumper [block::bus xr7 G] [block::bus xr5 D]]
     set vcmfb_x [clear_of [xmid [block::bus xnd DOUT]] [list $ibias_x $nd_x $vcmi_x]]
-    set vcmfb_y [block::snap [expr {(max([edge xmf top], [edge xmg top]) + [edge xr7 bottom]) / 2.0}]]
-    set link_x [block::snap [expr {([edge xr7 right] + [edge xr5 left]) / 2.0}]]
+    set vcmfb_y [block::snap [expr {(max([block::edge xmf top], [block::edge xmg top]) + [block::edge xr7 bottom]) / 2.0}]]
+    set link_x [block::snap [expr {([block::edge xr7 right] + [block::edge xr5 left]) / 2.0}]]
     set y1 [drop [block::bus xnd DOUT] $vcmfb_x]
     m3 $vcmfb_x $y1 $vcmfb_x $vcmfb_y
     track $vcmfb_y $vcmfb_x $link_x
@@ -265,7 +180,7 @@ if {[catch {
     # Down from xpc's output to a met4 track in the gap over xmc and xme
     jumper [block::bus xmc G] [block::bus xme G]
     set casn_x [xmid [block::bus xmc D]]
-    set vcasn_y [block::snap [expr {([edge xmc top] + [edge xne bottom]) / 2.0}]]
+    set vcasn_y [block::snap [expr {([block::edge xmc top] + [block::edge xne bottom]) / 2.0}]]
     drop [block::bus xmc G] $casn_x
     drop [block::bus xmc D] $casn_x
     m3 $casn_x [lindex [block::centre [block::bus xmc G]] 1] $casn_x $vcasn_y

@@ -171,6 +171,92 @@ proc block::ring {inst} {
     return $found
 }
 
+# Bounding-box side of a placed instance: left, bottom, right or top
+proc block::edge {inst side} {
+    lassign [bbox $inst] x1 y1 x2 y2
+    return [dict get [list left $x1 bottom $y1 right $x2 top $y2] $side]
+}
+
+# RING BRIDGES
+# Met1 bridge between the rings of two cells, where the sides that face each
+# other overlap by a bridge's width and no other cell stands between them;
+# returns 1 where one is drawn
+proc block::bridge {first second {width 1000}} {
+    variable placed
+    lassign [bbox $first] a1 b1 a2 b2
+    lassign [bbox $second] c1 d1 c2 d2
+    set one [ring $first]
+    set two [ring $second]
+    if {$b1 >= $d2 || $d1 >= $b2} {
+        lassign [expr {$b1 >= $d2 ? [list $one $two] : [list $two $one]}] upper lower
+        lassign [dict get $upper bottom] ux1 - ux2 uy2
+        lassign [dict get $lower top] lx1 ly1 lx2 -
+        set lo [expr {max($ux1, $lx1)}]
+        set hi [expr {min($ux2, $lx2)}]
+        set mid [snap [expr {($lo + $hi) / 2.0}]]
+        set rect [list [expr {$mid - $width / 2}] $ly1 [expr {$mid + $width / 2}] $uy2]
+    } elseif {$a1 >= $c2 || $c1 >= $a2} {
+        lassign [expr {$a1 < $c1 ? [list $one $two] : [list $two $one]}] left right
+        lassign [dict get $left right] lx1 ly1 - ly2
+        lassign [dict get $right left] - ry1 rx2 ry2
+        set lo [expr {max($ly1, $ry1)}]
+        set hi [expr {min($ly2, $ry2)}]
+        set mid [snap [expr {($lo + $hi) / 2.0}]]
+        set rect [list $lx1 [expr {$mid - $width / 2}] $rx2 [expr {$mid + $width / 2}]]
+    } else {
+        return 0
+    }
+    if {$hi - $lo < $width} { return 0 }
+    lassign $rect x1 y1 x2 y2
+    foreach inst [dict keys $placed] {
+        if {$inst in [list $first $second]} continue
+        lassign [bbox $inst] e1 f1 e2 f2
+        if {$e1 < $x2 && $x1 < $e2 && $f1 < $y2 && $y1 < $f2} { return 0 }
+    }
+    rect m1 {*}$rect
+    return 1
+}
+
+# Bridge every pair of neighbours among the rings of one supply, and refuse a
+# ring that no chain of bridges reaches
+proc block::join_rings {net insts} {
+    variable name
+    set group [lindex $insts 0]
+    set todo [lrange $insts 1 end]
+    while {[llength $todo]} {
+        set joined {}
+        foreach inst $todo {
+            foreach other $group {
+                if {[bridge $inst $other]} {
+                    lappend joined $inst
+                    break
+                }
+            }
+        }
+        if {![llength $joined]} {
+            error "$name: no ring of $net faces the rings of [join $todo {, }]"
+        }
+        foreach inst $joined {
+            lappend group $inst
+            set todo [lsearch -all -inline -exact -not $todo $inst]
+        }
+    }
+}
+
+# Source bus to the left side of the instance's own ring, in met1 and met2
+# with a via1 between them. The via1 stands inside the ring, so that its pad
+# keeps clear of the bridges outside.
+proc block::tie {inst bus} {
+    lassign [dict get [ring $inst] left] x1 - x2 -
+    set bx1 [lindex $bus 0]
+    lassign [centre $bus] - y
+    set e [expr {$::gx::rule::via1 / 2 + $::gx::rule::m1_via1_end}]
+    set x [snap [expr {($x2 + $bx1) / 2.0}]]
+    rect m1 $x1 [expr {$y - $e}] $bx1 [expr {$y + $e}]
+    rect m2 $x [expr {$y - $e}] $bx1 [expr {$y + $e}]
+    via1 $x $y
+}
+
 # DRAWING
 proc block::rect {layer x1 y1 x2 y2} {
     if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }

@@ -1,6 +1,6 @@
-# Run in tclsh: writes ota.sch, ota.sym, bias.sch and bias.sym beside this
-# file. Every symbol pin carries a net label, so the schematics are generated
-# from the connection tables below and are not drawn by hand.
+# Run in tclsh: writes the .sch and .sym of every block beside this file.
+# Every symbol pin carries a net label, so the schematics are generated from
+# the connection tables below and are not drawn by hand.
 set here [file dirname [file normalize [info script]]]
 
 # OTA
@@ -45,6 +45,50 @@ set blocks(bias,instances) {
     xmg     gx_mos.sym          bias_casp_rep  {D VCASP G VCASP S YP B VDD}
     xr7     gx_mos.sym          bias_load_rep  {D YR G VCMFB S VDD B VDD}
     xr5     gx_mos.sym          bias_casp_rep  {D VCMFB G VCASP S YR B VDD}
+}
+
+# COMPARATOR
+set blocks(comparator,ports) {INP in INN in CLK in D out DB out VDD inout VSS inout}
+set blocks(comparator,about) {StrongARM latch and NOR SR latch, evaluating while CLK is high}
+set blocks(comparator,instances) {
+    xtail   gx_mos.sym          comparator_tail  {D CS G CLK S VSS B VSS}
+    xpair   gx_diffpair.sym     comparator_pair  {DA FA DB FB GA INP GB INN S CS B VSS}
+    xlatn   gx_shared_ring.sym  comparator_latn  {D1 LA G1 LB S1 FA D2 LB G2 LA S2 FB B VSS}
+    xlatp   gx_diffpair.sym     comparator_latp  {DA LA DB LB GA LB GB LA S VDD B VDD}
+    xrl     gx_shared_ring.sym  comparator_reset {D1 LA G1 CLK S1 VDD D2 LB G2 CLK S2 VDD B VDD}
+    xrf     gx_shared_ring.sym  comparator_reset {D1 FA G1 CLK S1 VDD D2 FB G2 CLK S2 VDD B VDD}
+    xbufn   gx_shared_ring.sym  comparator_bufn  {D1 SA G1 LA S1 VSS D2 RA G2 LB S2 VSS B VSS}
+    xbufp   gx_shared_ring.sym  comparator_bufp  {D1 SA G1 LA S1 VDD D2 RA G2 LB S2 VDD B VDD}
+    xnorn1  gx_shared_ring.sym  comparator_norn  {D1 D G1 RA S1 VSS D2 D G2 DB S2 VSS B VSS}
+    xnorp1  gx_shared_ring.sym  comparator_norp  {D1 M1 G1 RA S1 VDD D2 D G2 DB S2 M1 B VDD}
+    xnorn2  gx_shared_ring.sym  comparator_norn  {D1 DB G1 SA S1 VSS D2 DB G2 D S2 VSS B VSS}
+    xnorp2  gx_shared_ring.sym  comparator_norp  {D1 M2 G1 SA S1 VDD D2 DB G2 D S2 M2 B VDD}
+}
+
+# CLOCK GENERATOR
+set blocks(clkgen,ports) {
+    CLK in PHI1 out PHI1B out PHI1E out PHI1EB out PHI2 out PHI2B out PHI2E out PHI2EB out
+    VDD inout VSS inout
+}
+set blocks(clkgen,about) {non-overlapping two-phase clocks with early phases and complements}
+set blocks(clkgen,instances) {
+    xclkn   gx_mos.sym          clkgen_clkn   {D CLKB G CLK S VSS B VSS}
+    xclkp   gx_mos.sym          clkgen_clkp   {D CLKB G CLK S VDD B VDD}
+}
+foreach {side in feedback} {1 CLKB PHI2 2 CLK PHI1} {
+    set phase PHI$side
+    append blocks(clkgen,instances) [string map [list @ $side IN $in FB $feedback PH $phase] {
+    xnor@n  gx_shared_ring.sym  clkgen_norn   {D1 A@ G1 IN S1 VSS D2 A@ G2 FB S2 VSS B VSS}
+    xnor@p  gx_shared_ring.sym  clkgen_norp   {D1 M@ G1 IN S1 VDD D2 A@ G2 FB S2 M@ B VDD}
+    xdly@n  gx_shared_ring.sym  clkgen_dlyn   {D1 B@ G1 A@ S1 VSS D2 C@ G2 B@ S2 VSS B VSS}
+    xdly@p  gx_shared_ring.sym  clkgen_dlyp   {D1 B@ G1 A@ S1 VDD D2 C@ G2 B@ S2 VDD B VDD}
+    xearly@n gx_shared_ring.sym clkgen_earlyn {D1 PHEB G1 C@ S1 VSS D2 PHE G2 PHEB S2 VSS B VSS}
+    xearly@p gx_shared_ring.sym clkgen_earlyp {D1 PHEB G1 C@ S1 VDD D2 PHE G2 PHEB S2 VDD B VDD}
+    xskew@n gx_shared_ring.sym  clkgen_skewn  {D1 K@ G1 PHE S1 VSS D2 J@ G2 K@ S2 VSS B VSS}
+    xskew@p gx_shared_ring.sym  clkgen_skewp  {D1 K@ G1 PHE S1 VDD D2 J@ G2 K@ S2 VDD B VDD}
+    xlate@n gx_shared_ring.sym  clkgen_laten  {D1 PHB G1 J@ S1 VSS D2 PH G2 PHB S2 VSS B VSS}
+    xlate@p gx_shared_ring.sym  clkgen_latep  {D1 PHB G1 J@ S1 VDD D2 PH G2 PHB S2 VDD B VDD}
+}]
 }
 
 set header "v {xschem version=3.4.7 file_version=1.2}\nG {}\n"
@@ -157,7 +201,7 @@ proc ordered_symbol {block} {
 }
 
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : $here}]
-foreach block {ota bias} {
+foreach block {ota bias comparator clkgen} {
     foreach {ext text} [list sch [schematic $block] sym [ordered_symbol $block]] {
         set fd [open [file join $outdir $block.$ext] w]
         puts -nonewline $fd $text

@@ -16,7 +16,7 @@ Every transistor primitive carries its own guard ring unless `ring 0` is given. 
 
 ## Use
 
-    make          # builds every library test cell into build/mag and build/spice, the OTA and bias netlists, and their layouts
+    make          # builds every library test cell into build/mag and build/spice, and the netlists and layouts of the blocks
     make test     # pytest, the yield flow's smoke run, the ring and centroid checks, signoff on every configuration, then signoff/pending
 
 The library's test cells are named in designs/guarix.tcl. Two checks of our own run on the drawn layouts (`make checks`): checks/ringcheck.tcl fails unless every guard ring is one closed loop of tap, li and met1 and every transistor sits inside a ring of its kind, and checks/centroid.tcl fails unless the centroids of the matched devices coincide within one 5 nm grid step (the gates of a pair or mirror, the capm plates of each capacitor of an array). Both run in Magic and take their files from `GX_MAGS`. The library's sign-off configuration is signoff/guarix.toml, and signoff/pending lists every item that is unmet or not built yet.
@@ -28,6 +28,12 @@ The benches of the matched cells take their bias from designs/guarix.tcl, whose 
 The OTA is a fully differential telescopic cascode with an NMOS input pair, PMOS loads on the switched-capacitor CMFB's control node, and an NMOS tail mirrored M:N from its IBIAS input. The bias cell takes the IBIAS pin, gives each OTA its reference current from a mirror output, and makes the cascode voltages, the CMFB reference and the OTA's input common mode from replicas of the OTA's devices. designs/ota.tcl holds the topology and the tail ratio, and designs/ota_sizes.tcl the sizes, which the yield flow's run Y2 chose. The schematics xschem/ota.sch and xschem/bias.sch place only gx_ symbols and are typed out from connection tables by xschem/blocks.tcl, which also writes their symbols. `make blocks` writes every instance cell with guarix, netlists both schematics with xschem and puts each block's cells ahead of it in build/spice/ota.spice and build/spice/bias.spice. `make layout` runs layout/ota.tcl and layout/bias.tcl in Magic. Each draws its block's instance cells from the same design dict into build/mag, places them and wires them with the helpers of layout/block.tcl, and saves build/mag/ota.mag and build/mag/bias.mag.
 
 signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator loads, both loops closed at DC only, bias from the bias cell) at all 29 corners, the same deck as ota_mc on 40 mismatch samples at the yield row's corners, and benches/bias_out.sp (each reference current against IBIAS). benches/ota_judge.tcl is the post script of both OTA benches: it derives ugf_mhz, pm_deg and fom from the deck's figures, and for ota_mc prints pass from the limits in signoff/ota.limits.toml. Every row runs on both layouts, extracted with wiring resistance. Rows of our own run ota_ac again on ota and bias extracted at each corner's wiring (benches/rc_corner.tcl), read the capacitance difference of the OTA's matched nets at each corner (benches/match_cap.tcl) and hold the area of each cell. The tail fault (tests/faults/tail_mirror_half.patch) rebuilds the layout with the tail ratio halved and must fail the ugf row. doc/ota.md gives the design, the layout, the figures at every corner and the checks against hand calculations.
+
+## Comparator and clock generator
+
+The comparator is a StrongARM latch on a gx_diffpair whose latch nodes drive, through one inverter each, a NOR SR latch that holds D and DB for the whole period. It evaluates while its CLK input, the clock generator's PHI1, is high. The clock generator makes two non-overlapping phases from CLK with two cross-coupled NOR gates, and each side gives an early phase, its complement, and after a skew pair the late phase and its complement. designs/comparator.tcl and designs/clkgen.tcl hold the sizes, xschem/blocks.tcl their connection tables, and layout/comparator.tcl and layout/clkgen.tcl their layouts, built by `make blocks layout` like the OTA's.
+
+signoff/comparator.toml signs off both cells after extraction at all 29 corners. benches/cmp_tran.sp measures the decision time for 1 mV after a full-scale opposite decision, the kickback onto inputs driven through the second integrator's output impedance and the supply current. benches/cmp_threshold.sp finds, by a 14-step bisection, the least input that flips the comparator after a full-scale opposite decision in each direction, and its mean is the offset row over 40 mismatch samples. benches/clkgen_tran.sp measures the phases on the loads that dsm2 will put on them. benches/timing_judge.tcl is the post script of all three and picks the worst of each figure. The fault tests/faults/clkgen_delay_short.patch shortens the non-overlap delay and must fail the gap row. doc/comparator.md gives the design, the timing plan of one clock period, the limits and the figures.
 
 ## Yield flow
 
