@@ -13,11 +13,6 @@ set m4_width 400
 set rail 500      ;# width of the VSS risers and the VDD straps
 
 # PLACEMENT HELPERS
-proc edge {inst side} {
-    lassign [block::bbox $inst] x1 y1 x2 y2
-    return [dict get [list left $x1 bottom $y1 right $x2 top $y2] $side]
-}
-
 proc up_to_grid {value} {
     set g $::gx::rule::grid
     return [expr {int(ceil($value / double($g))) * $g}]
@@ -233,7 +228,7 @@ if {[catch {
         xlatn comparator_latn xlatp comparator_latp xrl comparator_reset
     } {
         centre_on $inst $cell $axis $y
-        set y [expr {[edge $inst top] + $gap}]
+        set y [expr {[block::edge $inst top] + $gap}]
     }
     foreach {buffer bcell gate gcell mirror} {
         xbufn comparator_bufn xnorn1 comparator_norn xnorn2
@@ -244,7 +239,7 @@ if {[catch {
         origin_at $mirror $gcell [expr {$axis - $reach}] $y h
         set top 0
         foreach inst [list $buffer $gate $mirror] {
-            set top [expr {max($top, [edge $inst top])}]
+            set top [expr {max($top, [block::edge $inst top])}]
         }
         set y [expr {$top + $gap}]
     }
@@ -297,7 +292,7 @@ if {[catch {
     # The rail runs along the top ring of the tallest cell of the top row.
     set tallest xbufp
     foreach inst {xnorp1 xnorp2} {
-        if {[edge $inst top] > [edge $tallest top]} {
+        if {[block::edge $inst top] > [block::edge $tallest top]} {
             set tallest $inst
         }
     }
@@ -387,7 +382,7 @@ if {[catch {
     # track, and each output crosses to the other gate's second input on a
     # track of its own, one below and one above, so that D and DB see the
     # same neighbours.
-    set mid [block::snap [expr {([edge xbufn top] + [edge xbufp bottom]) / 2.0}]]
+    set mid [block::snap [expr {([block::edge xbufn top] + [block::edge xbufp bottom]) / 2.0}]]
     set in_x [xmid [block::bus xnorn1 G1]]
     set out_x [xmid [block::bus xnorn1 D2]]
     set cross_x [block::snap [expr {($in_x + $out_x) / 2.0}]]
