@@ -2,10 +2,9 @@
 * opposite decision, in both directions, by bisection
 
 .param tclk = 488.28125n   ; 2.048 MHz
-.param vfs = 0.48          ; full-scale decision, the second integrator's allowed swing
 .param rout = 9.3k         ; the second integrator's output in its hold phase
 .param cout = 0.35p
-.param vfirst = -0.48      ; the opposite decision
+.param vfirst = -0.48      ; the opposite decision, the second integrator's allowed swing
 .param vtest = 0           ; the input under test
 
 Vvdd vdd 0 {vdd}
@@ -35,6 +34,7 @@ let steps = 14
 let tend = 2*488.28125e-9
 let tread = tend - 2e-9
 let direction = 0
+* full-scale opposite decisions, low then high
 foreach first -0.48 0.48
   alterparam vfirst = $first
   * D must end high for a rise after a low decision, low for a fall

@@ -148,11 +148,21 @@ Later findings
      - medium
      - A generation runs in decks of a fixed count of candidates (8 by default), one deck per worker, each with its own prefixes, log check and halving. A representative's 40 samples stay one deck, after the independence test.
      - Yield flow note, section Cost (run Y1 and the batch measurements B1). The flow records starts, core time, peak memory and the model-loading share of every generation.
+   * - L7
+     - The sndr bench does not fit the CI budget. On a 305-MOSFET proxy of the extracted dsm2 one 4160-period run whose SNDR holds costs 27.7 core-minutes at tt, about 14 at ss_1v62_125 and about 36 at ff_1v98_m40, and the ff run passes signoff's default 30-minute limit for one bench run.
+     - high
+     - The budget is 15 core-minutes a run, none over 20. The comparator and clock generator are designed for few fast edges and one regeneration a period, and the cost is measured again with them.
+     - Open, pending row ``dsm2:sndr_cost``. The comparator's latch regenerates once a period and each of the clock generator's 21 nodes crosses twice, and with both cells extracted in the proxy a run projects to 25.9, 23.0 and 79.3 core-minutes at the three CI corners (comparator and clock generator note, section Cost in the sndr bench). At the bench's 10 ns step the extracted comparator decides some inputs of 14 to 17 mV wrong, pending row ``dsm2:sndr_decisions``.
    * - L9
      - The yield row was locked at the slow corners only, while the corner sweep of run Y1's design put its least phase margin at ff_1v62_m40 (60.41 deg) and ff_1v98_m40 (60.62 deg). There its 40 fixed-seed samples passed 30 of 40 (0.75) at each, against 0.95, because the search judged its constraints at tt only and the chosen member kept 0.41 deg.
      - high
      - The yield row is relocked to ff_1v62_m40, ff_1v98_m40, ss_1v62_m40 and ss_1v62_125. The flow judges every candidate without mismatch at tt and at the corners where each binding row reads least (ff_1v62_m40 for pm, ss_1v62_125 for gain, ugf and noise), sums its violations over them, and keeps 4 deg of pm over the row for the layout. Representatives take 40 samples at each of the four corners and their yield is the least of them. The choice checks every front member at all 29 corners and with its own samples at the four corners.
      - tests/test_flow.py: a candidate that meets every row at tt and misses pm at ff_1v62_m40 is infeasible, one that meets all three check corners is feasible, violations at two corners add in both orders, the least yield over four corners in both orders, and a corner that printed no figure gives yield 0 with its reason. The margin comes from the layout estimate of study/ota_layout_margin/ (yield flow note, section Phase margin kept for the layout, runs E1, A1 and M1). Run Y2 of the yield flow chose g16c39, which signoff passes 40 of 40 samples at each of the four corners on the schematic, with least pm 68.94 deg at ff_1v62_m40 (OTA and bias cell note, run O8). On the extracted layouts of both cells the same 160 samples pass, and the layout costs 1.2 deg of pm at ff_1v62_m40, inside the 2.5 deg kept for it (OTA and bias cell note, run O9).
+   * - L10
+     - The clock generator is not the whole of the sndr cost. With ideal phases the proxy's first 520 periods cost half as much at ff_1v98_m40 but only a tenth less at tt and ss, which leaves about 25 core-minutes a run at tt.
+     - high
+     - Design the clock generator for convergence at the fast cold corner, and measure which of the other parts costs most at tt, each replaced in turn in a copy of the proxy.
+     - Measured in study/proxy/cells.md. At tt the project's cells cost little more than ideal phases and the switches are the largest share (11.9 of 25.9 min with ideal switches). At ff the project's clock generator driving the proxy's switches costs about 1000 iterations a period more than ideal phases, for a reason not found yet, so the clock generator is not designed for convergence at ff yet (pending row ``dsm2:sndr_cost``).
    * - L11
      - benches/rc_corner.tcl took its capacitors from Magic's resistance extraction, which counts each coupling capacitor about twice (1.85 times on the OTA's cascode nodes). The library's rows at the corner's wiring are DC figures and could not see it. On the OTA at tt its netlist put 31.0 fF of wiring on X1 against 16.7 fF in the capacitance-only extraction, and ota_ac on it read ugf 25.8 MHz at ss_1v62_125 against 27.3 MHz in signoff's run.
      - high

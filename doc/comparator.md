@@ -21,12 +21,12 @@ A StrongARM latch evaluates while CLK is high and resets while it is low. Its in
 |---|---|---|
 | INP, INN | input | the second integrator's outputs x2p and x2n |
 | CLK | input | PHI1 of the clock generator, evaluate while high |
-| D, DB | output | decision and its complement, held for the whole period |
+| D, DB | output | decision and its complement, held for the whole period, signed off on 20 fF each (the DAC drivers' inputs and their wiring) |
 | VDD, VSS | supply | |
 
-Three choices differ from a first draft, and each came from a failed check on the schematic:
-- The first draft drove the SR latch's NAND gates from the latch nodes directly. The gates load LA and LB differently in the latch's two states, and the comparator then needed 5 to 10 mV to leave its last decision. An inverter that only the latch node drives now stands between them, and the thresholds of both directions agree within the 12 uV step of the bisection on the schematic.
-- The tail is a long, narrow device (1 um by 1 um). With a 4 um by 0.15 um tail the whole decision at ff_1v98_125 took 0.3 ns, inside the clock's own 0.5 ns edge. The comparator has a whole phase for its decision, so it is made slow on purpose, which moves the decision out of the clock edge, where the sndr bench's coarse steps cannot follow it, and lowers the kickback from 17.2 to 15.3 mV at tt on the schematic.
+Three choices came from checks of a first draft of the schematic:
+- The first draft drove the SR latch's NAND gates from the latch nodes directly. The gates load LA and LB differently in the latch's two states, and the comparator then needed 5 to 10 mV to leave its last decision. An inverter that only the latch node drives now stands between them, and on the extracted cell the thresholds of both directions agree within the 12 uV step of the bisection at every corner.
+- The tail is a long, narrow device (1 um by 1 um). With a 4 um by 0.15 um tail the whole decision at ff_1v98_125 took 0.3 ns, inside the clock's own 0.5 ns edge. The comparator has a whole phase for its decision, so it is made slow on purpose, which moves the decision out of the clock edge and lowers the kickback from 17.2 to 15.3 mV at tt on the schematic.
 - The benches run at reltol 1e-4, and the threshold bench at 1e-5. At ngspice's default of 1e-3 the same 1 mV decision at ff_1v98_125 came out inverted with 0.2 ns steps and right with 5 ns steps. At 1e-4 the two thresholds of one mismatch sample still part by up to 0.7 mV of either sign on numerical error alone, while at 1e-5 and 1e-6 they agree to the step.
 
 The layout is one column on a vertical axis: tail, pair, the pair's reset pfets, the cross-coupled nfets and pfets, the latch nodes' reset pfets and the buffers, with the two NOR gates mirrored on either side. INP and INN leave on met2 at opposite edges with equal lengths. The cell is 17.06 by 54.28 um. The extracted wiring differs by 0.8 % between FA and FB, 1.2 % between LA and LB, and not at all between D and DB. INP and INN differ by 3.1 % inside the pair cell, where GB lies nearer the gate shield than GA, and the cell reads a systematic offset of 0.14 to 0.38 mV.
@@ -46,7 +46,7 @@ Two cross-coupled NOR gates make the non-overlapping phases from CLK. Phase 1 is
 
 The layout stacks side 1 over side 2 as its mirror image, with the nfet rows of both sides together in the middle and the stages in columns from left to right. The eight phases leave at the right edge on 0.5 um met2 tracks and CLK enters at the left. The cell is 24.92 um high and about 48 um wide (1195 um2 in the GDS).
 
-The phases are signed off on the loads below. They are the switch gates that dsm2 will hang on each line at 1.8 fF per um of width (doc/system.md, section Current budget), with 25 fF of phase line across the core and the comparator's clock on PHI1, rounded up.
+The phases are signed off on the loads below. They are the switch gates that dsm2 will hang on each line at 1.8 fF per um of width (dsm2 system study, section Current budget), with 25 fF of phase line across the core and the comparator's clock on PHI1, rounded up.
 
 | line | load | what it drives in dsm2 |
 |---|---|---|
@@ -93,7 +93,7 @@ Time left to settle at the slow corners:
 
 ## Limits
 
-The limits come from the dsm2 system study (doc/system.md) and this timing plan.
+The limits come from the dsm2 system study and this timing plan.
 
 | row | limit | argument |
 |---|---|---|
@@ -133,13 +133,49 @@ At all 29 corners, except where the table names the corners (run C1):
 
 The two thresholds are equal at every corner, so the extracted comparator has no hysteresis that the 12 uV step can see, and its thresholds are the systematic offset of the layout. The offset row's corner was chosen by a scan of 12 samples at eight corners on the schematic (run C0). The spread was 3.84 mV (ff_1v98_125) to 4.19 mV (sf_1v62_m40) in sigma, always from the same seeds, and sf_1v62_m40 was the widest. Together the comparator and the clock generator draw 15.7 uA at ff_1v98_125 and 7.1 uA at ff_1v98_m40, the difference being leakage at 125 degC.
 
-Both cells are extracted with capacitance only, as dsm2 will be for its sndr bench. signoff extracts once at nominal values (pending row rc:wiring), so the cap corners read nominal wiring. Its share is small here: the phase lines carry 11 to 15 fF of wiring against 50 to 450 fF of load, and the latch nodes 12 fF, whose corner spread moves tau by a few percent against rows with margins of 13 to 15 times.
+Both cells are extracted with capacitance only, as dsm2 will be for its sndr bench. signoff extracts once at nominal values (pending row rc:wiring), so the cap corners read nominal wiring. Its share is small here. The phase lines carry 11 to 15 fF of wiring against 50 to 450 fF of load, so the cap corners move the edges and the gap by a few percent at most, and the 12 fF on each latch node moves the decision time, whose margin is 13 times.
 
 ## Checks by hand
 
-study/comparator_timing/ compares two figures with hand calculations at tt (its notes.md):
+study/comparator_timing/ compares two figures with hand calculations at tt (note Hand figures of the comparator and the clock generator):
 - The latch's regeneration time constant from gm and C at the balance point, with the extracted wiring of LA, is 129 ps. The decision times on the extracted cell give 111 ps rising and 119 ps falling between 1 and 10 mV (runs H1 and H2). The cross-coupled nfet is degenerated by the pair's output conductance by a factor of 6.7, and without it the hand figure would read 64 ps.
 - The non-overlap gap from the four gates it runs through, each C VDD / (2 I_on) with the extracted wiring and a quarter of its input edge, is 1.76 ns against 1.70 ns on the extracted cell.
+
+## Cost in the sndr bench
+
+The system study's proxy of dsm2 (study/proxy/, note Cost of the comparator and clock generator in the proxy) was run again with these cells in place of its own clock generator, StrongARM and SR latch, over its first 520 periods with the sndr bench's settings (tmax 10 ns, reltol 1e-3, capacitance-only wiring), one core and one thread a run. Iterations a period are exact, CPU times vary by up to 10 % with the load of the machine, and a run's cost is projected to 4160 periods from its CPU a period after period 20. Each run is a row of study/proxy/runs.tsv with its command.
+
+Each cell alone, driven and loaded as dsm2 drives it, extracted:
+
+| cell | corner | points a period | iterations a period | fast edges a period | 4160 periods alone |
+|---|---|---|---|---|---|
+| clkgen | tt | 121 | 538 | 42 | 5.1 min |
+| clkgen | ff_1v98_m40 | 121 | 702 | 42 | 6.4 min |
+| comparator | tt | 84.6 | 301 | 8.8 | 1.5 min |
+| comparator | ff_1v98_m40 | 84.2 | 335 | 9.2 | 1.6 min |
+
+Every one of the clock generator's 21 nodes crosses mid-supply twice a period, which is the least a two-phase generator with early phases and complements can do. The comparator's latch regenerates once a period, and D and DB move only when the decision changes.
+
+In the proxy, against its own cells and against ideal phases (eight pulse sources with 1 ns edges):
+
+| proxy with | tt | ss_1v62_125 | ff_1v98_m40 |
+|---|---|---|---|
+| its own clock generator and latch | 1057 a period, 38.8 min | 408, 15.9 min | 1166, 44.6 min |
+| ideal phases and its own latch | 471, 17.7 min | 442, 16.4 min | 689, 24.3 min |
+| ideal phases and this comparator | 473, 19.9 min | | 684, 28.2 min |
+| this comparator and the clock generator with 4-finger late drivers | 493, 25.9 min (26.2 min measured over 4160 periods) | 437, 23.0 min | 1646, 79.3 min |
+| this comparator and clock generator as signed off | 491, 29.8 min | 439, 28.9 min | 1722, 91.3 min |
+
+The cost study started on the clock generator with 4-finger late drivers, which the fall-time row then made 6 fingers. The signed-off cells take the same iterations a period at tt and ss and 5 % more at ff (runs c520_final_tt, _ss and _ff). Their CPU times were taken while eight runs shared the machine and read about 15 % high against the earlier runs at equal iterations. Against the budget of 15 core-minutes a run and none over 20, no variant fits. At tt and ss these cells cost little more than ideal phases, because the comparator decides at the start of phase 1, so the DAC references no longer switch while the phase-2 switches close (that interaction was half of the proxy's cost at tt). At ff_1v98_m40 the clock generator driving the proxy's switches takes 13.2 Newton iterations a point against 4.8 with ideal phases, about 1000 more iterations a period, and the run projects to 79 min. Ideal phases with 0.3 ns edges cost no more than with 1 ns edges, and the cell alone takes 5.8 iterations a point, so neither the edge rate nor the cell's own nodes explain it. We varied the cell in the proxy at ff over 130 periods on the schematic (study/proxy/clkgen_variants.sh, runs cv_*). Against the design's 1329 iterations a period, late drivers of a third of the strength took 1306, of a sixth 1546, and delay and skew pairs with 0.15 um or 2 um channels in place of 1 um took 2017 and 2400, so the design's sizes are the best of those tried.
+
+The part-by-part breakdown at tt in that note puts the switches first: with ideal `sw` switches the proxy with these cells costs 11.9 min against 25.9 min. The proxy's switches hold 160 of its 305 MOSFETs, 108 of them the fingers of six lib_tgate cells sized for a 1 pF capacitor.
+
+So the dsm2 issues must design for the simulator, in this order:
+- the clock generator as it drives the real switches at ff_1v98_m40, where the extra iterations must be found in a bench of the clock generator with the switches' gates and signal nodes, and removed;
+- the switches, sized for 216 fF and 432 fF rather than 1 pF;
+- the sndr bench's step: with its 10 ns step and reltol 1e-3 the extracted comparator alone decided 4 of 63 inputs of 14 to 17 mV wrong at tt, and none above 0.86 mV with a 1 ns step or at reltol 1e-4 (study/comparator_timing/results.txt, runs N1 to N3). A wrong decision of that size acts like 17 mV of hysteresis, against the 2 mV the loop allows, so the sndr bench's settings must be chosen with this comparator in the loop.
+
+pending rows dsm2:sndr_cost and dsm2:sndr_decisions hold these figures.
 
 ## Fault
 

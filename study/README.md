@@ -64,6 +64,10 @@ Three studies check the OTA's bench figures against a second figure, on the netl
 | study/ota_noise/run.sh | input-referred noise on the bench, flicker included, at five corners |
 | study/ota_extracted/run.sh | on the extracted layouts at tt: ugf against gm over the output capacitance, and the first integrator's loop gain against its step response (about 10 minutes on two cores, runs X1 to X5 of doc/ota.md) |
 
+## Comparator and clock generator checks
+
+study/comparator_timing/ compares the comparator's regeneration time constant and the clock generator's non-overlap gap at tt with hand figures (`study/comparator_timing/run.sh build/spice build/signoff/comparator/netlists`, after `signoff run signoff/comparator.toml`), and decisions.sh checks the comparator's decision in each of 64 periods at a given tolerance and step. results.txt holds both, and doc/comparator.md gives them as runs H1, H2 and N1 to N3. The cost of both cells in the sndr bench's proxy is in study/proxy/cells.md, and study/proxy/clkgen_variants.sh runs the proxy with sizes of the clock generator varied.
+
 ## Yield flow on a synthetic population
 
 study/yield_ota/ holds the yield flow's reports on the OTA, copied from its run folders by `make sizing`: the progress of run Y1 (one line per generation), its cost per generation (sizing/history.tcl), the full Monte Carlo of its last generation with FUZYE and k-means, and the choice of the design. batch_cost.tcl measures the cost of one deck against the count of OTA fixtures it holds (batch_cost.txt). study/ota_noise/referred.txt is the design's noise at the modulator's input at the five noise corners (`make noise-budget`), and budget.py injects it into the behavioural model at ss_1v62_125 and compares what fft.py reads with the hand figure (budget.txt).
