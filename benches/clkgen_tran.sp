@@ -8,11 +8,11 @@ Xdut clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb vdd 0 clkgen
 
 * SIGNED-OFF LOADS
 * Switch gates of dsm2 at 1.8 fF per um of width with 25 fF of phase line
-* each, and the comparator's clock on PHI1
+* each, and the comparator's clock on PHI1EB
 Cphi1 phi1 0 250f
 Cphi1b phi1b 0 450f
 Cphi1e phi1e 0 50f
-Cphi1eb phi1eb 0 50f
+Cphi1eb phi1eb 0 75f
 Cphi2 phi2 0 100f
 Cphi2b phi2b 0 100f
 Cphi2e phi2e 0 50f

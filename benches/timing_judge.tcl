@@ -1,7 +1,7 @@
 # Post script of the comparator's and clock generator's benches. It reads the
 # figures that the deck printed into $SIGNOFF_DIR/run.log and prints the
 # rows' figures:
-#   tclsh benches/timing_judge.tcl clock | decision | threshold
+#   tclsh benches/timing_judge.tcl clock | decision | margin | threshold
 # A missing, repeated or garbled figure stops it with exit 1.
 source [file join [file dirname [info script]] ota_judge.tcl]
 
@@ -34,11 +34,14 @@ proc timing::names {mode} {
         decision {
             return {clock_up d_up clock_down d_down d_after_up d_after_down kick_max kick_min idd}
         }
+        margin {
+            return {eval_up d_up dac_up eval_down d_down dac_down d_after_up d_after_down}
+        }
         threshold {
             return {th_rise_mv th_fall_mv}
         }
     }
-    timing::fail "usage: timing_judge.tcl clock | decision | threshold"
+    timing::fail "usage: timing_judge.tcl clock | decision | margin | threshold"
 }
 
 proc timing::get {figures args} {
@@ -93,12 +96,7 @@ proc timing::greatest {figures prefix lines} {
 proc timing::decision {figures vdd} {
     lassign [timing::get $figures clock_up d_up clock_down d_down] clock_up d_up clock_down d_down
     lassign [timing::get $figures d_after_up d_after_down kick_max kick_min] after_up after_down kick_max kick_min
-    if {$after_up < 0.8 * $vdd} {
-        timing::fail "D ends at $after_up V after a positive input"
-    }
-    if {$after_down > 0.2 * $vdd} {
-        timing::fail "D ends at $after_down V after a negative input"
-    }
+    timing::levels $after_up $after_down $vdd
     set up [expr {$d_up - $clock_up}]
     set down [expr {$d_down - $clock_down}]
     if {$up <= 0 || $down <= 0} {
@@ -111,6 +109,34 @@ proc timing::decision {figures vdd} {
     dict set out kick_mv [expr {max(abs($kick_max), abs($kick_min)) * 1e3}]
     dict set out idd_ua [expr {-[dict get $figures idd] * 1e6}]
     return $out
+}
+
+# The margin is the shorter time from D at mid-supply to PHI2 rising, which
+# closes the DAC switches, and the decision the longer from the evaluating edge
+proc timing::margin {figures vdd} {
+    lassign [timing::get $figures eval_up d_up dac_up eval_down d_down dac_down] eval_up d_up dac_up eval_down d_down dac_down
+    lassign [timing::get $figures d_after_up d_after_down] after_up after_down
+    timing::levels $after_up $after_down $vdd
+    set up [expr {$d_up - $eval_up}]
+    set down [expr {$d_down - $eval_down}]
+    if {$up <= 0 || $down <= 0} {
+        timing::fail "D crosses mid-supply before its clock edge"
+    }
+    set out {}
+    dict set out margin_ns [expr {min($dac_up - $d_up, $dac_down - $d_down) * 1e9}]
+    dict set out margin_up_ns [expr {($dac_up - $d_up) * 1e9}]
+    dict set out margin_down_ns [expr {($dac_down - $d_down) * 1e9}]
+    dict set out decision_ns [expr {max($up, $down) * 1e9}]
+    return $out
+}
+
+proc timing::levels {after_up after_down vdd} {
+    if {$after_up < 0.8 * $vdd} {
+        timing::fail "D ends at $after_up V after a positive input"
+    }
+    if {$after_down > 0.2 * $vdd} {
+        timing::fail "D ends at $after_down V after a negative input"
+    }
 }
 
 proc timing::threshold {figures} {
@@ -127,7 +153,7 @@ proc timing::threshold {figures} {
 proc timing::main {argv} {
     global env
     if {[llength $argv] != 1} {
-        timing::fail "usage: timing_judge.tcl clock | decision | threshold"
+        timing::fail "usage: timing_judge.tcl clock | decision | margin | threshold"
     }
     set mode [lindex $argv 0]
     set names [timing::names $mode]
@@ -141,12 +167,12 @@ proc timing::main {argv} {
     switch -- $mode {
         clock { set out [timing::clock $figures] }
         threshold { set out [timing::threshold $figures] }
-        decision {
+        decision - margin {
             if {![info exists env(SIGNOFF_VDD)] || [ota::number $env(SIGNOFF_VDD)] eq ""
                     || $env(SIGNOFF_VDD) <= 0} {
                 timing::fail "SIGNOFF_VDD is not a supply voltage"
             }
-            set out [timing::decision $figures $env(SIGNOFF_VDD)]
+            set out [timing::$mode $figures $env(SIGNOFF_VDD)]
         }
     }
     dict for {name value} $out {

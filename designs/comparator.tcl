@@ -3,7 +3,7 @@
 set design [dict create]
 
 # STRONGARM LATCH
-dict set design comparator_tail [list gx_mos {w 1 l 1 nf 1}]
+dict set design comparator_tail [list gx_mos {w 1 l 0.5 nf 1}]
 dict set design comparator_pair [list gx_diffpair {w 1 l 0.5 nf 4}]
 dict set design comparator_latn [list gx_shared_ring {w 1 l 0.15 nf 2}]
 dict set design comparator_latp [list gx_diffpair {type pfet w 1 l 0.15 nf 4}]

@@ -152,7 +152,7 @@ Later findings
      - The sndr bench does not fit the CI budget. On a 305-MOSFET proxy of the extracted dsm2 one 4160-period run whose SNDR holds costs 27.7 core-minutes at tt, about 14 at ss_1v62_125 and about 36 at ff_1v98_m40, and the ff run passes signoff's default 30-minute limit for one bench run.
      - high
      - The budget is 15 core-minutes a run, none over 20. The comparator and clock generator are designed for few fast edges and one regeneration a period, and the cost is measured again with them.
-     - Open, pending row ``dsm2:sndr_cost``. The comparator's latch regenerates once a period and each of the clock generator's 21 nodes crosses twice, and with both cells extracted in the proxy a run projects to 25.9, 23.0 and 79.3 core-minutes at the three CI corners (comparator and clock generator note, section Cost in the sndr bench). At the bench's 10 ns step the extracted comparator decides some inputs of 14 to 17 mV wrong, pending row ``dsm2:sndr_decisions``.
+     - Open, pending row ``dsm2:sndr_cost``. The comparator's latch regenerates once a period and each of the clock generator's 21 nodes crosses twice. The study's settings are not credible with the project's comparator, whose latch flips after deciding at chgtol 1e-13, and at chgtol 1e-14 a run with both cells extracted projects to about 41, 39 and 80 core-minutes at the three CI corners (comparator and clock generator note, section Cost in the sndr bench; pending row ``dsm2:sndr_decisions``).
    * - L9
      - The yield row was locked at the slow corners only, while the corner sweep of run Y1's design put its least phase margin at ff_1v62_m40 (60.41 deg) and ff_1v98_m40 (60.62 deg). There its 40 fixed-seed samples passed 30 of 40 (0.75) at each, against 0.95, because the search judged its constraints at tt only and the chosen member kept 0.41 deg.
      - high
@@ -162,7 +162,7 @@ Later findings
      - The clock generator is not the whole of the sndr cost. With ideal phases the proxy's first 520 periods cost half as much at ff_1v98_m40 but only a tenth less at tt and ss, which leaves about 25 core-minutes a run at tt.
      - high
      - Design the clock generator for convergence at the fast cold corner, and measure which of the other parts costs most at tt, each replaced in turn in a copy of the proxy.
-     - Measured in study/proxy/cells.md. At tt the project's cells cost little more than ideal phases and the switches are the largest share (11.9 of 25.9 min with ideal switches). At ff the project's clock generator driving the proxy's switches costs about 1000 iterations a period more than ideal phases, for a reason not found yet, so the clock generator is not designed for convergence at ff yet (pending row ``dsm2:sndr_cost``).
+     - Measured in the proxy's note on the cells (study/proxy/). At tt the project's cells cost little more than ideal phases and the switches are the largest share (11.9 of 25.9 min with ideal switches at the study's settings). At ff the project's clock generator driving the proxy's switches costs about 1000 iterations a period more than ideal phases, for a reason not found yet, so the clock generator is not designed for convergence at ff yet (pending row ``dsm2:sndr_cost``).
    * - L11
      - benches/rc_corner.tcl took its capacitors from Magic's resistance extraction, which counts each coupling capacitor about twice (1.85 times on the OTA's cascode nodes). The library's rows at the corner's wiring are DC figures and could not see it. On the OTA at tt its netlist put 31.0 fF of wiring on X1 against 16.7 fF in the capacitance-only extraction, and ota_ac on it read ugf 25.8 MHz at ss_1v62_125 against 27.3 MHz in signoff's run.
      - high

@@ -12,6 +12,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 LOGS = {
     "clock": CASES / "timing_clock.txt",
     "decision": CASES / "timing_decision.txt",
+    "margin": CASES / "timing_margin.txt",
     "threshold": CASES / "timing_threshold.txt",
 }
 
@@ -128,6 +129,43 @@ def test_decision_needs_the_supply(tmp_path):
     assert "SIGNOFF_VDD" in text
 
 
+# DECISION AGAINST THE DAC EDGE
+# The case is cmp_timing's log at tt on the extracted cells.
+def test_margin_figures_of_the_case(tmp_path):
+    code, figures, text = run(tmp_path, "margin", vdd="1.8")
+    assert code == 0, text
+    assert figures["margin_up_ns"] == pytest.approx(740.603 - 738.49, abs=1e-6)
+    assert figures["margin_down_ns"] == pytest.approx(1717.17 - 1714.69, abs=1e-6)
+    assert figures["margin_ns"] == pytest.approx(2.113, abs=1e-6)
+    assert figures["decision_ns"] == pytest.approx(738.49 - 734.765, abs=1e-6)
+
+
+def test_margin_is_shorter_and_decision_longer_of_both(tmp_path):
+    code, figures, text = run(tmp_path, "margin", edited("margin", d_down="1.7165E-06"), vdd="1.8")
+    assert code == 0, text
+    assert figures["margin_ns"] == pytest.approx(0.67, abs=1e-6)
+    assert figures["decision_ns"] == pytest.approx(5.17, abs=1e-6)
+
+
+def test_decision_after_the_dac_edge_reads_negative(tmp_path):
+    code, figures, text = run(tmp_path, "margin", edited("margin", d_up="7.41E-07"), vdd="1.8")
+    assert code == 0, text
+    assert figures["margin_ns"] == pytest.approx(-0.397, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, value", [("d_after_up", "1.4", ), ("d_after_down", "0.4")])
+def test_margin_with_a_wrong_level_fails(tmp_path, name, value):
+    code, _, text = run(tmp_path, "margin", edited("margin", **{name: value}), vdd="1.8")
+    assert code == 1
+    assert "D ends at" in text
+
+
+def test_margin_with_output_before_its_clock_edge_fails(tmp_path):
+    code, _, text = run(tmp_path, "margin", edited("margin", d_down="1.711E-06"), vdd="1.8")
+    assert code == 1
+    assert "before its clock edge" in text
+
+
 # COMPARATOR THRESHOLDS
 def test_offset_and_hysteresis_of_the_thresholds(tmp_path):
     code, figures, text = run(tmp_path, "threshold")
@@ -141,7 +179,7 @@ def test_offset_and_hysteresis_of_the_thresholds(tmp_path):
 # MISSING AND GARBLED INPUT
 @pytest.mark.parametrize("mode, name", [
     ("clock", "b_on_phi2"), ("clock", "fall_phi1e"), ("clock", "idd"),
-    ("decision", "d_up"), ("decision", "kick_min"), ("threshold", "th_fall_mv"),
+    ("decision", "d_up"), ("decision", "kick_min"), ("margin", "dac_down"), ("threshold", "th_fall_mv"),
 ])
 def test_missing_figure_fails(tmp_path, mode, name):
     text = re.sub(rf"^{name} = \S+\n", "", LOGS[mode].read_text(), flags=re.MULTILINE)
@@ -151,7 +189,8 @@ def test_missing_figure_fails(tmp_path, mode, name):
     assert not figures
 
 
-@pytest.mark.parametrize("mode, name", [("clock", "a_off_phi2"), ("decision", "clock_up"), ("threshold", "th_rise_mv")])
+@pytest.mark.parametrize("mode, name", [("clock", "a_off_phi2"), ("decision", "clock_up"), ("margin", "eval_up"),
+                                             ("threshold", "th_rise_mv")])
 def test_garbled_figure_fails(tmp_path, mode, name):
     code, _, output = run(tmp_path, mode, edited(mode, **{name: "failed"}))
     assert code == 1

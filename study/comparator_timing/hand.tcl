@@ -71,14 +71,14 @@ proc gap {log netlist} {
     }
 
     # LOADS, gate area times Cox, drains at 1 fF per um of width, the wiring, and
-    # the bench's 50 fF on PHI1EB
+    # the bench's 75 fF on PHI1EB
     set gate_dly [expr {(0.42 + 0.84) * 1.0 * $cox}]
     set gate_early [expr {(2 + 4) * 0.15 * $cox + 6 * 2 * 0.3e-15}]
     set loads [dict create \
         a1 [expr {$gate_dly + 4e-15 + [dict get $wire a1]}] \
         b1 [expr {$gate_dly + 1.3e-15 + [dict get $wire b1]}] \
         c1 [expr {$gate_early + 1.3e-15 + [dict get $wire c1]}] \
-        PHI1EB [expr {50e-15 + $gate_early + 5e-15 + [dict get $wire PHI1EB]}]]
+        PHI1EB [expr {75e-15 + $gate_early + 5e-15 + [dict get $wire PHI1EB]}]]
 
     set stages {
         a1 i_nor_p "NOR, A1 rising"

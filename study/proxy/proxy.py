@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import hashlib
 import json
 import math
 import random
@@ -39,6 +40,7 @@ MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_AREA_CAP = 2e-15       # F/um2, with the 0.15 um plate growth of the model
 MIM_GROWTH = 0.15
+CHECKPOINT_AT = 0.3        # share of the period, away from the clock edges and the noise step
 
 
 # EXTRACTED CELLS
@@ -177,10 +179,208 @@ class Wiring:
         return len(added), capacitors
 
 
+# VARIANTS
+# Device names of the parts of dsm2_proxy.sp, the same in dsm2_proxy_half.sp
+PARTS = {
+    "clock": r"X(ck[np]|[np][12][ab]|i[12][a-e][np])",
+    "comparator": r"X(cm[tab]|c[npr][ab]|crf[ab]|s[ab][pqno])",
+    "dac": r"X(rp[np]|rn[np])",
+    "switches": r"X(sw\d[np]|t[12][cs][pn]|s2i[pn][np]|r2[cr][pn][np])",
+}
+PHASES = ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b", "phi2e", "phi2eb")
+STAND_INS = ("switches", "otas", "comparator", "flipflop", "dac")
+TGATE_RON = 232.0            # ohm, tgate_ron of lib_tgate at tt
+SWITCH_RON_UM = 22.3e3       # ohm um of one NMOS, so two NMOS-PMOS pairs of lib_tgate's widths give TGATE_RON
+IDEAL_DELAY = 0.5e-9         # ideal phases start this long after the CLK edge, off its breakpoints
+IDEAL_GAP = 2e-9
+HOLD_RON = 10e3
+HOLD_C = 100e-15
+HOLD_SLOPE = 20              # 1/V, the hold conductance turns on over about 0.2 V of phi1
+
+
+def subckt_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return [port for port in fields[2:] if "=" not in port]
+    sys.exit(f"proxy.py: {path} holds no subcircuit {name}")
+
+
+def instance(name, path, cell, nets):
+    """Instance line of a project cell, its ports taken by name from the netlist."""
+    ports = subckt_ports(path, cell)
+    if sorted(ports) != sorted(nets):
+        sys.exit(f"proxy.py: {cell} in {path} has ports {' '.join(ports)}, expected {' '.join(sorted(nets))}")
+    return " ".join([name] + [nets[port] for port in ports] + [cell])
+
+
+class Variant:
+    """Parts of the proxy replaced by the project's cells, ideal clocks or stand-ins."""
+
+    def __init__(self, vdd=1.8, clkgen=None, comparator=None, ideal_clocks=False, stand_ins=(), ideal_edge=CLOCK_EDGE,
+                 comparator_clock="phi1"):
+        self.vdd = vdd
+        self.comparator_clock = comparator_clock
+        self.ideal_edge = ideal_edge
+        self.clkgen = clkgen
+        self.comparator = comparator
+        self.ideal_clocks = ideal_clocks
+        self.stand_ins = set(stand_ins)
+        self.models = {}
+        if clkgen and ideal_clocks:
+            sys.exit("proxy.py: --clkgen and --ideal-clocks both replace the clock generator")
+        if (bool(comparator) + len(self.stand_ins & {"comparator", "flipflop"})) > 1:
+            sys.exit("proxy.py: only one of --comparator and the comparator stand-ins can replace the comparator")
+
+    def label(self):
+        words = []
+        if self.clkgen:
+            words.append(f"clkgen {self.clkgen}")
+        if self.ideal_clocks:
+            words.append("ideal clocks" + (f" with {self.ideal_edge * 1e9:g} ns edges" if self.ideal_edge != CLOCK_EDGE else ""))
+        if self.comparator:
+            words.append(f"comparator {self.comparator}"
+                         + (f" on {self.comparator_clock}" if self.comparator_clock != "phi1" else ""))
+        words += [f"{part} stand-in" for part in sorted(self.stand_ins)]
+        return ", ".join(words) or "proxy"
+
+    def dropped_parts(self):
+        parts = set()
+        if self.clkgen or self.ideal_clocks:
+            parts.add("clock")
+        if self.comparator or self.stand_ins & {"comparator", "flipflop"}:
+            parts.add("comparator")
+        parts |= self.stand_ins & {"dac"}
+        return parts
+
+    def drops(self, subckt, fields):
+        return subckt == "dsm2_proxy" and any(re.fullmatch(PARTS[part], fields[0]) for part in self.dropped_parts())
+
+    def switch_model(self, ron):
+        model = f"sw_{ron:.0f}"
+        self.models[model] = f".model {model} sw vt={self.vdd / 2:g} vh=0 ron={ron:.0f} roff=1e12"
+        return model
+
+    def rewrite(self, subckt, fields):
+        name = fields[0]
+        if "otas" in self.stand_ins and fields[-1] == "dsm2_ota":
+            return fields[:-1] + ["dsm2_ota_linear"]
+        if "switches" not in self.stand_ins:
+            return fields
+        if fields[-1] == "lib_tgate":
+            a, z, enable = fields[1:4]
+            return ["S" + name[1:], a, z, enable, "VSS", self.switch_model(TGATE_RON)]
+        if re.fullmatch(PARTS["switches"], name):
+            drain, gate, source, body, model = fields[1:6]
+            width = float(dict(item.split("=", 1) for item in fields[6:])["w"])
+            if model == "sky130_fd_pr__nfet_01v8":
+                return ["S" + name[1:], drain, source, gate, "VSS", self.switch_model(SWITCH_RON_UM / width)]
+            return ["S" + name[1:], drain, source, "VDD", gate, self.switch_model(2 * SWITCH_RON_UM / width)]
+        return fields
+
+    def extra(self, subckt):
+        if subckt != "dsm2_proxy":
+            return []
+        lines = []
+        if self.ideal_clocks:
+            lines += ideal_phases(self.vdd, self.ideal_edge)
+        if self.clkgen:
+            nets = {"CLK": "CLK", "VDD": "VDD", "VSS": "VSS", **{phase.upper(): phase for phase in PHASES}}
+            lines.append(instance("Xclkgen", self.clkgen, "clkgen", nets))
+        if self.comparator:
+            nets = {"INP": "x2p", "INN": "x2n", "CLK": self.comparator_clock, "D": "OUT", "DB": "OUTB", "VDD": "VDD", "VSS": "VSS"}
+            lines.append(instance("Xcomparator", self.comparator, "comparator", nets))
+        if "comparator" in self.stand_ins:
+            # The hold is a smooth conductance because a sw switch there stopped ngspice with
+            # "Timestep too small", and the sign is an XSPICE bridge because a steep tanh of x2
+            # crawled at picosecond steps.
+            gate = f"(0.5+0.5*tanh({HOLD_SLOPE:g}*(v(phi1)-{self.vdd / 2:g})))"
+            self.models["adc_sign"] = ".model adc_sign adc_bridge(in_low=0 in_high=0)"
+            self.models["inverter_decision"] = ".model inverter_decision d_inverter"
+            self.models["dac_decision"] = (f".model dac_decision dac_bridge(out_low=0 out_high={self.vdd:g} "
+                                           f"t_rise={CLOCK_EDGE:g} t_fall={CLOCK_EDGE:g})")
+            lines += [f"Bhold VSS held I={1 / HOLD_RON:g}*{gate}*(v(x2p)-v(x2n)-v(held))",
+                      f"Chold held VSS {HOLD_C:g}",
+                      "Asign [held] [held_d] adc_sign",
+                      "Ainvert held_d heldb_d inverter_decision",
+                      "Adrive [held_d heldb_d] [OUT OUTB] dac_decision"]
+        if "flipflop" in self.stand_ins:
+            # The same decision by an XSPICE flip-flop on the rising edge of phi1
+            self.models["adc_sign"] = ".model adc_sign adc_bridge(in_low=0 in_high=0)"
+            self.models["adc_clock"] = f".model adc_clock adc_bridge(in_low={self.vdd / 2:g} in_high={self.vdd / 2:g})"
+            self.models["dff_decision"] = ".model dff_decision d_dff"
+            self.models["dac_decision"] = (f".model dac_decision dac_bridge(out_low=0 out_high={self.vdd:g} "
+                                           f"t_rise={CLOCK_EDGE:g} t_fall={CLOCK_EDGE:g})")
+            lines += ["Edecision decision VSS x2p x2n 1",
+                      "Asign [decision] [decision_d] adc_sign",
+                      "Aclock [phi1] [phi1_d] adc_clock",
+                      "Adecide decision_d phi1_d NULL NULL out_d outb_d dff_decision",
+                      "Adrive [out_d outb_d] [OUT OUTB] dac_decision"]
+        if "dac" in self.stand_ins:
+            lines += ["Erefp refp VSS OUT VSS 1", "Erefn refn VSS OUTB VSS 1"]
+        return lines
+
+    def includes(self):
+        files = {}
+        if self.clkgen:
+            files["clkgen.spice"] = Path(self.clkgen)
+        if self.comparator:
+            files["comparator.spice"] = Path(self.comparator)
+        if "otas" in self.stand_ins:
+            files["stand_ins.spice"] = HERE / "stand_ins.sp"
+        return files
+
+
+def ideal_phases(vdd, edge=CLOCK_EDGE):
+    """Eight pulse sources, early phases falling IDEAL_GAP ahead of the late ones."""
+    rise = IDEAL_DELAY + 2 * IDEAL_GAP + edge
+    lines = []
+    for phase in PHASES:
+        start = rise if phase.startswith("phi1") else TCLK / 2 + rise
+        width = TCLK / 2 - 2 * IDEAL_GAP - 2 * edge + (0 if "e" in phase else IDEAL_GAP)
+        low, high = (vdd, 0) if phase.endswith("b") else (0, vdd)
+        lines.append(f"V{phase} {phase} VSS pulse({low:g} {high:g} {start:.10g} {edge:g} {edge:g} {width:.10g} {TCLK:.10g})")
+    return lines
+
+
+def flat_counts(path, top):
+    """MOSFETs and parasitics of one subcircuit of a project netlist, every instance expanded."""
+    blocks = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", "+")):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            current = blocks.setdefault(fields[1], {"mos": 0, "r": 0, "c": 0, "mim": 0, "instances": []})
+        elif head == ".ends":
+            current = None
+        elif current is not None and head.startswith("x"):
+            names = [field for field in fields if "=" not in field]
+            if any(model in fields for model in MOS_MODELS):
+                current["mos"] += 1
+            elif MIM_MODEL in fields:
+                current["mim"] += 1
+            else:
+                current["instances"].append(names[-1])
+        elif current is not None and head[0] in "rc":
+            current["r" if head[0] == "r" else "c"] += 1
+
+    def total(name):
+        sums = {key: blocks[name][key] for key in ("mos", "r", "c", "mim")}
+        for child in blocks[name]["instances"]:
+            for key, value in total(child).items():
+                sums[key] += value
+        return sums
+    return total(top)
+
+
 # PROXY NETLIST
 
-def expand(source, wiring, ratios):
+def expand(source, wiring, ratios, variant=None):
     """Return the expanded proxy text, the cells it uses and its counts per subcircuit."""
+    variant = variant or Variant()
     out = []
     cells = set()
     subckts = {}
@@ -200,10 +400,24 @@ def expand(source, wiring, ratios):
             out.append(raw)
             continue
         if head == ".ends":
+            for line in variant.extra(current):
+                out.append(line)
+                counts = subckts[current]
+                words = line.split()
+                if words[0].lower().startswith("x"):
+                    counts["instances"].append(words[-1])
             current = None
             out.append(raw)
             continue
         counts = subckts[current]
+        if variant.drops(current, fields):
+            # The wiring of a dropped device is still drawn, so every other device keeps its values
+            if head.startswith("x") and fields[5:6] and fields[5] in MOS_MODELS:
+                wiring.expand(fields, nets, [])
+            continue
+        fields = variant.rewrite(current, fields)
+        raw = " ".join(fields) if fields != raw.split() else raw
+        head = fields[0].lower()
         if head.startswith("x") and fields[5:6] and fields[5] in MOS_MODELS:
             resistors, capacitors = wiring.expand(fields, nets, out)
             counts["r"] += resistors
@@ -234,6 +448,8 @@ def totals(top, subckts, cells):
     """Flat counts of one subcircuit, every instance expanded."""
     if top in cells:
         found = cells[top]
+        if "r" in found:
+            return found
         return {"mos": found["mos"], "r": found["wiring_r"] + found["other_r"], "c": found["c"], "mim": found["mim"]}
     counts = subckts[top]
     sums = {key: counts[key] for key in ("mos", "r", "c", "mim")}
@@ -278,7 +494,9 @@ def options(settings):
     return " ".join(words)
 
 
-def deck(corner, settings, periods, cells, proxy, sample_at, shorted, seed=1):
+def deck(corner, settings, periods, cells, proxy, sample_at, shorted, seed=1, variant=None, checkpoints=(),
+         loop_check=False, waves=False):
+    variant = variant or Variant()
     lines, vdd, temp = header(corner, seed)
     kelvin = temp + 273.15
     cs1, cs2 = PROXIES[proxy]
@@ -295,7 +513,9 @@ def deck(corner, settings, periods, cells, proxy, sample_at, shorted, seed=1):
         f".param tclk={TCLK:.10g}",
         f".param sigma1={sigma1:.6g} sigma2={sigma2:.6g}",
         *[f".include ./{name}.spice" if shorted else f".include {read_cell(name)}" for name in sorted(cells)],
+        *[f".include ./{name}" for name in variant.includes()],
         ".include proxy_c.spice" if shorted else ".include proxy.spice",
+        *sorted(variant.models.values()),
         "",
         "* BENCH",
         "Vvdd vdd 0 {vdd}",
@@ -312,14 +532,15 @@ def deck(corner, settings, periods, cells, proxy, sample_at, shorted, seed=1):
         "* The summing nodes and the CMFB gates have no DC path, so gmin alone would pull them to",
         "* ground. They are held for the operating point only, and the latch is started low.",
         *[f".ic v(xdsm2.{node})={vdd / 2:g}" for node in ("sum1p", "sum1n", "sum2p", "sum2n")],
-        *[f".ic v(xdsm2.{ota}.cmfb)={vdd - CMFB_DROP:g}" for ota in ("xota1", "xota2")],
+        *[f".ic v(xdsm2.{ota}.cmfb)={vdd - CMFB_DROP:g}" for ota in ("xota1", "xota2")
+          if "otas" not in variant.stand_ins],
         f".ic v(out)=0 v(outb)={vdd:g}",
         "",
         ".save v(out) v(xdsm2.x1p) v(xdsm2.x1n) v(xdsm2.x2p) v(xdsm2.x2n) i(vvdd) i(vvcm) i(vibias)",
         f".options {options(settings)}",
         "",
         ".control",
-        f"tran {TCLK:.10g} {stop:.10g} {start:.10g} {tmax:.6g}",
+        *control_run(f"tran {TCLK:.10g} {stop:.10g} {start:.10g} {tmax:.6g}", checkpoints),
         "rusage all",
         f"meas tran mean_vdd avg i(vvdd) from={since:.10g} to={stop:.10g}",
         f"meas tran mean_vcm avg i(vvcm) from={since:.10g} to={stop:.10g}",
@@ -332,6 +553,8 @@ def deck(corner, settings, periods, cells, proxy, sample_at, shorted, seed=1):
         "print delivered_ibias",
         "let points = length(time)",
         "print points",
+        *(loop_figures(start + 20 * TCLK, stop) if loop_check else []),
+        *(["set filetype=binary", "write waves.raw"] if waves else []),
         "linearize out",
         "wrdata bitstream.txt out",
         ".endc",
@@ -340,11 +563,44 @@ def deck(corner, settings, periods, cells, proxy, sample_at, shorted, seed=1):
     return "\n".join(lines) + "\n", vdd, temp
 
 
+def control_run(command, checkpoints):
+    """The analysis, stopped at each checkpoint (periods) to log the CPU time and the counts so far."""
+    if not checkpoints:
+        return [command]
+    lines = [f"stop when time = {(period + CHECKPOINT_AT) * TCLK:.10g}" for period in checkpoints]
+    lines.append(command)
+    for period in checkpoints:
+        lines += [f"echo checkpoint {period}", "rusage traniter tranpoints accept rejected",
+                  f"shell sh checkpoint.sh {period}", "resume"]
+    lines += ["echo checkpoint end", "shell sh checkpoint.sh end"]
+    return lines
+
+
+def loop_figures(since, stop):
+    """Differential swing and common-mode range of both integrators after the first periods."""
+    lines = []
+    for stage in ("x1", "x2"):
+        p, n = f"v(xdsm2.{stage}p)", f"v(xdsm2.{stage}n)"
+        lines += [f"let {stage}_diff = {p} - {n}", f"let {stage}_cm = ({p} + {n}) / 2"]
+        for vector in (f"{stage}_diff", f"{stage}_cm"):
+            for kind in ("min", "max"):
+                lines.append(f"meas tran {vector}_{kind} {kind} {vector} from={since:.10g} to={stop:.10g}")
+    return lines
+
+
+# The script logs the CPU time of ngspice, its grandparent through the shell of `shell`
+CHECKPOINT_SCRIPT = """p=$PPID
+while [ "$p" -gt 1 ] && [ "$(cat /proc/$p/comm)" != ngspice ]; do p=$(cut -d' ' -f4 /proc/$p/stat); done
+echo "$1 $(cut -d' ' -f14,15 /proc/$p/stat)" >> checkpoints.txt
+"""
+
+
 # The signoff start-up lines, so the proxy runs as a sndr bench would
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
 def main(argv=None):
+    global NETLISTS, HEADERS
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--settings", default="ref")
@@ -355,8 +611,35 @@ def main(argv=None):
                         help="share of the period at which OUT is read, before the next decision")
     parser.add_argument("--wiring", choices=("rc", "c"), default="c",
                         help="c shorts every wiring resistor, as a c extraction would give")
+    parser.add_argument("--signoff", default=str(NETLISTS.parent),
+                        help="signoff output holding netlists/ and the tgate_ron decks whose header the run takes")
+    parser.add_argument("--clkgen", help="netlist holding the project's clkgen, which replaces the clock generator")
+    parser.add_argument("--comparator", help="netlist holding the project's comparator, which replaces the "
+                        "StrongARM latch and the SR latch")
+    parser.add_argument("--comparator-clock", default="phi1", choices=PHASES,
+                        help="the phase on the project's comparator's CLK, evaluating while it is high")
+    parser.add_argument("--ideal-clocks", action="store_true", help="eight pulse sources instead of the clock generator")
+    parser.add_argument("--ideal-edge", type=float, default=CLOCK_EDGE, help="rise and fall time of the ideal phases, s")
+    parser.add_argument("--stand-in", action="append", default=[], choices=STAND_INS,
+                        help="replace a part by a stand-in of its behaviour, repeatable")
+    parser.add_argument("--checkpoints", default="",
+                        help="periods, comma separated, at which the CPU time and the counts so far are logged")
+    parser.add_argument("--loop-check", action="store_true",
+                        help="log the swing and common mode of both integrators")
+    parser.add_argument("--save-waves", action="store_true", help="write the saved vectors to waves.raw")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+
+    NETLISTS = Path(args.signoff).resolve() / "netlists"
+    HEADERS = Path(args.signoff).resolve() / "spec/tgate_ron"
+    for option in ("clkgen", "comparator"):
+        if getattr(args, option) and not Path(getattr(args, option)).is_file():
+            sys.exit(f"proxy.py: {getattr(args, option)} is missing")
+    checkpoints = [int(period) for period in args.checkpoints.split(",") if period]
+    if any(not 0 < period < args.periods - 1 for period in checkpoints):
+        sys.exit("proxy.py: every checkpoint must lie inside the run")
+    variant = Variant(header(args.corner)[1], args.clkgen, args.comparator, args.ideal_clocks, args.stand_in,
+                      args.ideal_edge, args.comparator_clock)
 
     resistors, capacitors = cell_values(DENSITY_CELLS)
     counted = {name: cell_counts(read_cell(name)) for name in DENSITY_CELLS}
@@ -365,12 +648,26 @@ def main(argv=None):
                   sum(item["c"] for item in counted.values()) / devices)
     wiring = Wiring(resistors, capacitors, per_device)
 
-    text, used, subckts = expand(HERE / f"{args.proxy}.sp", wiring, plate_ratios())
+    text, used, subckts = expand(HERE / f"{args.proxy}.sp", wiring, plate_ratios(), variant)
     cells = {name: cell_counts(read_cell(name)) for name in used}
+    cells["dsm2_ota_linear"] = {"mos": 0, "r": 0, "c": 0, "mim": 0}
+    for name in ("clkgen", "comparator"):
+        if getattr(args, name):
+            cells[name] = flat_counts(getattr(args, name), name)
     flat = totals("dsm2_proxy", subckts, cells)
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    included = {}
+    for name, source in variant.includes().items():
+        (out / name).write_text(source.read_text())
+        included[name] = {"source": str(source), "sha256": hashlib.sha256(source.read_bytes()).hexdigest()}
+    defined = [line.split()[1] for name in included for line in (out / name).read_text().splitlines()
+               if line.lower().startswith(".subckt")]
+    if len(defined) != len(set(defined)):
+        sys.exit(f"proxy.py: the included netlists define a subcircuit twice: {sorted(defined)}")
+    if checkpoints:
+        (out / "checkpoint.sh").write_text(CHECKPOINT_SCRIPT)
     (out / "proxy.spice").write_text(text)
     shorted = args.wiring == "c"
     if shorted:
@@ -378,7 +675,8 @@ def main(argv=None):
             (out / f"{name}.spice").write_text(short_wiring.short(read_cell(name).read_text()))
         (out / "proxy_c.spice").write_text(short_wiring.short(text))
     run, vdd, temp = deck(args.corner, read_settings(args.settings), args.periods, used, args.proxy,
-                          args.sample_at, shorted, args.seed)
+                          args.sample_at, shorted, args.seed, variant, checkpoints, args.loop_check,
+                          args.save_waves)
     (out / "run.sp").write_text(run)
     (out / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     simulated = flat["r"]
@@ -388,6 +686,9 @@ def main(argv=None):
     summary = {"proxy": args.proxy, "wiring": args.wiring, "sample_at": args.sample_at, "corner": args.corner, "vdd": vdd, "temp": temp, "settings": args.settings, "periods": args.periods, "seed": args.seed,
                "mosfets": flat["mos"], "resistors": flat["r"], "resistors_simulated": simulated, "capacitors": flat["c"], "mim": flat["mim"],
                "target_r_per_mosfet": round(per_device[0], 2), "target_c_per_mosfet": round(per_device[1], 2)}
+    if variant.dropped_parts() or variant.stand_ins or checkpoints:
+        summary.update({"variant": variant.label(), "included": included, "checkpoints": checkpoints,
+                        "checkpoint_at": CHECKPOINT_AT, "simulated_periods": args.periods - 1 + args.sample_at})
     (out / "proxy.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(json.dumps(summary))
     return 0

@@ -1,5 +1,6 @@
 #!/bin/sh
-# Usage: [PROXY=dsm2_proxy] [WIRING=c] [SAMPLE_AT=0.45] [CORES=2-5] run.sh NAME CORNER SETTINGS [PERIODS] [SEED]
+# Usage: [PROXY=dsm2_proxy] [WIRING=c] [SAMPLE_AT=0.45] [CORES=2-5] [CELL=clkgen|comparator] [OPTIONS="..."]
+#        run.sh NAME CORNER SETTINGS [PERIODS] [SEED]
 set -e
 name=$1
 corner=$2
@@ -11,8 +12,13 @@ root=$(cd "$here/../.." && pwd)
 dir=$root/build/study/proxy/$name
 
 rm -rf "$dir"
-python3 "$here/proxy.py" --out "$dir" --corner "$corner" --settings "$settings" --periods "$periods" --seed "$seed" \
-    --proxy "${PROXY:-dsm2_proxy}" --wiring "${WIRING:-c}" --sample-at "${SAMPLE_AT:-0.45}" > /dev/null
+if [ -n "$CELL" ]; then
+    python3 "$here/cell.py" --out "$dir" --cell "$CELL" --corner "$corner" --settings "$settings" --periods "$periods" \
+        $OPTIONS > /dev/null
+else
+    python3 "$here/proxy.py" --out "$dir" --corner "$corner" --settings "$settings" --periods "$periods" --seed "$seed" \
+        --proxy "${PROXY:-dsm2_proxy}" --wiring "${WIRING:-c}" --sample-at "${SAMPLE_AT:-0.45}" $OPTIONS > /dev/null
+fi
 cd "$dir"
 
 # One thread a run, on the cores set aside for this study
@@ -23,5 +29,11 @@ if [ "$periods" -eq 4160 ] && [ -s bitstream.txt ]; then
     vdd=$(sed -n 's/^\.param vdd=//p' run.sp)
     "$root/.venv/bin/python" "$root/benches/fft.py" "$dir" --vdd "$vdd" > fft.txt 2>&1 || true
 fi
-python3 "$here/record.py" "$dir" --command "PROXY=${PROXY:-dsm2_proxy} WIRING=${WIRING:-c} SAMPLE_AT=${SAMPLE_AT:-0.45} study/proxy/run.sh $*"
+if [ -n "$CELL" ]; then
+    prefix="CELL=$CELL"
+else
+    prefix="PROXY=${PROXY:-dsm2_proxy} WIRING=${WIRING:-c} SAMPLE_AT=${SAMPLE_AT:-0.45}"
+fi
+[ -n "$OPTIONS" ] && prefix="$prefix OPTIONS=\"$OPTIONS\""
+python3 "$here/record.py" "$dir" --command "$prefix study/proxy/run.sh $*"
 exit $status

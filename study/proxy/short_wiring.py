@@ -11,8 +11,12 @@ WIRING = re.compile(r"^R[wp]\d", re.IGNORECASE)
 def node_fields(fields):
     """Indices of the node fields of an element line."""
     kind = fields[0][0].lower()
-    if kind in "crlvi":
+    if kind in "crlvib":
         return [1, 2]
+    if kind in "se":
+        return [1, 2, 3, 4]
+    if kind == "a":
+        return []
     if kind == "x":
         params = next((i for i, field in enumerate(fields) if "=" in field), len(fields))
         return list(range(1, params - 1))

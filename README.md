@@ -31,9 +31,9 @@ signoff/ota.toml runs benches/ota_ac.sp (open-loop gain on the four integrator l
 
 ## Comparator and clock generator
 
-The comparator is a StrongARM latch on a gx_diffpair whose latch nodes drive, through one inverter each, a NOR SR latch that holds D and DB for the whole period. It evaluates while its CLK input, the clock generator's PHI1, is high. The clock generator makes two non-overlapping phases from CLK with two cross-coupled NOR gates, and each side gives an early phase, its complement, and after a skew pair the late phase and its complement. designs/comparator.tcl and designs/clkgen.tcl hold the sizes, xschem/blocks.tcl their connection tables, and layout/comparator.tcl and layout/clkgen.tcl their layouts, built by `make blocks layout` like the OTA's.
+The comparator is a StrongARM latch on a gx_diffpair whose latch nodes drive, through one inverter each, a NOR SR latch that holds D and DB for the whole period. It evaluates while its CLK input, the clock generator's PHI1EB, is high, so it decides at the end of phase 1. The clock generator makes two non-overlapping phases from CLK with two cross-coupled NOR gates, and each side gives an early phase, its complement, and after a skew pair the late phase and its complement. designs/comparator.tcl and designs/clkgen.tcl hold the sizes, xschem/blocks.tcl their connection tables, and layout/comparator.tcl and layout/clkgen.tcl their layouts, built by `make blocks layout` like the OTA's.
 
-signoff/comparator.toml signs off both cells after extraction at all 29 corners. benches/cmp_tran.sp measures the decision time for 1 mV after a full-scale opposite decision, the kickback onto inputs driven through the second integrator's output impedance and the supply current. benches/cmp_threshold.sp finds, by a 14-step bisection, the least input that flips the comparator after a full-scale opposite decision in each direction, and its mean is the offset row over 40 mismatch samples. benches/clkgen_tran.sp measures the phases on the loads that dsm2 will put on them. benches/timing_judge.tcl is the post script of all three and picks the worst of each figure. The fault tests/faults/clkgen_delay_short.patch shortens the non-overlap delay and must fail the gap row. doc/comparator.md gives the design, the timing plan of one clock period, the limits and the figures.
+signoff/comparator.toml signs off both cells after extraction at all 29 corners. benches/cmp_timing.sp clocks the comparator from the clock generator and measures how long before PHI2 closes the DAC switches a 1 mV decision that follows a full-scale opposite one is settled. benches/cmp_tran.sp measures the kickback onto inputs driven through the second integrator's output impedance and the supply current. benches/cmp_threshold.sp finds, by a 14-step bisection, the least input that flips the comparator after a full-scale opposite decision in each direction, and its mean is the offset row over 40 mismatch samples. benches/clkgen_tran.sp measures the phases on the loads that dsm2 will put on them. benches/timing_judge.tcl is the post script of all four and picks the worst of each figure. The fault tests/faults/clkgen_delay_short.patch shortens the non-overlap delay and must fail the gap row. doc/comparator.md gives the design, the timing plan of one clock period, the limits and the figures.
 
 ## Yield flow
 

@@ -208,7 +208,7 @@ With P4's settings the three CI corners and one fault corner at tt need about 27
 
 ### With the project's comparator and clock generator
 
-The proxy was run again with the extracted comparator and clock generator of signoff/comparator.toml in place of its own (study/proxy/, note Cost of the comparator and clock generator in the proxy, 520 periods at P4's settings, projected to 4160 periods). One run costs 25.9 core-minutes at tt (26.2 measured over a full run), 23.0 at ss_1v62_125 and 79.3 at ff_1v98_m40, against 38.8, 15.9 and 44.6 for the proxy as it is on the same machine and 17.7, 16.4 and 24.3 with ideal phases. At tt the comparator, which decides at the start of phase 1, removes the proxy's dearest event, the DAC references switching as the phase-2 switches close. At ff the clock generator driving the switches adds about 1000 Newton iterations a period, and with ideal phases the rest of the proxy still costs 28 min there. The next levers are that interaction at ff and the switches, which are 14 of the 26 min at tt (the comparator and clock generator note, section Cost in the sndr bench). The same note shows that at P4's 10 ns step the extracted comparator decides some inputs of 14 to 17 mV wrong, so the step or the tolerance of the sndr bench must be chosen with it in the loop.
+The proxy was run again with the extracted comparator and clock generator of signoff/comparator.toml in place of its own (study/proxy/, note Cost of the comparator and clock generator in the proxy, 520 periods projected to 4160). P4's settings are not credible with that comparator: its latch flips after deciding at chgtol 1e-13, and a full run read 18 to 25 dB. With chgtol 1e-14 (settings t10r3c) a run with the cells as signed off projects to 41.0 core-minutes at tt and 38.9 at ss_1v62_125, and with the earlier form of the comparator to 79.8 at ff_1v98_m40, against 38.8, 15.9 and 44.6 for the proxy as it is at P4's settings on the same machine. At ff the clock generator driving the switches adds about 1000 Newton iterations a period, and at tt the switches are the largest share. The comparator and clock generator note (section Cost in the sndr bench) gives the figures and the order in which the dsm2 issues must take them.
 
 ## Runs
 

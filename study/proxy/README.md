@@ -69,6 +69,33 @@ The summing nodes and the CMFB gates have no DC path. They are held at VDD/2 and
 
 The run folder is build/study/proxy/NAME. The settings are rows of settings.tsv. The script pins ngspice to the cores given (2 to 5 unless CORES says otherwise), measures it with `/usr/bin/time -v`, runs benches/fft.py on a full run and writes a row to runs.tsv. spread.py gives the scatter of the SNDR reading of an ideal loop with the same gains (`.venv/bin/python study/proxy/spread.py`).
 
+OPTIONS passes further options to proxy.py:
+
+| option | effect |
+|---|---|
+| `--signoff DIR` | signoff output whose netlists/ and tgate_ron decks are used (build/signoff/guarix by default) |
+| `--clkgen FILE` | the project's clkgen from FILE replaces the clock generator |
+| `--comparator FILE` | the project's comparator from FILE replaces the StrongARM and SR latches (INP x2p, INN x2n, CLK phi1, D OUT, DB OUTB) |
+| `--comparator-clock PHASE` | the phase on the comparator's CLK in place of phi1 (phi1eb makes it decide at the end of phase 1, as the timing plan of dsm2 does) |
+| `--ideal-clocks` | eight pulse sources replace the clock generator |
+| `--ideal-edge S` | rise and fall time of the ideal phases (1 ns by default) |
+| `--stand-in PART` | a stand-in replaces PART (switches, otas, comparator, flipflop or dac), repeatable |
+| `--checkpoints N,M` | logs the CPU time and the counts so far at these periods |
+| `--loop-check` | logs the range of both integrators' differential and common-mode outputs |
+| `--save-waves` | writes the saved vectors to waves.raw |
+
+The project's cells are taken by port name, and a copy goes into the run folder with its sha256 in proxy.json. An ideal phase rises 5.5 ns after the CLK edge that starts it and falls 0.5 ns (early) or 2.5 ns (late) after the edge that ends it, so the non-overlap is 2 ns. They are kept 0.5 ns clear of the CLK breakpoints because two breakpoints an ulp apart stop ngspice. The stand-ins are for the cost breakdown only and are never part of a cell:
+
+| part | stand-in |
+|---|---|
+| switches | every lib_tgate, transmission gate and single-device switch becomes an ngspice `sw` switch on its gate, 232 ohm for lib_tgate (its tgate_ron at tt) and 22.3 kohm um over the width for an NMOS (twice that for a PMOS) |
+| otas | dsm2_ota_linear of stand_ins.sp, 150 uS from the input difference into 1 Mohm and 0.2 pF on each side (a differential gain of 300), with a 100 uS common-mode loop to VCM in place of the CMFB |
+| comparator | x2p - x2n is held on 100 fF through a 10 kohm conductance that a tanh of phi1 turns on while phi1 is high, and an XSPICE adc_bridge and dac_bridge take its sign to OUT and OUTB with 1 ns edges |
+| flipflop | an XSPICE d_dff takes the sign of x2p - x2n on the rising edge of phi1, and a dac_bridge drives OUT and OUTB with 1 ns edges |
+| dac | refp and refn follow OUT and OUTB through unity-gain VCVS |
+
+With CELL=clkgen or CELL=comparator, run.sh writes the bench of that cell alone with cell.py (`OPTIONS="--netlist FILE ..."`), driven and loaded as in dsm2. `--save-all` there writes every node to waves.raw, and edges.py counts each node's crossings of mid-supply per period (`.venv/bin/python study/proxy/edges.py RUN/waves.raw --vdd 1.8`). record.py adds the Newton iterations, points and iterations per period, the CPU time per period after the first checkpoint and a 4160-period projection to runs.tsv for these runs. The findings are in cells.md.
+
 ## Cost of the first proxy at tt
 
 This section and the next two are about dsm2_proxy_half.sp with its wiring resistors. The runs of dsm2_proxy.sp, the settings kept for the sndr bench and the cost at the three CI corners are in doc/system.md (Cost of the sndr bench).
