@@ -152,7 +152,7 @@ Later findings
      - The sndr bench does not fit the CI budget. On a 305-MOSFET proxy of the extracted dsm2 one 4160-period run whose SNDR holds costs 27.7 core-minutes at tt, about 14 at ss_1v62_125 and about 36 at ff_1v98_m40, and the ff run passes signoff's default 30-minute limit for one bench run.
      - high
      - The budget is 15 core-minutes a run, none over 20. The comparator and clock generator are designed for few fast edges and one regeneration a period, and the cost is measured again with them.
-     - Open, pending row ``dsm2:sndr_cost``. The comparator's latch regenerates once a period and each of the clock generator's 21 nodes crosses twice. The study's settings are not credible with the project's comparator, whose latch flips after deciding at chgtol 1e-13, and at chgtol 1e-14 a run with both cells extracted projects to about 41, 39 and 80 core-minutes at the three CI corners (comparator and clock generator note, section Cost in the sndr bench; pending row ``dsm2:sndr_decisions``).
+     - Open, pending row ``dsm2:sndr_cost``. The comparator's latch regenerates once a period and each of the clock generator's 21 nodes crosses twice. The study's settings are not credible with the project's comparator, whose latch flips after deciding at chgtol 1e-13, and at chgtol 1e-14 a run with both cells extracted projects to about 41, 39 and 75 core-minutes at the three CI corners (comparator and clock generator note, section Cost in the sndr bench; pending row ``dsm2:sndr_decisions``).
    * - L9
      - The yield row was locked at the slow corners only, while the corner sweep of run Y1's design put its least phase margin at ff_1v62_m40 (60.41 deg) and ff_1v98_m40 (60.62 deg). There its 40 fixed-seed samples passed 30 of 40 (0.75) at each, against 0.95, because the search judged its constraints at tt only and the chosen member kept 0.41 deg.
      - high

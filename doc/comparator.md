@@ -85,9 +85,9 @@ The period starts at the rising edge of CLK. Times are at mid-supply, from CLK a
 | 251.83 | 255.23 | PHI2 rises | bottom plates to the DAC references chosen by D, and both integrators integrate |
 | 488.28 | 488.28 | CLK rises | |
 
-The comparator evaluates when PHI1EB rises at the end of phase 1, right after the first integrator's sampling instant, and resets when PHI1EB falls at the start of the next phase 1. x2 has then had all of phase 1 to settle, and the decision must reach mid-supply before PHI2 rises and closes the DAC switches. PHI2 rises 5.8 ns after PHI1EB at tt and 8.5 ns at ss_1v62_125, and the 1 mV decision takes 2.8 ns and 4.9 ns, so D settles 3.1 ns and 3.5 ns ahead. The least margin is 1.08 ns at fs_1v62_m40, where the slow pfets of the latch and the SR latch meet the clock generator's fast nfets. The metastability this leaves is small: each factor e less input costs one regeneration time constant (0.09 ns at tt), so at tt an input must be smaller than 1 mV by a factor of e^34 to miss the DAC edge. At fs_1v62_m40 the factor is smaller, and we did not measure the time constant there.
+The comparator evaluates when PHI1EB rises at the end of phase 1, right after the first integrator's sampling instant, and resets when PHI1EB falls at the start of the next phase 1. x2 has then had all of phase 1 to settle, and the decision must reach mid-supply before PHI2 rises and closes the DAC switches. PHI2 rises 5.8 ns after PHI1EB at tt and 8.5 ns at ss_1v62_125, and the 1 mV decision takes 2.8 ns and 4.9 ns, so D settles 3.1 ns and 3.5 ns ahead. The least margin is 1.08 ns at fs_1v62_m40, the corner of slow pfets and fast nfets at the low supply. The metastability this leaves is small: each factor e less input costs one regeneration time constant (0.09 ns at tt), so at tt an input must be smaller than 1 mV by a factor of e^34 to miss the DAC edge. At fs_1v62_m40 the factor is smaller, and we did not measure the time constant there.
 
-A first plan clocked the comparator on PHI1, so that it sampled x2 at the start of phase 1 and had the whole phase for its decision. x2 is held in charge through phase 1, but in the system study's proxy that plan broke the loop. With ideal phases and chgtol 1e-14 a full run at tt read 37.6 dB with the comparator on PHI1 and 75.9 dB on PHI1EB, where the proxy's own latch reads 72.7 dB (runs c4160_ideal_cmp_phi1_t10r3c_tt and c4160_ideal_cmp_phi1eb_t10r3c_tt, with the earlier 1 um tail). We have not shown why. At PHI1 rising the second OTA has had only the non-overlap time to settle from the switching at the phase change, which is the likeliest cause. The tail was then shortened from 1 um to 0.5 um, because the decision on PHI1EB missed PHI2 by 0.49 ns at fs_1v62_m40 with the longer tail.
+A first plan clocked the comparator on PHI1, so that it sampled x2 at the start of phase 1 and had the whole phase for its decision. x2 is held in charge through phase 1, but in the system study's proxy that plan broke the loop. With ideal phases and chgtol 1e-14 a full run at tt read 41.7 dB with the comparator on PHI1 and 78.0 dB on PHI1EB, where the proxy's own latch reads 72.7 dB (runs c4160_ideal_cmp_phi1_t10r3c_tt and c4160_ideal_cmp_phi1eb_t10r3c_tt, with the earlier 1 um tail). We have not shown why. At PHI1 rising the second OTA has had only the non-overlap time to settle from the switching at the phase change, which is the likeliest cause. The tail was then shortened from 1 um to 0.5 um, because the decision on PHI1EB missed PHI2 by 0.49 ns at fs_1v62_m40 with the longer tail.
 
 Time left to settle at the slow corners:
 - Both integrators transfer charge while all four phase-2 lines are on, 0.9650 of the half period (235.6 ns) at ss_1v62_125 and 0.9631 (235.1 ns) at ss_1v62_m40, the least.
@@ -171,7 +171,7 @@ In the proxy at tt, ss_1v62_125 and ff_1v98_m40, 520 periods:
 | ideal phases and its own latch | t10r3a | 471, 17.7 min | 442, 16.4 min | 689, 24.3 min |
 | this clock generator, comparator on PHI1 with 1 um tail | t10r3a | 493, 25.9 min (26.2 min measured over 4160 periods) | 437, 23.0 min | 1646, 79.3 min |
 | the same | t10r3c | 704, 41.7 min (41.0 measured) | 675, 40.0 min | 1432, 79.8 min |
-| the cells as signed off, machine loaded | t10r3c | 677, 41.0 min | 654, 38.9 min | not finished |
+| the cells as signed off, machine loaded | t10r3c | 677, 41.0 min | 654, 38.9 min | 1283, 74.8 min |
 
 Against the budget of 15 core-minutes a run and none over 20, no variant fits. At tt and ss the cells cost little more than ideal phases, because the comparator no longer decides while the DAC references switch as the phase-2 switches close, which was half of the proxy's cost at tt. At ff_1v98_m40 the clock generator driving the proxy's switches takes 13.2 Newton iterations a point against 4.8 with ideal phases, about 1000 more iterations a period at t10r3a. Ideal phases with 0.3 ns edges cost no more than with 1 ns edges, and the cell alone takes 5.8 iterations a point, so neither the edge rate nor the cell's own nodes explain it. We varied the cell in the proxy at ff over 130 periods on the schematic (study/proxy/clkgen_variants.sh, runs cv_*). Against the design's 1329 iterations a period, late drivers of a third of the strength took 1306, of a sixth 1546, and delay and skew pairs with 0.15 um or 2 um channels in place of 1 um took 2017 and 2400, so the design's sizes are the best of those tried.
 
@@ -180,7 +180,7 @@ The part-by-part breakdown at tt in that note puts the switches first: with idea
 So the dsm2 issues must design for the simulator, in this order:
 - the clock generator as it drives the real switches at ff_1v98_m40, where the extra iterations must be found in a bench of the clock generator with the switches' gates and signal nodes, and removed;
 - the switches, sized for 216 fF and 432 fF rather than 1 pF;
-- the sndr bench's settings, which must be chosen with this comparator in the loop. The comparator alone at tt with 10 ns steps and reltol 1e-3 decides every input above 0.86 mV right (study/comparator_timing/results.txt, runs N1 to N4), while with its earlier 1 um tail it missed inputs of 14 to 17 mV there (edges_comparator_ext_tt). A full run with the cells as signed off at t10r3c has not finished.
+- the sndr bench's settings, which must be chosen with this comparator in the loop. The comparator alone at tt with 10 ns steps and reltol 1e-3 decides every input above 0.86 mV right (study/comparator_timing/results.txt, runs N1 to N4), while with its earlier 1 um tail it missed inputs of 14 to 17 mV there (edges_comparator_ext_tt). A full run with the cells as signed off at t10r3c reads 81.3 dB at tt in 41.3 CPU-minutes (c4160_final_phi1eb_t10r3c_tt), against 72.7 dB for the proxy's own cells at t10r3a. It has not run at ss or ff, nor against a tight-tolerance run.
 
 Pending rows dsm2:sndr_cost and dsm2:sndr_decisions hold these figures.
 

@@ -208,7 +208,7 @@ With P4's settings the three CI corners and one fault corner at tt need about 27
 
 ### With the project's comparator and clock generator
 
-The proxy was run again with the extracted comparator and clock generator of signoff/comparator.toml in place of its own (study/proxy/, note Cost of the comparator and clock generator in the proxy, 520 periods projected to 4160). P4's settings are not credible with that comparator: its latch flips after deciding at chgtol 1e-13, and a full run read 18 to 25 dB. With chgtol 1e-14 (settings t10r3c) a run with the cells as signed off projects to 41.0 core-minutes at tt and 38.9 at ss_1v62_125, and with the earlier form of the comparator to 79.8 at ff_1v98_m40, against 38.8, 15.9 and 44.6 for the proxy as it is at P4's settings on the same machine. At ff the clock generator driving the switches adds about 1000 Newton iterations a period, and at tt the switches are the largest share. The comparator and clock generator note (section Cost in the sndr bench) gives the figures and the order in which the dsm2 issues must take them.
+The proxy was run again with the extracted comparator and clock generator of signoff/comparator.toml in place of its own (study/proxy/, note Cost of the comparator and clock generator in the proxy, 520 periods projected to 4160). P4's settings are not credible with that comparator: its latch flips after deciding at chgtol 1e-13, and a full run read 18 to 25 dB. With chgtol 1e-14 (settings t10r3c) a run with the cells as signed off projects to 41.0 core-minutes at tt, 38.9 at ss_1v62_125 and 74.8 at ff_1v98_m40, against 38.8, 15.9 and 44.6 for the proxy as it is at P4's settings on the same machine. A full run with them at tt reads 81.3 dB. At ff the clock generator driving the switches adds about 1000 Newton iterations a period, and at tt the switches are the largest share. The comparator and clock generator note (section Cost in the sndr bench) gives the figures and the order in which the dsm2 issues must take them.
 
 ## Runs
 

@@ -6,7 +6,7 @@ The comparator is connected with INP x2p, INN x2n, CLK phi1, D OUT and DB OUTB, 
 
 The main results:
 
-- With the project's comparator, t10r3a is not credible. Its chgtol lets the comparator's latch flip after it has decided, and a full run reads 18 dB to 25 dB. chgtol 1e-14 (t10r3c, or ref) removes the gross wrong decisions. With both cells the loop still reads only 35 dB to 39 dB against 72.7 dB for the proxy, and with ideal clocks and the project's comparator 61.8 dB.
+- With the project's comparator, t10r3a is not credible. Its chgtol lets the comparator's latch flip after it has decided, and a full run reads 18 dB to 25 dB. chgtol 1e-14 (t10r3c, or ref) removes the gross wrong decisions. With both cells and the comparator on phi1 the loop still reads only 35 dB to 39 dB against 72.7 dB for the proxy, and with ideal clocks and the project's comparator 61.8 dB. On phi1eb, deciding at the end of phase 1, the comparator reads 78.0 dB with ideal clocks (section The comparator's clock).
 - At t10r3c a 4160-period run with the extracted cells takes 41 min at tt (measured) and is projected at 40 min at ss and 80 min at ff, against 15 min. ff decides.
 - The largest share is the clkgen as it drives the proxy's switches (46 min at ff and 17 min at tt, at t10r3c), then the switches themselves (16 min at tt).
 
@@ -195,3 +195,19 @@ Then the switches, which are 16 of the 42 min at tt (t10r3c). The lib_tgate was 
 The study's runs used the library cells of commit 3197672. The library has changed since (lib_diffpair2 is now wired alike for A and B), and build/signoff/guarix did not exist on this machine. We extracted both with signoff into build/study/proxy (`--signoff`), the study's library from an archive of that commit. All runs above use the study's library, whose counts match README.md exactly (305 MOSFETs, 5635 resistors, 962 capacitors). The current library costs the same (c40lib_base_tt 1108 iterations a period, c520lib_ideal_tt 469, c520lib_cells_sch_tt 505).
 
 ngspice takes the first time step as min(tstop/100, tstep)/10 before it limits it to tmax (dctran.c), so a run of fewer than about 20 periods starts with a smaller step than the others. c12lib_base_tt, a 12-period deck with the current library, took 39 iterations a point at 1781 points a period, 80 times the normal cost, and a 4-period copy of it (a diagnostic deck we did not keep) showed the second integrator's common mode near 1.4 V. c40lib_base_tt, the same deck but for its stop time, started normally. So the proxy's start-up has more than one outcome, and a short screen can mislead. Every run of this note is 40 periods or longer and started normally.
+
+## The comparator's clock
+
+The loss at tighter settings went away when the comparator moved from phi1 to phi1eb, so that it decides at the end of phase 1 as the proxy's own latch does (`--comparator-clock phi1eb`). With ideal phases at t10r3c and the comparator's 1 um tail, a full run at tt read 41.7 dB on phi1 and 78.0 dB on phi1eb (c4160_ideal_cmp_phi1_t10r3c_tt and c4160_ideal_cmp_phi1eb_t10r3c_tt), against 72.7 dB for the proxy. x2 is held in charge through phase 1, and we have not shown why deciding at its start fails. The likeliest cause is that at phi1 rising the second OTA has had only the non-overlap time to settle from the switching at the phase change. The project's timing plan now clocks the comparator on PHI1EB, and its tail is 0.5 um long so that the decision still settles before PHI2 at every corner.
+
+With the cells as signed off (comparator on phi1eb with the 0.5 um tail, clkgen with 6-finger late drivers, build/study/cells_final) at t10r3c, 520 periods, with all eight cores busy:
+
+| run | points a period | iterations a point | iterations a period | 4160 periods |
+|---|---|---|---|---|
+| c520_final_phi1eb_t10r3c_tt | 139 | 4.87 | 677 | 41.0 min |
+| c520_final_phi1eb_t10r3c_ss | 134 | 4.90 | 654 | 38.9 min |
+| c520_final_phi1eb_t10r3c_ff | 160 | 8.02 | 1283 | 74.8 min |
+
+The full run c4160_final_phi1eb_t10r3c_tt with the same cells read 81.3 dB in 41.3 CPU-minutes at 4.89 iterations a point and 679 a period.
+
+The clock generator varied at ff_1v98_m40 over 130 periods on the schematic (clkgen_variants.sh, at t10r3a with the comparator on phi1 and its 1 um tail) took 1329 iterations a period as designed, 1306 and 1546 with late drivers of 2 and 1 fingers, and 2017 and 2400 with delay and skew pairs of 0.15 um and 2 um channels (cv_* rows).
