@@ -134,7 +134,7 @@ At all 29 corners, except where the table names the corners (run C2):
 | clkgen_idd | <= 25 uA | 14.15 uA | ff_1v98_125 | 5.34 to 14.15 uA |
 | clkgen_area | <= 2000 um2 | 1194.9 um2 | | |
 
-The two thresholds are equal at every corner, so the extracted comparator has no hysteresis that the 12 uV step can see, and its thresholds are the systematic offset of the layout. The offset row's corner was chosen by a scan of 12 samples at eight corners on the schematic, with the comparator's earlier 1 um tail (run C0). The spread was 3.84 mV (ff_1v98_125) to 4.19 mV (sf_1v62_m40) in sigma, always from the same seeds, and sf_1v62_m40 was the widest. Together the comparator and the clock generator draw 15.8 uA at ff_1v98_125 and 7.2 uA at ff_1v98_m40, the difference being leakage at 125 degC.
+The two thresholds are equal at 27 corners and one 12 uV step apart at the other two (ss_1v98_125 with both wirings, the fall threshold above the rise), so the extracted comparator has no hysteresis that the step can see, and its thresholds are the systematic offset of the layout. The offset row's corner was chosen by a scan of 12 samples at eight corners on the schematic, with the comparator's earlier 1 um tail (run C0). The spread was 3.84 mV (ff_1v98_125) to 4.19 mV (sf_1v62_m40) in sigma, always from the same seeds, and sf_1v62_m40 was the widest. Together the comparator and the clock generator draw 15.8 uA at ff_1v98_125 and 7.2 uA at ff_1v98_m40, the difference being leakage at 125 degC.
 
 Both cells are extracted with capacitance only, as dsm2 will be for its sndr bench. signoff extracts once at nominal values (pending row rc:wiring), so the cap corners read nominal wiring. Its share is small here. The phase lines carry 11 to 15 fF of wiring against 50 to 450 fF of load, so the cap corners move the edges and the gap by a few percent at most, and the 12 fF on each latch node lengthens the decision by a fraction of its 1.1 ns least margin.
 
