@@ -9,8 +9,8 @@
 Vvdd vdd 0 {vdd}
 
 * CLOCK
-* PHI1 of the clock generator: the latch evaluates from 250 ns into each
-* period for the rest of the half period.
+* An ideal clock in place of PHI1EB: the latch evaluates from 250 ns into
+* each period for the rest of the half period.
 Vclk clk 0 pulse(0 {vdd} 250n 0.5n 0.5n {tclk/2 - 7n} {tclk})
 
 * INPUT

@@ -24,7 +24,7 @@ A StrongARM latch evaluates while CLK is high and resets while it is low. Its in
 | D, DB | output | decision and its complement, held for the whole period, signed off on 20 fF each (the DAC drivers' inputs and their wiring) |
 | VDD, VSS | supply | |
 
-Three choices came from checks of a first draft of the schematic:
+Three choices came from checks of a first draft on hand-written draft decks, which were not kept, so their figures name no run:
 - The first draft drove the SR latch's NAND gates from the latch nodes directly. The gates load LA and LB differently in the latch's two states, and the comparator then needed 5 to 10 mV to leave its last decision. An inverter that only the latch node drives now stands between them, and on the extracted cell the thresholds of both directions agree within the 12 uV step of the bisection at every corner.
 - The tail is a narrow device of 0.5 um length. With a 4 um by 0.15 um tail the whole decision at ff_1v98_125 took 0.3 ns, inside the clock's own 0.5 ns edge, which the sndr bench's coarse steps cannot follow. With a 1 um length the decision missed PHI2 at fs_1v62_m40 (section Timing plan).
 - The benches run at reltol 1e-4, and the threshold bench at 1e-5. At ngspice's default of 1e-3 the same 1 mV decision at ff_1v98_125 came out inverted with 0.2 ns steps and right with 5 ns steps. At 1e-4 the two thresholds of one mismatch sample still part by up to 0.7 mV of either sign on numerical error alone, while at 1e-5 and 1e-6 they agree to the step.
