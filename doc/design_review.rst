@@ -168,3 +168,8 @@ Later findings
      - high
      - A run with resistance takes its capacitors from a capacitance-only extraction at the same corner, each on its net's named node, and the resistor mesh is reduced exactly. At tt, where the corner's wiring is nominal, its figures must equal signoff's own run.
      - tests/test_rc_corner.py (capacitors replaced, an unknown node and an empty extraction fail, a ladder reduced to its hand figure, parallel resistors in both orders, garbled resistors). ota_ac on rc_corner's extraction at tt reads gain 74.212 dB, ugf 33.152 MHz and pm 71.216 deg against 74.212 dB, 33.152 MHz and 71.195 deg in signoff's run (OTA and bias cell note, runs O9 and W1).
+   * - L12
+     - The study's 0.6 V linear OTA range fails at 1.62 V and 125 degC. The 0.01 % capacitor ratio needs the other top plate grounded.
+     - low
+     - Both statements narrowed.
+     - System study, section OTA requirements. Primitives note, section Capacitor array.

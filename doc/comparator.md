@@ -103,7 +103,7 @@ The limits come from the dsm2 system study and this timing plan.
 | decision | D at mid-supply at least 0.5 ns before PHI2 | the DAC switches start to conduct about a quarter of PHI2's edge before it crosses mid-supply, and D must be at full swing by then; its own edge on 20 fF takes a few tenths of a ns |
 | threshold_rise, threshold_fall | within -2 to 2 mV | the least input that flips D after a full-scale opposite decision; the study costs 0.5 dB at 3.3 mV of hysteresis and asks for under 2 mV (section OTA requirements) |
 | offset | within -50 to 50 mV, each of 40 samples | the study finds no loss up to 50 mV, because the second integrator's offset is shaped by the loop |
-| kickback | at most 50 mV | the kick adds to x2, whose swing is 0.38 V at -1 dBFS against the OTA's 0.6 V linear range; 50 mV keeps a factor of four inside the 0.22 V left |
+| kickback | at most 50 mV | the kick adds to x2, whose swing is 0.38 V at -1 dBFS against the 0.48 V allowed (dsm2 system study, section Loop and coefficients); 50 mV is half of the 0.10 V left |
 | comparator_idd, clkgen_idd | at most 5 and 25 uA | the study's 40 uA for comparator, clocks and switch drivers at the ff, 1.98 V corners, leaving 10 uA to the DAC drivers of dsm2 |
 | gap | at least 0.5 ns at the ff corners | a switch turns off about a quarter of an edge past mid-supply and the next one turns on a quarter of an edge before it; edges are held under 1 ns |
 | early_lead | at least 0.5 ns | the same argument between the early and the late lines of one phase |

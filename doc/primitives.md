@@ -375,7 +375,7 @@ The model that signoff simulates has no perimeter term. Its width and length gro
 ### Findings for the modulator
 
 - The array spends most of its area on clearances and dummies. lib_caparray holds 125 um2 of capm in 1983.5 um2 [R20], because every capm keeps 1.34 um from met3 of another plate and a ring of 16 dummies surrounds 5 units. Larger units and more units per array raise the share, and the modulator's arrays should use units near the 20 um limit where the capacitance allows.
-- The ratio row holds at every corner because the cap corners scale every unit alike, and the wiring is fixed. The gain of each integrator therefore follows the drawn ratio to better than 0.01 %, while capacitor 1 moves from 46.301 fF [R25] to 62.164 fF [R24] and the kT/C noise with it.
+- The ratio row holds at every corner because the cap corners scale every unit alike, and the wiring is fixed. Read as the bench reads them, each capacitor alone with the other top plate at AC ground, the two capacitors therefore follow the drawn ratio to better than 0.01 %, while capacitor 1 moves from 46.301 fF [R25] to 62.164 fF [R24] and the kT/C noise with it. In an integrator both top plates sit on the summing node, so each capacitor also takes the other's 37.5 aF of cross-coupling [R21]. By hand from R21's figures the 1:4 ratio then reads 0.048 % below the drawn one at tt, and it does not hold 0.01 % there.
 
 ## Runs
 

@@ -22,7 +22,7 @@ tests/test_dsm2_model.py holds the model to hand figures. The ideal model gives 
 
 ## Loop and coefficients
 
-The ratio r = a2 / (a1 b2) sets the noise transfer function, and a1 and b2 only scale x1 and x2. r = 2 (the textbook loop) reads within 1 dB of the best ratio from -6 to -3 dBFS [Y1], so it is kept. The OTA's linear output range at 1.62 V is taken as 0.6 V differential, which a cascoded single stage holds with 70 mV of Vds margin per device, and 20 % margin leaves 0.48 V for the swing. The noiseless peaks up to -1 dBFS are 3.21 and 11.65 in units of the textbook loop, which bounds a1 at 0.092 and a1 b2 at 0.025 [Y1]. With room for noise and the OTA, and with ratios of whole units of which at most one count per array is odd, we take the values below.
+The ratio r = a2 / (a1 b2) sets the noise transfer function, and a1 and b2 only scale x1 and x2. r = 2 (the textbook loop) reads within 1 dB of the best ratio from -6 to -3 dBFS [Y1], so it is kept. The swing allowed at 1.62 V is 0.48 V differential. The noiseless peaks up to -1 dBFS are 3.21 and 11.65 in units of the textbook loop, which bounds a1 at 0.092 and a1 b2 at 0.025 [Y1]. With room for noise and the OTA, and with ratios of whole units of which at most one count per array is odd, we take the values below.
 
 | coefficient | value | capacitors per side (MIM units) |
 |---|---|---|
@@ -104,7 +104,7 @@ Each figure below is where SNDR falls 0.5 dB below the all-ideal 81.4 dB at ss, 
 | DC gain | 32.9 dB | 55 dB | 22 dB |
 | unity-gain frequency, heaviest integrating load | 0.97 MHz | 20 MHz | x 20.7 |
 | slew rate, same load | 0.55 V/us | 16.8 V/us | x 30 |
-| linear output range, differential | 0.28 V at -6 dBFS, 0.38 V at -1 dBFS | 0.6 V | x 2.2 |
+| linear output range, differential | 0.28 V at -6 dBFS, 0.38 V at -1 dBFS | the OTA's gain falls below 55 dB within the -1 dBFS swing at 1.62 V and 125 degC (OTA and bias cell note, section Output swing) | |
 | comparator hysteresis | 3.3 mV | | |
 | comparator offset | no loss up to 50 mV | | |
 
