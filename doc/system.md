@@ -104,7 +104,7 @@ Each figure below is where SNDR falls 0.5 dB below the all-ideal 81.4 dB at ss, 
 | DC gain | 32.9 dB | 55 dB | 22 dB |
 | unity-gain frequency, heaviest integrating load | 0.97 MHz | 20 MHz | x 20.7 |
 | slew rate, same load | 0.55 V/us | 16.8 V/us | x 30 |
-| linear output range, differential | 0.28 V at -6 dBFS, 0.38 V at -1 dBFS | the OTA's gain falls below 55 dB within the -1 dBFS swing at 1.62 V and 125 degC (OTA and bias cell note, section Output swing) | |
+| linear output range, differential | 0.28 V at -6 dBFS, 0.38 V at -1 dBFS | the OTA's gain falls below 55 dB within the -1 dBFS swing at 1.62 V and 125 degC (OTA and bias cell note, section Output swing, run O2 on the hand-sized OTA) | |
 | comparator hysteresis | 3.3 mV | | |
 | comparator offset | no loss up to 50 mV | | |
 
